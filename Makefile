@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------
+# Makefile  --  Prance build targets
+# ----------------------------------------------------------------------
+
+XSCHEM   ?= xschem
+PDK_ROOT ?= /opt/pdk
+
+CELLS       = cg_stage cs_stage sf_buffer bias
+XSCHEM_OUT  = build/xschem
+XSCHEM_HOME = $(CURDIR)/build/xschem/home
+XSCHEM_TCL  = set undo_type memory; set bespice_listen_port {}; set top_is_subckt 1
+
+export PDK_ROOT
+
+.PHONY: netlist bench test clean
+
+BENCHES = sparams ac noise psrr function
+
+netlist: $(CELLS:%=$(XSCHEM_OUT)/%.spice)
+
+# ---- Benches at typical ----------------------------------------------
+bench: netlist
+	for bench in $(BENCHES); do \
+	    signoff sim signoff/prance.toml $$bench --corner tt || exit 1; \
+	done
+
+# ---- Tests and sign-off ----------------------------------------------
+test: netlist
+	python3 -m pytest -q tests
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	signoff run signoff/prance.toml
+
+# ---- Schematic netlists ----------------------------------------------
+# Runs started together (make -j) fail unless ~/.xschem exists and undo
+# is kept in memory. HOME points under build/ so that the user's own
+# xschem setup is never read, and the kit's waveform-viewer port is
+# left closed because parallel runs would compete for it. With
+# top_is_subckt the file holds the bare .subckt, without .end or models.
+$(XSCHEM_OUT)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	mkdir -p $(XSCHEM_OUT) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
+	    --tcl '$(XSCHEM_TCL)' -o $(XSCHEM_OUT) -N $*.spice $<
+
+clean:
+	rm -rf build

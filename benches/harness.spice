@@ -1,0 +1,23 @@
+* ----------------------------------------------------------------------
+* harness.spice  --  the amplifier in its bench environment
+* ----------------------------------------------------------------------
+* Every deck includes this and adds its own external supply source vext
+* and its own drive at ant.
+
+.include benches/models/source.spice
+.include benches/models/pad.spice
+.include benches/models/autotransformer.spice
+.include benches/models/mixer.spice
+.include benches/models/supply.spice
+.include benches/models/reference.spice
+.include netlist/prance_lna.spice
+
+xsupply   vext vdd  supply_feed
+xref      vext iref reference
+xcouple   ant  rfin source_coupling
+xpadin    rfin      pad
+xpadaux   aux       pad
+xat       rfin aux  autotransformer
+xdut      rfin aux outp outn iref vdd 0 prance_lna
+xmixp     outp      mixer_input
+xmixn     outn      mixer_input

@@ -1,0 +1,118 @@
+==================================
+Prance LNA: Design Review Findings
+==================================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit was designed, by reviewers who
+were given only the requirements and the plan. Each finding below was
+shown with a failing case worked through the plan's own numbers. The
+plan was then fixed, and no requirement was eased. A second review of
+the plan added C1 and C2. The table gives each finding, its severity,
+the fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - RCG is about 2.3 to 2.6 times RCS, but the layout plan matched
+       Cp to Cn. The output time constants then differed by that ratio,
+       the supply gain reached -17 to -19 dB against -20 dB, and the
+       outputs were 0.9 dB and 14 degrees apart at 2.4 GHz.
+     - high
+     - Time constants are matched (RCS Cn = RCG Cp) by MIM padding at
+       the CS output, to be resized on the extracted netlist.
+     - psrr.supply_gain_db at every corner; ac.phase_error_deg; the
+       output node time constants printed by the ac bench
+   * - R2
+     - A 20 pF decoupling bank resonated with the 1.5 nH bond wire at
+       0.92 GHz, inside the supply-gain band, with a 32 dB peak. The
+       signal currents of the two stages also drop on the supply
+       impedance at 2.4 GHz and unbalance the outputs.
+     - high
+     - 120 pF of MOS and MIM decoupling in ten sections, each behind
+       25 ohm of poly, in the top cell.
+     - psrr with 100 points a decade; the imbalance row with 10
+       mismatch samples at every corner
+   * - R3
+     - The CS input sits behind the leakage inductance of the
+       secondary, so the loaded step-up is 2.1 to 2.3, not 1.8, and a
+       CS gain set for 1.8 left the CS path 1.8 dB strong.
+     - high
+     - The CS gain is set from the loaded step-up, which the ac bench
+       prints.
+     - ac.aux_gain (own row aux_step_up) and ac.imbalance_db
+   * - R4
+     - The CG input conductance is gm + gmb, so a CS gain set from gm
+       alone misses canceling and balance by 0.7 to 1.6 dB.
+     - high
+     - The CG device is sized on gm + gmb, and the CS gain is set for
+       balance at 2.4 GHz.
+     - ac bench prints the CG gm and gmbs; ac.imbalance_db and
+       noise.cg_share_pct at tt
+   * - R5
+     - Followers with body effect give 0.74 to 0.77 into the mixer,
+       and the gain fell to 14.5 to 16 dB at ss_hot with low poly
+       resistance, against 15 dB.
+     - high
+     - Followers in isolated p-wells with the body tied to the source.
+     - ac.gain_db at every corner; the slow crossing with low passives
+       (listed until run)
+   * - R6
+     - The noise budget left out the secondary winding loss, the
+       primary loss coupled through M and the follower sinks, so a
+       model built on it read 0.6 dB low at ss_hot.
+     - high
+     - All three terms are in the budget and must be in the model.
+     - noise per-device contributions at every corner; model.nf_error_db
+       (listed until the model is built)
+   * - R7
+     - LP = 8 nH resonated the input near 1.7 GHz, and S11 at 2.8 GHz
+       was -8.6 dB at ss_hot. A replica resistor sized for that LP set
+       the CG current 11% high.
+     - medium
+     - LP is chosen from the real input capacitance, and the replica
+       resistor follows the chosen LP.
+     - sparams.s11_max_db at every corner; ac.icg_ma (own row cg_current)
+   * - R8
+     - Finding the CG device by its source on rfin misses about half of
+       the fingers after extraction, so a true 14% share reads 7%.
+     - medium
+     - Every device with its gate on the CG gate net and rfin on either
+       diffusion is taken, and the total width must equal the
+       schematic's.
+     - pytest on a netlist with split and swapped fingers; cg_share on
+       the extracted netlist (listed until drawn)
+   * - R9
+     - An attenuator's noise figure equals its loss only at 290 K, so a
+       routine that takes the source noise at the simulation
+       temperature passes a 290 K test and reads ss_hot 0.5 dB low.
+     - medium
+     - The noise-figure code is tested on an attenuator at 233 K,
+       300 K and 358 K.
+     - pytest, simulated in ngspice at each temperature
+   * - C1
+     - The outputs rest about 0.25 V apart in DC. A mixer connected
+       directly would chop that offset, and a purely capacitive bench
+       load hides it.
+     - medium
+     - The mixer must be AC-coupled at both outputs. The bench's mixer
+       model carries that coupling and its own bias, and the DC level
+       of each output is printed at every corner.
+     - ac.outp_dc_v and ac.outn_dc_v (own row output_dc)
+   * - C2
+     - The aux tap leaves the core through a pad too, but only rfin had
+       pad capacitance. 150 fF at aux lowers the leakage resonance,
+       raises the step-up and moves the match.
+     - medium
+     - A 150 fF pad is placed at aux in every bench, and LP and the CS
+       gain were chosen with it in place.
+     - sparams.s11_max_db, ac.aux_gain and ac.imbalance_db at every
+       corner

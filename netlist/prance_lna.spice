@@ -1,0 +1,55 @@
+* ----------------------------------------------------------------------
+* prance_lna.spice  --  Prance LNA top cell
+* ----------------------------------------------------------------------
+
+.subckt prance_lna rfin aux outp outn iref vdd vss
+
+* ---- Signal path -----------------------------------------------------
+xcg    rfin  outcg vbcg  vbcas vdd vss  cg_stage
+xcs    aux   outcs vbcs  vbcas vdd vss  cs_stage
+xsfp   outcg outp  vbsf  vdd   vss      sf_buffer
+xsfn   outcs outn  vbsf  vdd   vss      sf_buffer
+
+* ---- Bias ------------------------------------------------------------
+xbias  iref  vbcg  vbcas vbcs  vbsf vdd vss  bias
+
+* ---- Supply decoupling -----------------------------------------------
+* Ten damped sections, 12 pF each with 25 ohm in series, so the bank
+* is 120 pF behind 2.5 ohm. The damping holds the bond-wire resonance
+* near 0.4 GHz to a low peak and keeps Re(Zvdd) near 2.5 ohm at 2.4 GHz.
+xdecap1   vdd vss  decap_section
+xdecap2   vdd vss  decap_section
+xdecap3   vdd vss  decap_section
+xdecap4   vdd vss  decap_section
+xdecap5   vdd vss  decap_section
+xdecap6   vdd vss  decap_section
+xdecap7   vdd vss  decap_section
+xdecap8   vdd vss  decap_section
+xdecap9   vdd vss  decap_section
+xdecap10  vdd vss  decap_section
+
+* ---- Estimated wire loads --------------------------------------------
+* Estimates for the routing between blocks, removed once the core is
+* drawn and extracted.
+cwire_rfin   rfin  vss  30f
+cwire_aux    aux   vss  30f
+cwire_outcg  outcg vss  15f
+cwire_outcs  outcs vss  15f
+cwire_outp   outp  vss  25f
+cwire_outn   outn  vss  25f
+
+.ends prance_lna
+
+* ----------------------------------------------------------------------
+* Damped decoupling section
+* ----------------------------------------------------------------------
+* The MOS capacitor (gate on vdd, channel on the damped node) carries
+* most of the capacitance, and the MIM above it in the same area adds
+* the rest. The poly resistor is the damping.
+
+.subckt decap_section vdd vss
+XM1 damped vdd damped vss sky130_fd_pr__nfet_01v8 L=4 W=300 nf=10
++ ad=43.5 as=52.2 pd=302.9 ps=363.5 nrd=0.001 nrs=0.001 sa=0 sb=0 sd=0 mult=1 m=1
+XC1 vdd damped sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XR1 damped vss sky130_fd_pr__res_generic_po W=4.8 L=2.46 mult=1 m=1
+.ends decap_section

@@ -1,0 +1,233 @@
+# ----------------------------------------------------------------------
+# post.py  --  command line that prints each bench's figures
+# ----------------------------------------------------------------------
+import argparse
+import csv
+import math
+import os
+import sys
+
+import numpy as np
+
+from prance import MeasureError, netlist, noise, rf, tone
+from prance.wrdata import band_mask, index_at, read_wrdata
+
+PROG              = "prance.post"
+TONE_HZ           = 2.4e9
+SPOT_TOLERANCE_HZ = 1e6
+BAND_HZ           = (2.0e9, 2.8e9)
+PORT_NODES        = ("v(ant)", "v(outp)", "v(outn)")
+
+
+# ---- Benches ---------------------------------------------------------
+
+def sparams(folder, args):
+    """S11 in band and the least K and mu of the input / differential
+    output two-port."""
+    files = [read_wrdata(os.path.join(folder, f"zport{k}.txt"),
+                         scale="frequency") for k in (1, 2, 3)]
+    freq = files[0].scale
+    for data in files[1:]:
+        if data.scale.shape != freq.shape or not np.allclose(
+                data.scale, freq, rtol=1e-9, atol=0):
+            raise MeasureError(f"{data.path}: frequencies differ from "
+                               f"{files[0].path}")
+    # File k holds the response to 1 A into port k, so its port
+    # voltages are column k of Z.
+    z = np.empty((freq.size, 3, 3), dtype=complex)
+    for k, data in enumerate(files):
+        for j, node in enumerate(PORT_NODES):
+            z[:, j, k] = data.complex(node)
+    s11_db, _ = rf.s11_max_db(freq, z[:, 0, 0], *BAND_HZ)
+    k_min, _, mu_min, _ = rf.stability_min(freq, z)
+    return [("s11_max_db", s11_db), ("k_min", k_min), ("mu_min", mu_min)]
+
+
+def ac(folder, args):
+    """Gain, output balance and aux step-up at the tone."""
+    data = read_wrdata(os.path.join(folder, "ac.txt"), scale="frequency")
+    figures = rf.ac_figures(data.scale, data.complex("v(rfin)"),
+                            data.complex("v(aux)"), data.complex("v(outp)"),
+                            data.complex("v(outn)"), TONE_HZ,
+                            SPOT_TOLERANCE_HZ)
+    return [(name, figures[name]) for name in
+            ("gain_db", "imbalance_db", "phase_error_deg", "aux_gain")]
+
+
+def _resolve(path):
+    """A relative path as given, else beside the repository root."""
+    if os.path.isabs(path) or os.path.exists(path):
+        return path
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    candidate = os.path.join(root, path)
+    if os.path.exists(candidate):
+        return candidate
+    raise MeasureError(f"{path}: file not found (in {os.getcwd()} or "
+                       f"{root})")
+
+
+def noise_bench(folder, args):
+    """Noise figure at the tone and over the band, and the share of the
+    output noise that the CG devices make."""
+    temp_k = noise.temperature_kelvin()
+    spot = read_wrdata(os.path.join(folder, "noise_spot.txt"),
+                       scale="frequency")
+    sweep = read_wrdata(os.path.join(folder, "noise_sweep.txt"),
+                        scale="frequency")
+    column = args.source_column.lower()
+
+    # spot noise figure
+    index = index_at(spot.scale, TONE_HZ, SPOT_TOLERANCE_HZ)
+    total = spot.real("onoise_spectrum")
+    nf_db = noise.noise_figure_db(total[index:index + 1],
+                                  spot.real(column)[index:index + 1],
+                                  temp_k)[0]
+
+    # band noise figure
+    sweep_nf = noise.noise_figure_db(sweep.real("onoise_spectrum"),
+                                     sweep.real(column), temp_k)
+    band = band_mask(sweep.scale, *BAND_HZ)
+    if not np.any(band):
+        raise MeasureError(f"{sweep.path}: no point from {BAND_HZ[0]:g} to "
+                           f"{BAND_HZ[1]:g} Hz")
+    nf_max = float(np.max(sweep_nf[band]))
+
+    # CG share
+    devices, _, _ = netlist.cg_devices_checked(
+        os.path.join(folder, args.deck), args.gate_net,
+        args.input_net, _resolve(args.schematic), args.schematic_subckt,
+        args.schematic_gate, args.schematic_input)
+    parts = [spot.real(noise.mosfet_noise_column(device.path,
+                                                 device.cell))[index]
+             for device in devices]
+    cg_share = float(noise.share_pct(total[index], parts))
+
+    with open(os.path.join(folder, "nf_sweep.csv"), "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["frequency_hz", "nf_db"])
+        for frequency, value in zip(sweep.scale, sweep_nf):
+            writer.writerow([repr(float(frequency)), repr(float(value))])
+    return [("nf_db", nf_db), ("nf_max_band_db", nf_max),
+            ("cg_share_pct", cg_share)]
+
+
+def psrr(folder, args):
+    """Worst differential output for 1 V at the supply."""
+    data = read_wrdata(os.path.join(folder, "psrr.txt"), scale="frequency")
+    difference = rf.differential_response(1.0, data.complex("v(outp)"),
+                                          data.complex("v(outn)"))
+    gain_db, freq = rf.worst_db(data.scale, difference)
+    return [("supply_gain_db", gain_db), ("supply_gain_freq_hz", freq)]
+
+
+def function(folder, args):
+    """Quiet-start supply power and the tone's differential gain."""
+    vdd = args.vdd
+    if vdd is None:
+        text = os.environ.get("SIGNOFF_VDD")
+        if text is None:
+            raise MeasureError("no --vdd and SIGNOFF_VDD is not set")
+        try:
+            vdd = float(text)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_VDD='{text}' is not a number") \
+                from None
+    data = read_wrdata(os.path.join(folder, "tran.txt"), scale="time")
+    time = data.scale
+    power = tone.supply_power_w(time, data.real("i(vsupply)"), vdd,
+                                args.quiet_end)
+    gain_db, polarity, phase_deg = tone.tone_gain(
+        time, data.real("v(rfin)"), data.real("v(outp)"),
+        data.real("v(outn)"), args.tone, *args.window)
+    return [("power_mw", 1e3 * power), ("gain_db", gain_db),
+            ("polarity", polarity), ("phase_deg", phase_deg)]
+
+
+BENCHES = {
+    "sparams":  sparams,
+    "ac":       ac,
+    "noise":    noise_bench,
+    "psrr":     psrr,
+    "function": function,
+}
+
+
+# ---- Command line ----------------------------------------------------
+
+class _Parser(argparse.ArgumentParser):
+    """argparse that reports a usage error in one line."""
+
+    def error(self, message):
+        sys.stderr.write(f"{PROG}: {message}\n")
+        sys.exit(2)
+
+
+def _parser():
+    parser = _Parser(prog=PROG, description="Print a bench's figures.")
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    benches = parser.add_subparsers(dest="bench", required=True,
+                                    parser_class=_Parser)
+    for name in ("sparams", "ac", "psrr"):
+        benches.add_parser(name, parents=[common])
+    bench = benches.add_parser("noise", parents=[common])
+    bench.add_argument("--source-column", default="onoise_r.xsrc.rsource",
+                       help="noise column of the source resistor")
+    bench.add_argument("--deck", default="run.sp",
+                       help="deck as it ran, in the run folder")
+    bench.add_argument("--gate-net", default="xdut.vbcg",
+                       help="flattened net of the CG gates")
+    bench.add_argument("--input-net", default="rfin",
+                       help="flattened input net on the CG diffusions")
+    bench.add_argument("--schematic", default="build/xschem/cg_stage.spice",
+                       help="schematic netlist of the CG cell (relative: "
+                            "to the working folder, else the repository)")
+    bench.add_argument("--schematic-subckt", default="cg_stage",
+                       help="CG cell's subcircuit in the schematic")
+    bench.add_argument("--schematic-gate", default="vbcg",
+                       help="its port on the CG gates")
+    bench.add_argument("--schematic-input", default="rfin",
+                       help="its port on the CG input")
+    bench = benches.add_parser("function", parents=[common])
+    bench.add_argument("--tone", type=float, default=TONE_HZ,
+                       help="tone frequency in Hz")
+    bench.add_argument("--quiet-end", type=float, required=True,
+                       metavar="T1", help="end of the quiet start, s")
+    bench.add_argument("--window", type=float, nargs=2, required=True,
+                       metavar=("T2", "T3"), help="tone fit window, s")
+    bench.add_argument("--vdd", type=float,
+                       help="supply voltage (default $SIGNOFF_VDD)")
+    return parser
+
+
+def _format(name, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}")
+    return f"{name} = {value:.12g}"
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    try:
+        folder = args.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("no --dir and SIGNOFF_DIR is not set")
+        if not os.path.isdir(folder):
+            raise MeasureError(f"{folder}: run folder not found")
+        # Nothing is printed until every figure has been measured, so a
+        # failure leaves stdout empty.
+        lines = [_format(name, value)
+                 for name, value in BENCHES[args.bench](folder, args)]
+    except MeasureError as error:
+        sys.stderr.write(f"{PROG}: {error}\n")
+        return 1
+    except Exception as error:
+        sys.stderr.write(f"{PROG}: {type(error).__name__}: {error}\n")
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,402 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {----------------------------------------------------------------------
+bias.sch  --  Replica bias generator with RC filters
+----------------------------------------------------------------------} -700 -1150 0 0 0.3 0.3 {}
+T {Reference} -40 -920 0 0 0.4 0.4 {}
+T {Mirror} 520 -920 0 0 0.4 0.4 {}
+T {Cascode gate} 1080 -920 0 0 0.4 0.4 {}
+T {CS replica} 1640 -920 0 0 0.4 0.4 {}
+T {CG replica} 2200 -920 0 0 0.4 0.4 {}
+T {Sink replica} 2760 -920 0 0 0.4 0.4 {}
+T {takes the 100 uA reference, long L to match} 170 -710 0 0 0.25 0.25 {}
+T {reference diode, long L} 730 -810 0 0 0.25 0.25 {}
+T {100 uA from the PMOS diode, as MN0} 730 -710 0 0 0.25 0.25 {}
+T {100 uA into the generator} 1290 -810 0 0 0.25 0.25 {}
+T {6.4k sets the cascode margin} 1290 -710 0 0 0.25 0.25 {}
+T {cascode-gate diode} 1290 -610 0 0 0.25 0.25 {}
+T {33 fingers of MP0, CS replica current} 1850 -810 0 0 0.25 0.25 {}
+T {CS replica cascode} 1850 -710 0 0 0.25 0.25 {}
+T {CS replica, four CS fingers} 1850 -610 0 0 0.25 0.25 {}
+T {28 fingers of MP0, CG replica current} 2410 -810 0 0 0.25 0.25 {}
+T {CG replica cascode} 2410 -710 0 0 0.25 0.25 {}
+T {CG replica, four fingers of 24} 2410 -610 0 0 0.25 0.25 {}
+T {6x primary DC resistance, 24 ohm} 2410 -510 0 0 0.25 0.25 {}
+T {100 uA into the sink replica} 2970 -810 0 0 0.25 0.25 {}
+T {sink replica, 1/25 of sink} 2970 -710 0 0 0.25 0.25 {}
+T {Bias filters} -40 -340 0 0 0.4 0.4 {}
+T {61k, 0.8 MHz corner with CF} 130 -210 0 0 0.25 0.25 {}
+T {3.2 pF filter cap} 130 -110 0 0 0.25 0.25 {}
+T {61k, 0.8 MHz corner with CF} 690 -210 0 0 0.25 0.25 {}
+T {3.2 pF filter cap} 690 -110 0 0 0.25 0.25 {}
+T {61k, 0.8 MHz corner with CF} 1250 -210 0 0 0.25 0.25 {}
+T {3.2 pF filter cap} 1250 -110 0 0 0.25 0.25 {}
+T {61k, 0.8 MHz corner with CF} 1810 -210 0 0 0.25 0.25 {}
+T {3.2 pF filter cap} 1810 -110 0 0 0.25 0.25 {}
+N 20 -750 20 -730 {lab=iref}
+N -40 -700 -20 -700 {lab=iref}
+N 20 -670 20 -650 {lab=vss}
+N 20 -700 120 -700 {lab=vss}
+N -40 -750 -40 -700 {lab=iref}
+N -40 -750 20 -750 {lab=iref}
+N 580 -850 580 -830 {lab=vdd}
+N 520 -800 540 -800 {lab=np}
+N 580 -770 580 -750 {lab=np}
+N 580 -800 680 -800 {lab=vdd}
+N 520 -800 520 -750 {lab=np}
+N 520 -750 580 -750 {lab=np}
+N 580 -750 580 -730 {lab=np}
+N 520 -700 540 -700 {lab=iref}
+N 580 -670 580 -650 {lab=vss}
+N 580 -700 680 -700 {lab=vss}
+N 1140 -850 1140 -830 {lab=vdd}
+N 1080 -800 1100 -800 {lab=np}
+N 1140 -770 1140 -750 {lab=nbcas}
+N 1140 -800 1240 -800 {lab=vdd}
+N 1140 -750 1140 -730 {lab=nbcas}
+N 1140 -670 1140 -650 {lab=n5}
+N 1100 -700 1120 -700 {lab=vss}
+N 1140 -650 1140 -630 {lab=n5}
+N 1080 -600 1100 -600 {lab=n5}
+N 1140 -570 1140 -550 {lab=vss}
+N 1140 -600 1240 -600 {lab=vss}
+N 1080 -650 1080 -600 {lab=n5}
+N 1080 -650 1140 -650 {lab=n5}
+N 1700 -850 1700 -830 {lab=vdd}
+N 1640 -800 1660 -800 {lab=np}
+N 1700 -770 1700 -750 {lab=nbcs}
+N 1700 -800 1800 -800 {lab=vdd}
+N 1700 -750 1700 -730 {lab=nbcs}
+N 1640 -700 1660 -700 {lab=nbcas}
+N 1700 -670 1700 -650 {lab=n1}
+N 1700 -700 1800 -700 {lab=vss}
+N 1700 -650 1700 -630 {lab=n1}
+N 1640 -600 1660 -600 {lab=nbcs}
+N 1700 -570 1700 -550 {lab=vss}
+N 1700 -600 1800 -600 {lab=vss}
+N 2260 -850 2260 -830 {lab=vdd}
+N 2200 -800 2220 -800 {lab=np}
+N 2260 -770 2260 -750 {lab=nbcg}
+N 2260 -800 2360 -800 {lab=vdd}
+N 2260 -750 2260 -730 {lab=nbcg}
+N 2200 -700 2220 -700 {lab=nbcas}
+N 2260 -670 2260 -650 {lab=n7}
+N 2260 -700 2360 -700 {lab=vss}
+N 2260 -650 2260 -630 {lab=n7}
+N 2200 -600 2220 -600 {lab=nbcg}
+N 2260 -570 2260 -550 {lab=n8}
+N 2260 -600 2360 -600 {lab=vss}
+N 2260 -550 2260 -530 {lab=n8}
+N 2260 -470 2260 -450 {lab=vss}
+N 2220 -500 2240 -500 {lab=vss}
+N 2820 -850 2820 -830 {lab=vdd}
+N 2760 -800 2780 -800 {lab=np}
+N 2820 -770 2820 -750 {lab=nbsf}
+N 2820 -800 2920 -800 {lab=vdd}
+N 2820 -750 2820 -730 {lab=nbsf}
+N 2760 -700 2780 -700 {lab=nbsf}
+N 2820 -670 2820 -650 {lab=vss}
+N 2820 -700 2920 -700 {lab=vss}
+N 2760 -750 2760 -700 {lab=nbsf}
+N 2760 -750 2820 -750 {lab=nbsf}
+N 20 -250 20 -230 {lab=nbcg}
+N 20 -170 20 -150 {lab=vbcg}
+N -20 -200 0 -200 {lab=vss}
+N 20 -150 20 -130 {lab=vbcg}
+N 20 -70 20 -50 {lab=vss}
+N 580 -250 580 -230 {lab=nbcas}
+N 580 -170 580 -150 {lab=vbcas}
+N 540 -200 560 -200 {lab=vss}
+N 580 -150 580 -130 {lab=vbcas}
+N 580 -70 580 -50 {lab=vss}
+N 1140 -250 1140 -230 {lab=nbcs}
+N 1140 -170 1140 -150 {lab=vbcs}
+N 1100 -200 1120 -200 {lab=vss}
+N 1140 -150 1140 -130 {lab=vbcs}
+N 1140 -70 1140 -50 {lab=vss}
+N 1700 -250 1700 -230 {lab=nbsf}
+N 1700 -170 1700 -150 {lab=vbsf}
+N 1660 -200 1680 -200 {lab=vss}
+N 1700 -150 1700 -130 {lab=vbsf}
+N 1700 -70 1700 -50 {lab=vss}
+C {devices/ipin.sym} -580 -1010 0 0 {name=p1 lab=iref}
+C {devices/opin.sym} -580 -980 0 0 {name=p2 lab=vbcg}
+C {devices/opin.sym} -580 -950 0 0 {name=p3 lab=vbcas}
+C {devices/opin.sym} -580 -920 0 0 {name=p4 lab=vbcs}
+C {devices/opin.sym} -580 -890 0 0 {name=p5 lab=vbsf}
+C {devices/iopin.sym} -580 -860 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -580 -830 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MN0
+W=16
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -800 0 0 {name=MP0
+W=40
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -700 0 0 {name=MN3
+W=16
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -800 0 0 {name=MP2
+W=40
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1140 -700 2 1 {name=RC
+W=0.35
+L=5.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -600 0 0 {name=MN6
+W=8
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -800 0 0 {name=MP4
+W=165
+L=1
+nf=33
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -700 0 0 {name=MN2
+W=16
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -600 0 0 {name=MN1
+W=16
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -800 0 0 {name=MP1
+W=140
+L=1
+nf=28
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -700 0 0 {name=MN7
+W=12
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -600 0 0 {name=MN8
+W=12
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/res_generic_po.sym} 2260 -500 2 1 {name=RR
+W=5
+L=2.5
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -800 0 0 {name=MP3
+W=40
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -700 0 0 {name=MN9
+W=8
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 20 -200 2 1 {name=RF1
+W=0.35
+L=60
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -100 0 0 {name=CF1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 580 -200 2 1 {name=RF2
+W=0.35
+L=60
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -100 0 0 {name=CF2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1140 -200 2 1 {name=RF3
+W=0.35
+L=60
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -100 0 0 {name=CF3 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1700 -200 2 1 {name=RF4
+W=0.35
+L=60
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -100 0 0 {name=CF4 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -750 0 1 {name=p8 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 20 -650 0 1 {name=p9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 -700 0 1 {name=p10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 -850 0 1 {name=p11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 -750 0 1 {name=p12 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 680 -800 0 1 {name=p13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 -700 0 0 {name=p14 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 580 -650 0 1 {name=p15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 -700 0 1 {name=p16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 -850 0 1 {name=p17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 -800 0 0 {name=p18 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 1140 -750 0 1 {name=p19 sig_type=std_logic lab=nbcas}
+C {devices/lab_pin.sym} 1240 -800 0 1 {name=p20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 -650 0 1 {name=p21 sig_type=std_logic lab=n5}
+C {devices/lab_pin.sym} 1100 -700 0 0 {name=p22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 -550 0 1 {name=p23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 -600 0 1 {name=p24 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 -850 0 1 {name=p25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1640 -800 0 0 {name=p26 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 1700 -750 0 1 {name=p27 sig_type=std_logic lab=nbcs}
+C {devices/lab_pin.sym} 1800 -800 0 1 {name=p28 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1640 -700 0 0 {name=p29 sig_type=std_logic lab=nbcas}
+C {devices/lab_pin.sym} 1700 -650 0 1 {name=p30 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 1800 -700 0 1 {name=p31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1640 -600 0 0 {name=p32 sig_type=std_logic lab=nbcs}
+C {devices/lab_pin.sym} 1700 -550 0 1 {name=p33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 -600 0 1 {name=p34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2260 -850 0 1 {name=p35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2200 -800 0 0 {name=p36 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 2260 -750 0 1 {name=p37 sig_type=std_logic lab=nbcg}
+C {devices/lab_pin.sym} 2360 -800 0 1 {name=p38 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2200 -700 0 0 {name=p39 sig_type=std_logic lab=nbcas}
+C {devices/lab_pin.sym} 2260 -650 0 1 {name=p40 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 2360 -700 0 1 {name=p41 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2200 -600 0 0 {name=p42 sig_type=std_logic lab=nbcg}
+C {devices/lab_pin.sym} 2260 -550 0 1 {name=p43 sig_type=std_logic lab=n8}
+C {devices/lab_pin.sym} 2360 -600 0 1 {name=p44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2260 -450 0 1 {name=p45 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 -500 0 0 {name=p46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 -850 0 1 {name=p47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2760 -800 0 0 {name=p48 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 2820 -750 0 1 {name=p49 sig_type=std_logic lab=nbsf}
+C {devices/lab_pin.sym} 2920 -800 0 1 {name=p50 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2820 -650 0 1 {name=p51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2920 -700 0 1 {name=p52 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=p53 sig_type=std_logic lab=nbcg}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=p54 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=p55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=p56 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 -250 0 1 {name=p57 sig_type=std_logic lab=nbcas}
+C {devices/lab_pin.sym} 580 -150 0 1 {name=p58 sig_type=std_logic lab=vbcas}
+C {devices/lab_pin.sym} 540 -200 0 0 {name=p59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 -50 0 1 {name=p60 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 -250 0 1 {name=p61 sig_type=std_logic lab=nbcs}
+C {devices/lab_pin.sym} 1140 -150 0 1 {name=p62 sig_type=std_logic lab=vbcs}
+C {devices/lab_pin.sym} 1100 -200 0 0 {name=p63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 -50 0 1 {name=p64 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 -250 0 1 {name=p65 sig_type=std_logic lab=nbsf}
+C {devices/lab_pin.sym} 1700 -150 0 1 {name=p66 sig_type=std_logic lab=vbsf}
+C {devices/lab_pin.sym} 1660 -200 0 0 {name=p67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 -50 0 1 {name=p68 sig_type=std_logic lab=vss}
