@@ -12,9 +12,10 @@ XSCHEM_TCL  = set undo_type memory; set bespice_listen_port {}; set top_is_subck
 
 export PDK_ROOT
 
-.PHONY: netlist bench test clean
+.PHONY: netlist bench test crossings clean
 
-BENCHES = sparams ac noise psrr function
+BENCHES   = sparams ac noise psrr function
+CROSSINGS = ff_hot_low_vdd ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc
 
 netlist: $(CELLS:%=$(XSCHEM_OUT)/%.spice)
 
@@ -30,6 +31,14 @@ test: netlist
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run signoff/prance.toml
+
+# ---- Crossings, outside CI -------------------------------------------
+crossings: netlist
+	for corner in $(CROSSINGS); do \
+	    for bench in $(BENCHES); do \
+	        signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	    done; \
+	done
 
 # ---- Schematic netlists ----------------------------------------------
 # Runs started together (make -j) fail unless ~/.xschem exists and undo

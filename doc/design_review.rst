@@ -27,8 +27,11 @@ the fix and the run or test that covers it.
        the supply gain reached -17 to -19 dB against -20 dB, and the
        outputs were 0.9 dB and 14 degrees apart at 2.4 GHz.
      - high
-     - Time constants are matched (RCS Cn = RCG Cp) by MIM padding at
-       the CS output, to be resized on the extracted netlist.
+     - MIM padding at the CS output. The simulation then showed the
+       supply gain least with the CS node somewhat faster than the CG
+       node, so the padding is set on the psrr bench (design note
+       "Supply Rejection Against Matched Time Constants") and is to be
+       resized on the extracted netlist.
      - psrr.supply_gain_db at every corner; ac.phase_error_deg; the
        output node time constants printed by the ac bench
    * - R2
@@ -99,7 +102,7 @@ the fix and the run or test that covers it.
        300 K and 358 K.
      - pytest, simulated in ngspice at each temperature
    * - C1
-     - The outputs rest about 0.25 V apart in DC. A mixer connected
+     - The outputs rest 0.2 V to 0.3 V apart in DC. A mixer connected
        directly would chop that offset, and a purely capacitive bench
        load hides it.
      - medium

@@ -19,7 +19,7 @@ T {100 uA from the PMOS diode, as MN0} 730 -710 0 0 0.25 0.25 {}
 T {100 uA into the generator} 1290 -810 0 0 0.25 0.25 {}
 T {6.4k sets the cascode margin} 1290 -710 0 0 0.25 0.25 {}
 T {cascode-gate diode} 1290 -610 0 0 0.25 0.25 {}
-T {33 fingers of MP0, CS replica current} 1850 -810 0 0 0.25 0.25 {}
+T {39 fingers of MP0, CS replica current} 1850 -810 0 0 0.25 0.25 {}
 T {CS replica cascode} 1850 -710 0 0 0.25 0.25 {}
 T {CS replica, four CS fingers} 1850 -610 0 0 0.25 0.25 {}
 T {28 fingers of MP0, CG replica current} 2410 -810 0 0 0.25 0.25 {}
@@ -202,9 +202,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 -800 0 0 {name=MP4
-W=165
+W=195
 L=1
-nf=33
+nf=39
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -9,7 +9,7 @@ cg_stage.sch  --  Common-gate stage with cascode and load
 ----------------------------------------------------------------------} -700 -900 0 0 0.3 0.3 {}
 T {RCG 280 ohm, five 1.4k units} 0 -720 0 0 0.25 0.25 {}
 T {cascode, same size as CG} 510 -430 0 0 0.25 0.25 {}
-T {gm+gmb 21 mS matches 50 ohm} 510 -330 0 0 0.25 0.25 {}
+T {gm+gmb 22 mS matches 50 ohm} 510 -330 0 0 0.25 0.25 {}
 T {cascode gate AC ground} -150 -480 0 0 0.25 0.25 {}
 T {CG gate AC ground, 1.8 pF} -150 -330 0 0 0.25 0.25 {}
 N 0 -650 0 -630 {lab=vdd}

@@ -7,12 +7,12 @@ E {}
 T {----------------------------------------------------------------------
 cs_stage.sch  --  Common-source stage with cascode and load
 ----------------------------------------------------------------------} -700 -900 0 0 0.3 0.3 {}
-T {RCS 116 ohm for output balance} 0 -720 0 0 0.25 0.25 {}
+T {RCS 13 units, 107 ohm, for output balance} 0 -720 0 0 0.25 0.25 {}
 T {cascode, same size as CS} 870 -430 0 0 0.25 0.25 {}
-T {gm 25 mS at 2.5 mA} 870 -330 0 0 0.25 0.25 {}
+T {gm 28 mS at 3 mA} 870 -330 0 0 0.25 0.25 {}
 T {2 pF coupling, well above CS input} 110 -330 0 0 0.25 0.25 {}
 T {gate bias feed, 10.9k} 110 -160 0 0 0.25 0.25 {}
-T {padding, RCS*Cn = RCG*Cp} 1370 -430 0 0 0.25 0.25 {}
+T {padding, set for supply rejection} 1370 -430 0 0 0.25 0.25 {}
 T {cascode gate AC ground} 1370 -280 0 0 0.25 0.25 {}
 N 0 -650 0 -630 {lab=vdd}
 N 0 -570 0 -550 {lab=outcs}
@@ -48,8 +48,13 @@ N 1800 -650 1800 -630 {lab=vdd}
 N 1800 -570 1800 -550 {lab=outcs}
 N 1760 -600 1780 -600 {lab=vss}
 N 1980 -650 1980 -630 {lab=vdd}
+N 2160 -650 2160 -630 {lab=vdd}
+N 2160 -570 2160 -550 {lab=outcs}
+N 1980 -650 2160 -650 {lab=vdd}
+N 1980 -550 2160 -550 {lab=outcs}
 N 1980 -570 1980 -550 {lab=outcs}
 N 1940 -600 1960 -600 {lab=vss}
+N 2120 -600 2140 -600 {lab=vss}
 N 0 -650 180 -650 {lab=vdd}
 N 0 -550 180 -550 {lab=outcs}
 N 180 -650 360 -650 {lab=vdd}
@@ -168,6 +173,12 @@ L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2160 -600 2 1 {name=R14
+W=2.85
+L=11
+model=res_high_po
+spiceprefix=X
+mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -420 0 0 {name=M2
 W=100
 L=0.15
@@ -215,6 +226,7 @@ C {devices/lab_pin.sym} 1400 -600 0 0 {name=p15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=p16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1760 -600 0 0 {name=p17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 -600 0 0 {name=p18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 -600 0 0 {name=p36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 -650 0 0 {name=p19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 -550 0 1 {name=p20 sig_type=std_logic lab=outcs}
 C {devices/lab_pin.sym} 660 -420 0 0 {name=p21 sig_type=std_logic lab=vbcas}

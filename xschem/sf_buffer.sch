@@ -8,7 +8,7 @@ T {----------------------------------------------------------------------
 sf_buffer.sch  --  Source-follower output buffer
 ----------------------------------------------------------------------} -700 -800 0 0 0.3 0.3 {}
 T {own deep n-well, LVT for headroom} 170 -430 0 0 0.25 0.25 {}
-T {2.5 mA sink, saturated at 0.13 V} 170 -330 0 0 0.25 0.25 {}
+T {2.4 mA sink, saturated at ss_hot} 170 -330 0 0 0.25 0.25 {}
 T {p-well to DNW, area from the well} 710 -430 0 0 0.25 0.25 {}
 T {sink gate AC ground} -290 -330 0 0 0.25 0.25 {}
 N 20 -470 20 -450 {lab=vdd}

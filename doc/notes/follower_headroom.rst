@@ -21,5 +21,6 @@ Fix
 
 The followers are nfet_01v8_lvt (threshold near 0.55 V) in their own
 isolated p-wells with the body tied to the source, and the sink is
-200 um wide at L = 0.5 um. The outp level is 0.38 V at ss_hot, its
-lowest corner.
+200 um wide at L = 0.5 um. The outp level is 0.31 V at ss_hot, its
+lowest corner (ac bench in signoff run), and the own row output_dc
+holds it above 0.25 V.

@@ -24,6 +24,8 @@ Fix
 ===
 
 The padding stays at 50 fF (5 um by 5 um MIM), chosen on the psrr and
-ac benches rather than on equal time constants. Both time constants are
+ac benches rather than on equal time constants. With the final RCS of
+13 units the nodes read 32.8 ps and 22.1 ps at typical, and the supply
+gain is -33.9 dB there (signoff run). Both time constants are
 printed at every corner so that the layout can be padded against the
 same figures once extracted.
