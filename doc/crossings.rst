@@ -1,6 +1,6 @@
-=========================
+============================
 Prance LNA: Corner Crossings
-=========================
+============================
 
 1. Runs
 =======

@@ -1,25 +1,25 @@
-=====================================
+========================================
 Input Resonance Below the Band at 4.5 nH
-=====================================
+========================================
 
-Seen
-====
+1. Seen
+=======
 
 With the planned LP of 4.5 nH the input resonated near 1.75 GHz, and
 S11 rose to -7.3 dB at 2.8 GHz at typical, with the aux pad in place
 (exploratory ngspice runs of the first cut, outside signoff). At 4 nH
 it was still -8.1 dB.
 
-Cause
-=====
+2. Cause
+========
 
 The planned input capacitance of about 1.1 pF left out most of what
 the CS side reflects through the step-up. The aux pad (150 fF) and the
 CS input, multiplied by the square of a step-up of 2.2, add about
 1 pF at rfin, so the input carries about 1.6 pF in all.
 
-Fix
-===
+3. Fix
+======
 
 LP is 2.75 nH (benches/models/autotransformer.spice), which centres the
 match in the band with the aux pad in place. Its DC resistance at Q = 10

@@ -1,9 +1,9 @@
-=========================================
+===============================================
 Supply Rejection Against Matched Time Constants
-=========================================
+===============================================
 
-Seen
-====
+1. Seen
+=======
 
 The ac bench prints each output node's own time constant at 2.4 GHz.
 With 50 fF of padding at the CS output the nodes read 32.8 ps (CG) and
@@ -12,16 +12,16 @@ With 50 fF of padding at the CS output the nodes read 32.8 ps (CG) and
 -28.9 dB and the imbalance grew by 0.46 dB (signoff sim of the ac and
 psrr benches at tt).
 
-Cause
-=====
+2. Cause
+========
 
 The supply reaches the two outputs through more than the load
 resistors. The cascodes, the followers' drains and the bias lines carry
 it too, and not equally on the two sides, so the differential supply
 gain is least with the CS node somewhat faster than the CG node.
 
-Fix
-===
+3. Fix
+======
 
 The padding stays at 50 fF (5 um by 5 um MIM), chosen on the psrr and
 ac benches rather than on equal time constants. With the final RCS of

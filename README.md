@@ -99,6 +99,8 @@ registries here, so none was replaced.
 
 ## 5. Repository
 
+The repository is laid out as below.
+
 | Path | Contents |
 |---|---|
 | xschem/ | Leaf schematics and symbols (cg_stage, cs_stage, sf_buffer, bias), xschemrc |
