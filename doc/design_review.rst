@@ -40,7 +40,7 @@ the fix and the run or test that covers it.
        signal currents of the two stages also drop on the supply
        impedance at 2.4 GHz and unbalance the outputs.
      - high
-     - 120 pF of MOS and MIM decoupling in ten sections, each behind
+     - 113 pF of MOS and MIM decoupling in ten sections, each behind
        25 ohm of poly, in the top cell.
      - psrr with 100 points a decade; the imbalance row with 10
        mismatch samples at every corner

@@ -14,9 +14,11 @@ xsfn   outcs outn  vbsf  vdd   vss      sf_buffer
 xbias  iref  vbcg  vbcas vbcs  vbsf vdd vss  bias
 
 * ---- Supply decoupling -----------------------------------------------
-* Ten damped sections, 12 pF each with 25 ohm in series, so the bank
-* is 120 pF behind 2.5 ohm. The damping holds the bond-wire resonance
-* near 0.4 GHz to a low peak and keeps Re(Zvdd) near 2.5 ohm at 2.4 GHz.
+* Ten damped sections, 11 pF each with 25 ohm in series, so the bank
+* is 113 pF behind 2.5 ohm. The damping holds the bond-wire resonance
+* near 0.4 GHz to a low peak. At 2.4 GHz the channel's capacitance to
+* the substrate bypasses part of the damping, and the bank reads
+* 1.5 ohm - j1.1 ohm.
 xdecap1   vdd vss  decap_section
 xdecap2   vdd vss  decap_section
 xdecap3   vdd vss  decap_section
