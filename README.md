@@ -29,6 +29,11 @@ with estimated wire loads. The core is not drawn yet, and the model and
 the datasheet are not written yet. What is not built or not met is listed
 in `signoff/pending`, which CI prints.
 
+The amplifier has no feedback loop and the bias network is fed forward
+from iref with no self-biased loop, so there is no loop stability or
+start-up state to show. The stability factor K covers the whole
+amplifier from 0.1 to 10 GHz.
+
 ## 2. Results at typical
 
 The figures below are from `signoff run signoff/prance.toml` on this
