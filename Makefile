@@ -12,28 +12,30 @@ XSCHEM_TCL  = set undo_type memory; set bespice_listen_port {}; set top_is_subck
 
 export PDK_ROOT
 
-.PHONY: netlist bench test crossings clean
+.PHONY: netlist layout bench test crossings clean
 
 BENCHES   = sparams ac noise psrr function
 CROSSINGS = ff_hot_low_vdd ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc
 
-netlist: $(CELLS:%=$(XSCHEM_OUT)/%.spice)
+CORE_NETLIST = build/netlist/prance_lna.spice
+
+netlist: $(CORE_NETLIST)
 
 # ---- Benches at typical ----------------------------------------------
-bench: netlist
+bench: netlist layout
 	for bench in $(BENCHES); do \
 	    signoff sim signoff/prance.toml $$bench --corner tt || exit 1; \
 	done
 
 # ---- Tests and sign-off ----------------------------------------------
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run signoff/prance.toml
 
 # ---- Crossings, outside CI -------------------------------------------
-crossings: netlist
+crossings: netlist layout
 	for corner in $(CROSSINGS); do \
 	    for bench in $(BENCHES); do \
 	        signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
@@ -50,6 +52,24 @@ $(XSCHEM_OUT)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	mkdir -p $(XSCHEM_OUT) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
 	    --tcl '$(XSCHEM_TCL)' -o $(XSCHEM_OUT) -N $*.spice $<
+
+# ---- Layout ----------------------------------------------------------
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/prance_lna.gds
+
+build/gds/prance_lna.gds: layout/prance_lna.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/prance_lna.tcl \
+	    > build/gds/magic.log 2>&1 || { tail -20 build/gds/magic.log; exit 1; }
+	test -s $@
+
+# ---- Core netlist ----------------------------------------------------
+# The leaves and the top cell in one file, for LVS and for the schematic
+# runs of the benches.
+$(CORE_NETLIST): $(CELLS:%=$(XSCHEM_OUT)/%.spice) netlist/prance_lna.spice
+	mkdir -p $(dir $@)
+	cat $^ > $@
 
 clean:
 	rm -rf build

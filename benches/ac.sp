@@ -26,14 +26,6 @@ echo "icg_ma = $&icg_ma"
 echo "outp_dc_v = $&outp_dc_v"
 echo "outn_dc_v = $&outn_dc_v"
 
-* ---- CG transconductance ---------------------------------------------
-* The device probes hold on the schematic netlist only, because
-* extraction renumbers devices.
-let cg_gm_ms  = 1000*@m.xdut.xcg.xm1.msky130_fd_pr__nfet_01v8[gm]
-let cg_gmb_ms = 1000*@m.xdut.xcg.xm1.msky130_fd_pr__nfet_01v8[gmbs]
-echo "cg_gm_ms = $&cg_gm_ms"
-echo "cg_gmb_ms = $&cg_gmb_ms"
-
 * ---- Band sweep ------------------------------------------------------
 ac lin 9 2.0g 2.8g
 wrdata ac.txt v(rfin) v(aux) v(outp) v(outn)

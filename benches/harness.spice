@@ -2,7 +2,8 @@
 * harness.spice  --  the amplifier in its bench environment
 * ----------------------------------------------------------------------
 * Every deck includes this and adds its own external supply source vext
-* and its own drive at ant.
+* and its own drive at ant. The core prance_lna comes from signoff, as
+* its extracted netlist or, with --schematic, build/netlist/prance_lna.spice.
 
 .include benches/models/source.spice
 .include benches/models/pad.spice
@@ -10,7 +11,7 @@
 .include benches/models/mixer.spice
 .include benches/models/supply.spice
 .include benches/models/reference.spice
-.include netlist/prance_lna.spice
+.include benches/models/pwell.spice
 
 xsupply   vext vdd  supply_feed
 xref      vext iref reference
@@ -21,3 +22,5 @@ xat       rfin aux  autotransformer
 xdut      rfin aux outp outn iref vdd 0 prance_lna
 xmixp     outp      mixer_input
 xmixn     outn      mixer_input
+xwellp    outp vdd  follower_pwell
+xwelln    outn vdd  follower_pwell

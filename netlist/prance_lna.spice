@@ -30,16 +30,6 @@ xdecap8   vdd vss  decap_section
 xdecap9   vdd vss  decap_section
 xdecap10  vdd vss  decap_section
 
-* ---- Estimated wire loads --------------------------------------------
-* Estimates for the routing between blocks, removed once the core is
-* drawn and extracted.
-cwire_rfin   rfin  vss  30f
-cwire_aux    aux   vss  30f
-cwire_outcg  outcg vss  15f
-cwire_outcs  outcs vss  15f
-cwire_outp   outp  vss  25f
-cwire_outn   outn  vss  25f
-
 .ends prance_lna
 
 * ----------------------------------------------------------------------

@@ -313,6 +313,14 @@ def _expand(netlist, instances, prefix, nets, factors, stack, devices):
 
 # ---- CG devices ------------------------------------------------------
 
+def mosfet_terminals(device):
+    """Drain, gate and source nets of a kit MOSFET instance."""
+    if len(device.nets) < 3:
+        raise MeasureError(f"{device.where}: {device.path} has "
+                           f"{len(device.nets)} pins, a MOSFET has 4")
+    return device.nets[:3]
+
+
 def find_cg_devices(devices, gate_net, input_net):
     """Kit NMOS devices with the gate (pin 2) on gate_net and input_net
     on the drain (pin 1) or the source (pin 3).
@@ -325,10 +333,7 @@ def find_cg_devices(devices, gate_net, input_net):
     for device in devices:
         if not is_kit_nmos(device.cell):
             continue
-        if len(device.nets) < 3:
-            raise MeasureError(f"{device.where}: {device.path} has "
-                               f"{len(device.nets)} pins, a MOSFET has 4")
-        drain, gate, source = device.nets[:3]
+        drain, gate, source = mosfet_terminals(device)
         if gate == gate_net and input_net in (drain, source):
             found.append(device)
     return found

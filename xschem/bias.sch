@@ -17,7 +17,7 @@ T {takes the 100 uA reference, long L to match} 170 -710 0 0 0.25 0.25 {}
 T {reference diode, long L} 730 -810 0 0 0.25 0.25 {}
 T {100 uA from the PMOS diode, as MN0} 730 -710 0 0 0.25 0.25 {}
 T {100 uA into the generator} 1290 -810 0 0 0.25 0.25 {}
-T {6.4k sets the cascode margin} 1290 -710 0 0 0.25 0.25 {}
+T {about 4k, sets the cascode margin} 1290 -710 0 0 0.25 0.25 {}
 T {cascode-gate diode} 1290 -610 0 0 0.25 0.25 {}
 T {39 fingers of MP0, CS replica current} 1850 -810 0 0 0.25 0.25 {}
 T {CS replica cascode} 1850 -710 0 0 0.25 0.25 {}
@@ -29,14 +29,14 @@ T {6x primary DC resistance, 24 ohm} 2410 -510 0 0 0.25 0.25 {}
 T {100 uA into the sink replica} 2970 -810 0 0 0.25 0.25 {}
 T {sink replica, 1/25 of sink} 2970 -710 0 0 0.25 0.25 {}
 T {Bias filters} -40 -340 0 0 0.4 0.4 {}
-T {61k, 0.8 MHz corner with CF} 130 -210 0 0 0.25 0.25 {}
-T {3.2 pF filter cap} 130 -110 0 0 0.25 0.25 {}
-T {61k, 0.8 MHz corner with CF} 690 -210 0 0 0.25 0.25 {}
-T {3.2 pF filter cap} 690 -110 0 0 0.25 0.25 {}
-T {61k, 0.8 MHz corner with CF} 1250 -210 0 0 0.25 0.25 {}
-T {3.2 pF filter cap} 1250 -110 0 0 0.25 0.25 {}
-T {61k, 0.8 MHz corner with CF} 1810 -210 0 0 0.25 0.25 {}
-T {3.2 pF filter cap} 1810 -110 0 0 0.25 0.25 {}
+T {100k, 0.9 MHz corner with CF} 130 -210 0 0 0.25 0.25 {}
+T {1.8 pF filter cap} 130 -110 0 0 0.25 0.25 {}
+T {100k, 0.9 MHz corner with CF} 690 -210 0 0 0.25 0.25 {}
+T {1.8 pF filter cap} 690 -110 0 0 0.25 0.25 {}
+T {100k, 0.9 MHz corner with CF} 1250 -210 0 0 0.25 0.25 {}
+T {1.8 pF filter cap} 1250 -110 0 0 0.25 0.25 {}
+T {100k, 0.9 MHz corner with CF} 1810 -210 0 0 0.25 0.25 {}
+T {1.8 pF filter cap} 1810 -110 0 0 0.25 0.25 {}
 N 20 -750 20 -730 {lab=iref}
 N -40 -700 -20 -700 {lab=iref}
 N 20 -670 20 -650 {lab=vss}
@@ -184,7 +184,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1140 -700 2 1 {name=RC
 W=0.35
-L=5.5
+L=4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -313,32 +313,32 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 20 -200 2 1 {name=RF1
 W=0.35
-L=60
+L=110
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -100 0 0 {name=CF1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -100 0 0 {name=CF1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 580 -200 2 1 {name=RF2
 W=0.35
-L=60
+L=110
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -100 0 0 {name=CF2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -100 0 0 {name=CF2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1140 -200 2 1 {name=RF3
 W=0.35
-L=60
+L=110
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -100 0 0 {name=CF3 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -100 0 0 {name=CF3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1700 -200 2 1 {name=RF4
 W=0.35
-L=60
+L=110
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -100 0 0 {name=CF4 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -100 0 0 {name=CF4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -750 0 1 {name=p8 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 20 -650 0 1 {name=p9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -700 0 1 {name=p10 sig_type=std_logic lab=vss}

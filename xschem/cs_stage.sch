@@ -10,9 +10,9 @@ cs_stage.sch  --  Common-source stage with cascode and load
 T {RCS 13 units, 107 ohm, for output balance} 0 -720 0 0 0.25 0.25 {}
 T {cascode, same size as CS} 870 -430 0 0 0.25 0.25 {}
 T {gm 28 mS at 3 mA} 870 -330 0 0 0.25 0.25 {}
-T {2 pF coupling, well above CS input} 110 -330 0 0 0.25 0.25 {}
+T {1.8 pF coupling, bottom plate on aux} 110 -330 0 0 0.25 0.25 {}
 T {gate bias feed, 10.9k} 110 -160 0 0 0.25 0.25 {}
-T {padding, set for supply rejection} 1370 -430 0 0 0.25 0.25 {}
+T {padding, set on the extracted core} 1370 -430 0 0 0.25 0.25 {}
 T {cascode gate AC ground} 1370 -280 0 0 0.25 0.25 {}
 N 0 -650 0 -630 {lab=vdd}
 N 0 -570 0 -550 {lab=outcs}
@@ -86,8 +86,8 @@ N 720 -370 720 -350 {lab=ncs}
 N 660 -320 680 -320 {lab=ng}
 N 720 -290 720 -270 {lab=vss}
 N 720 -320 820 -320 {lab=vss}
-N 0 -370 0 -350 {lab=aux}
-N 0 -290 0 -270 {lab=ng}
+N 0 -370 0 -350 {lab=ng}
+N 0 -290 0 -270 {lab=aux}
 N 0 -200 0 -180 {lab=vbcs}
 N 0 -120 0 -100 {lab=ng}
 N -40 -150 -20 -150 {lab=vss}
@@ -205,14 +205,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -320 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -320 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 0 -150 2 1 {name=R1
 W=0.35
 L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -420 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -420 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -270 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -40 -600 0 0 {name=p7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 140 -600 0 0 {name=p8 sig_type=std_logic lab=vss}
@@ -235,8 +235,8 @@ C {devices/lab_pin.sym} 820 -420 0 1 {name=p23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 -320 0 0 {name=p24 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=p25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -320 0 1 {name=p26 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 0 -370 0 1 {name=p27 sig_type=std_logic lab=aux}
-C {devices/lab_pin.sym} 0 -270 0 1 {name=p28 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 0 -370 0 1 {name=p27 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 0 -270 0 1 {name=p28 sig_type=std_logic lab=aux}
 C {devices/lab_pin.sym} 0 -200 0 1 {name=p29 sig_type=std_logic lab=vbcs}
 C {devices/lab_pin.sym} 0 -100 0 1 {name=p30 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} -40 -150 0 0 {name=p31 sig_type=std_logic lab=vss}

@@ -8,8 +8,7 @@ T {----------------------------------------------------------------------
 sf_buffer.sch  --  Source-follower output buffer
 ----------------------------------------------------------------------} -700 -800 0 0 0.3 0.3 {}
 T {own deep n-well, LVT for headroom} 170 -430 0 0 0.25 0.25 {}
-T {2.4 mA sink, saturated at ss_hot} 170 -330 0 0 0.25 0.25 {}
-T {p-well to DNW, area from the well} 710 -430 0 0 0.25 0.25 {}
+T {2.4 mA sink, 8 um fingers as its replica} 170 -330 0 0 0.25 0.25 {}
 T {sink gate AC ground} -290 -330 0 0 0.25 0.25 {}
 N 20 -470 20 -450 {lab=vdd}
 N -40 -420 -20 -420 {lab=in}
@@ -19,8 +18,6 @@ N 20 -370 20 -350 {lab=out}
 N -40 -320 -20 -320 {lab=vbsf}
 N 20 -290 20 -270 {lab=vss}
 N 20 -320 120 -320 {lab=vss}
-N 600 -470 600 -450 {lab=vdd}
-N 600 -390 600 -370 {lab=out}
 N -400 -370 -400 -350 {lab=vbsf}
 N -400 -290 -400 -270 {lab=vss}
 C {devices/ipin.sym} -580 -660 0 0 {name=p1 lab=in}
@@ -44,7 +41,7 @@ spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=M2
 W=200
 L=0.5
-nf=10
+nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -54,11 +51,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/diode.sym} 600 -420 0 0 {name=D1
-model=diode_pw2nd_05v5
-area=300
-perim=70
-spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -320 0 0 {name=C1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=p6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -40 -420 0 0 {name=p7 sig_type=std_logic lab=in}
@@ -67,7 +59,5 @@ C {devices/lab_pin.sym} 120 -420 0 1 {name=p9 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -40 -320 0 0 {name=p10 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=p11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -320 0 1 {name=p12 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 -470 0 1 {name=p13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 600 -370 0 1 {name=p14 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -400 -370 0 1 {name=p15 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} -400 -270 0 1 {name=p16 sig_type=std_logic lab=vss}

@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------
 * pad.spice  --  bond pad and ESD capacitance
 * ----------------------------------------------------------------------
-* Placed at rfin and at aux, since the autotransformer is off the drawn
-* core and both of its taps leave through a pad.
+* Placed at rfin, the antenna pad. The same 150 fF is kept at aux for
+* the transformer's terminal and the tap wire, because the CS gain was
+* set with it in place.
 
 .subckt pad node
 cpad node 0 150f
