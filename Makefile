@@ -12,9 +12,11 @@ XSCHEM_TCL  = set undo_type memory; set bespice_listen_port {}; set top_is_subck
 
 export PDK_ROOT
 
-.PHONY: netlist layout bench test crossings clean
+.PHONY: netlist layout layout-png bench test crossings off-die clean
 
-BENCHES   = sparams ac noise psrr function
+BENCHES   = sparams ac noise psrr function headroom
+CONFIGS   = signoff/prance_core.toml signoff/prance.toml
+CORNERS   = tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS = ff_hot_low_vdd ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc
 
 CORE_NETLIST = build/netlist/prance_lna.spice
@@ -32,13 +34,28 @@ test: netlist layout
 	python3 -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	signoff run signoff/prance.toml
+	status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # ---- Crossings, outside CI -------------------------------------------
 crossings: netlist layout
 	for corner in $(CROSSINGS); do \
 	    for bench in $(BENCHES); do \
 	        signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	    done; \
+	done
+
+# ---- Off-die transformer, outside CI ----------------------------------
+# The match and the balance with 1 nH of bond wire in each tap, at every
+# corner.
+off-die: netlist layout
+	for corner in $(CORNERS); do \
+	    for bench in sparams ac; do \
+	        signoff sim signoff/prance.toml $$bench --corner $$corner \
+	            --at tap_henry=1n || exit 1; \
 	    done; \
 	done
 
@@ -63,6 +80,13 @@ build/gds/prance_lna.gds: layout/prance_lna.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/prance_lna.tcl \
 	    > build/gds/magic.log 2>&1 || { tail -20 build/gds/magic.log; exit 1; }
 	test -s $@
+
+# The committed picture doc/img/prance_lna_layout.png comes from here.
+PYTHON_EXE ?= python3
+
+layout-png: build/gds/prance_lna.gds
+	mkdir -p doc/img
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/img/prance_lna_layout.png
 
 # ---- Core netlist ----------------------------------------------------
 # The leaves and the top cell in one file, for LVS and for the schematic

@@ -8,8 +8,8 @@ Prance LNA: Corner Crossings
 The specification's ranges allow corners that the five signed-off ones do
 not visit. Each bench was run once at the four crossings below with
 ``make crossings`` (runs/crossings.toml, which adds these corners to the
-sign-off configuration), on the schematic netlists with estimated wire
-loads and without mismatch. The crossings are not part of CI.
+sign-off configuration), on the extracted core and without mismatch.
+The crossings are not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -44,12 +44,13 @@ loads and without mismatch. The crossings are not part of CI.
 ==========
 
 The figures from that run are given below, each for the bench that makes
-it. Every binding row is met at every crossing. The stretch noise figure
-of 4.0 dB is missed at ff_hot_low_vdd and ss_hot_low_rc, which are not
-signed-off corners, and ss_hot_low_rc gives the lowest gain (the slow
-crossing with low passives that the design review named). The power
-limit is set at typical, and the 21.3 mW at ff_cold_high_rc is recorded
-only.
+it. Every binding row and every own row is met at every crossing. The
+stretch noise figure of 4.0 dB is missed at ff_hot_low_vdd (4.16 dB) and
+ss_hot_low_rc (4.42 dB), which are not signed-off corners, and
+ss_hot_low_rc gives the lowest gain and the least saturation margin (the
+slow crossing with low passives that the design review named). The
+power limit is set at typical, and the 21.4 mW at ff_cold_high_rc is
+recorded only.
 
 .. list-table::
    :header-rows: 1
@@ -60,56 +61,66 @@ only.
      - ss_hot_low_rc
      - ff_cold_high_rc
    * - S11 worst, dB
-     - -12.2
-     - -12.1
-     - -12.2
-     - -11.5
+     - -11.4
+     - -11.3
+     - -11.2
+     - -10.9
    * - Gain, dB
-     - 17.5
-     - 18.7
      - 17.3
-     - 21.5
+     - 18.4
+     - 16.9
+     - 21.0
    * - Noise figure, dB
-     - 4.05
-     - 2.73
-     - 4.22
-     - 2.22
+     - 4.16
+     - 2.81
+     - 4.42
+     - 2.27
    * - Imbalance, dB
-     - 0.50
-     - 0.47
-     - 0.10
-     - 0.15
+     - 0.57
+     - 0.60
+     - 0.33
+     - 0.12
+   * - Phase error, degrees
+     - 3.0
+     - 2.5
+     - 3.4
+     - 2.0
    * - Supply gain worst, dB
-     - -36.3
-     - -31.4
-     - -31.3
-     - -37.0
+     - -36.2
+     - -32.7
+     - -31.1
+     - -30.5
    * - Power, mW
-     - 19.1
-     - 18.5
-     - 18.9
-     - 21.3
-   * - Tone gain, dB
-     - 17.5
+     - 19.2
+     - 18.3
      - 18.7
-     - 17.2
      - 21.4
+   * - Tone gain, dB
+     - 17.3
+     - 18.4
+     - 16.9
+     - 21.0
    * - Rollett K least
-     - 268
-     - 377
-     - 414
-     - 164
+     - 279
+     - 343
+     - 337
+     - 193
    * - CG current, mA
-     - 2.05
-     - 1.99
-     - 2.05
-     - 2.08
+     - 2.07
+     - 1.98
+     - 2.04
+     - 2.10
    * - outp rest level, V
      - 0.61
+     - 0.49
      - 0.48
-     - 0.47
      - 0.63
+   * - Saturation margin, mV
+     - 124
+     - 127
+     - 89
+     - 273
 
-The crossings were not run under mismatch, on an extracted netlist or
-with block benches, which do not exist yet. They are to be run again on
-the extracted core before the corners are closed.
+The crossings were not run under mismatch. The first run of the
+crossings, on the schematic with estimated wire loads, met every binding
+row as well.

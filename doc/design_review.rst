@@ -32,8 +32,10 @@ the fix and the run or test that covers it.
        node, so the padding is set on the psrr bench (design note
        "Supply Rejection Against Matched Time Constants") and is to be
        resized on the extracted netlist.
-     - psrr.supply_gain_db at every corner; ac.phase_error_deg; the
-       output node time constants printed by the ac bench
+     - psrr.supply_gain_db at every corner, extracted; ac.phase_error_deg
+       and both output time constants printed by the ac bench, extracted
+       (padding set again on the extraction, design note "Supply
+       Rejection Against Matched Time Constants")
    * - R2
      - A 20 pF decoupling bank resonated with the 1.5 nH bond wire at
        0.92 GHz, inside the supply-gain band, with a 32 dB peak. The
@@ -42,8 +44,8 @@ the fix and the run or test that covers it.
      - high
      - 113 pF of MOS and MIM decoupling in ten sections, each behind
        25 ohm of poly, in the top cell.
-     - psrr with 100 points a decade; the imbalance row with 10
-       mismatch samples at every corner
+     - psrr with 100 points a decade, extracted; the imbalance row with
+       10 mismatch samples at every corner, extracted
    * - R3
      - The CS input sits behind the leakage inductance of the
        secondary, so the loaded step-up is 2.1 to 2.3, not 1.8, and a
@@ -51,31 +53,32 @@ the fix and the run or test that covers it.
      - high
      - The CS gain is set from the loaded step-up, which the ac bench
        prints.
-     - ac.aux_gain (own row aux_step_up) and ac.imbalance_db
+     - ac.aux_gain (own row aux_step_up) and ac.imbalance_db, extracted
    * - R4
      - The CG input conductance is gm + gmb, so a CS gain set from gm
        alone misses canceling and balance by 0.7 to 1.6 dB.
      - high
      - The CG device is sized on gm + gmb, and the CS gain is set for
        balance at 2.4 GHz.
-     - ac bench prints the CG gm and gmbs; ac.imbalance_db and
-       noise.cg_share_pct at tt
+     - the headroom bench prints the CG gm and gmbs of the devices found
+       by their nets, extracted; ac.imbalance_db and noise.cg_share_pct
+       at tt, extracted
    * - R5
      - Followers with body effect give 0.74 to 0.77 into the mixer,
        and the gain fell to 14.5 to 16 dB at ss_hot with low poly
        resistance, against 15 dB.
      - high
      - Followers in isolated p-wells with the body tied to the source.
-     - ac.gain_db at every corner; the slow crossing with low passives
-       (listed until run)
+     - ac.gain_db at every corner, extracted; the slow crossings with low
+       passives, extracted (record "Prance LNA: Corner Crossings")
    * - R6
      - The noise budget left out the secondary winding loss, the
        primary loss coupled through M and the follower sinks, so a
        model built on it read 0.6 dB low at ss_hot.
      - high
      - All three terms are in the budget and must be in the model.
-     - noise per-device contributions at every corner; model.nf_error_db
-       (listed until the model is built)
+     - noise per-device contributions at every corner, extracted;
+       model.nf_error_db (listed until the model is built)
    * - R7
      - LP = 8 nH resonated the input near 1.7 GHz, and S11 at 2.8 GHz
        was -8.6 dB at ss_hot. A replica resistor sized for that LP set
@@ -83,7 +86,8 @@ the fix and the run or test that covers it.
      - medium
      - LP is chosen from the real input capacitance, and the replica
        resistor follows the chosen LP.
-     - sparams.s11_max_db at every corner; ac.icg_ma (own row cg_current)
+     - sparams.s11_max_db at every corner, extracted; ac.icg_ma (own row
+       cg_current), extracted
    * - R8
      - Finding the CG device by its source on rfin misses about half of
        the fingers after extraction, so a true 14% share reads 7%.
@@ -92,7 +96,8 @@ the fix and the run or test that covers it.
        diffusion is taken, and the total width must equal the
        schematic's.
      - pytest on a netlist with split and swapped fingers; cg_share on
-       the extracted netlist (listed until drawn)
+       the extracted netlist at tt, whose width check passes against the
+       schematic
    * - R9
      - An attenuator's noise figure equals its loss only at 290 K, so a
        routine that takes the source noise at the simulation
@@ -109,7 +114,7 @@ the fix and the run or test that covers it.
      - The mixer must be AC-coupled at both outputs. The bench's mixer
        model carries that coupling and its own bias, and the DC level
        of each output is printed at every corner.
-     - ac.outp_dc_v and ac.outn_dc_v (own row output_dc)
+     - ac.outp_dc_v and ac.outn_dc_v (own row output_dc), extracted
    * - C2
      - The aux tap leaves the core through a pad too, but only rfin had
        pad capacitance. 150 fF at aux lowers the leakage resonance,
@@ -118,4 +123,77 @@ the fix and the run or test that covers it.
      - A 150 fF pad is placed at aux in every bench, and LP and the CS
        gain were chosen with it in place.
      - sparams.s11_max_db, ac.aux_gain and ac.imbalance_db at every
-       corner
+       corner, extracted
+
+2. Review of the First Circuit
+==============================
+
+The first circuit on transistors was reviewed once more, by reading its
+netlists, benches and run data and by short runs at one corner each.
+Its fixes belong to the drawn core, and every run named below is on the
+extracted core unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The ac bench read the CG device's gm and gmbs by instance name.
+       Extraction renumbers devices, so that line voided the ac run and
+       with it three rows.
+     - high
+     - No bench that carries a row probes a device by name. The
+       headroom bench finds its devices by their nets.
+     - the ac bench at every corner, extracted
+   * - F2
+     - The planted circuit fault patched the top netlist only, which the
+       benches stop simulating once the core is drawn.
+     - high
+     - The slip (the CS input on rfin) is carried into the top netlist
+       and the layout script alike.
+     - fault cs_input_on_rfin, caught by cg_share at tt (10.9%),
+       extracted; its patched copy still passes LVS
+   * - F3
+     - With no wire between the autotransformer and the core, 1 nH in
+       each tap raised the imbalance at ss_hot to 1.8 dB in one sample.
+     - high
+     - The transformer is placed on the die, and 0.15 nH of tap wiring
+       is in the bench model. The CS padding was set with it in place.
+     - ac.imbalance_db with 10 samples at every corner; one run with
+       1 nH taps (record "Prance LNA: Off-Die Transformer Taps")
+   * - F4
+     - Supply rejection comes from the two sides cancelling, but the
+       supply-gain row ran without mismatch.
+     - medium
+     - Own row supply_gain_mismatch with 10 samples at every corner.
+     - that row, extracted
+   * - F5
+     - The bias PMOS XMP2 was in triode at ss_hot and had 39 mV at
+       ss_cold, and no bench checked operating regions.
+     - medium
+     - RC shortened to L = 4 um (design note "Bias PMOS in Triode at
+       ss_hot"), and own row saturation on the least vds - vdsat of
+       every biased transistor. The extraction is capacitance only, so
+       its operating point is the layout's devices at DC.
+     - that row at every corner and at the crossings, extracted
+   * - F6
+     - The stretch noise figure had 0.01 dB of margin at ff_hot on the
+       schematic.
+     - medium
+     - Not recovered. The figure is recorded at every corner on the
+       extraction, and the attempt is in the design note "Stretch Noise
+       Figure at ff_hot".
+     - noise.nf_db at every corner, extracted
+   * - F7
+     - The outputs are several degrees from antiphase, and no document
+       gave the phase error.
+     - low
+     - The README gives the phase error at every corner. The padding set
+       on the extraction brought it from 6 to 9 degrees down to about
+       4 degrees at the worst corner.
+     - ac.phase_error_deg at every corner, extracted

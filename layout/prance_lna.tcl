@@ -1203,12 +1203,16 @@ proc place_block {cell name x y {flip ""}} {
     select clear
 }
 
-# Via2 array over the overlap of a metal2 and a metal3 shape
-proc via2_array {x1 y1 x2 y2} {
-    rect metal2 $x1 $y1 $x2 $y2
-    rect metal3 $x1 $y1 $x2 $y2
-    rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] \
+# Via array over the overlap of two metals
+proc via_array {cut lower upper x1 y1 x2 y2} {
+    rect $lower $x1 $y1 $x2 $y2
+    rect $upper $x1 $y1 $x2 $y2
+    rect $cut [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] \
         [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+proc via2_array {x1 y1 x2 y2} {
+    via_array via2 metal2 metal3 $x1 $y1 $x2 $y2
 }
 
 # Single via2 with 0.7 um pads
@@ -1286,6 +1290,13 @@ proc draw_prance_lna {} {
     rect metal2 $spine_left $follower_y $follower_x [expr {$follower_y + 3.0}]
     via2_array $spine_left [expr {$follower_y + 0.2}] $spine_right \
         [expr {$follower_y + 2.8}]
+
+    # The load row's guard ring has no metal path to the gain cell's
+    # rail, so its west side is tied to the spine.
+    rect metal1 $spine_left 80.4 [expr {$gain_x + 24.45}] 81.4
+    via_array via1 metal1 metal2 [expr {$spine_left + 0.2}] 80.4 \
+        [expr {$spine_right - 0.2}] 81.4
+    via2_array [expr {$spine_left + 0.2}] 80.4 [expr {$spine_right - 0.2}] 81.4
 
     # The bias cell sits higher, so its vss rail drops to the main rail
     # on a strap at the east side of the channel.

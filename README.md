@@ -24,9 +24,11 @@ p-wells drive the mixer.
 
 ## 1. Status
 
-The whole amplifier works on transistors at every corner, as schematics
-with estimated wire loads. The core is not drawn yet, and the model and
-the datasheet are not written yet. What is not built or not met is listed
+The whole amplifier is drawn by one Magic script and signed off on its
+extraction. DRC is clean, LVS matches, and every binding row of the
+specification is met on the extracted core at every corner, with
+mismatch where the specification asks for it. The model and the
+datasheet are not written yet. What is not built or not met is listed
 in `signoff/pending`, which CI prints.
 
 The amplifier has no feedback loop and the bias network is fed forward
@@ -34,41 +36,78 @@ from iref with no self-biased loop, so there is no loop stability or
 start-up state to show. The stability factor K covers the whole
 amplifier from 0.1 to 10 GHz.
 
-## 2. Results at typical
+## 2. Results
 
-The figures below are from `signoff run signoff/prance.toml` on this
-revision, at tt (1.80 V, 27 °C), on the schematic netlists with estimated
-wire loads. None is extracted yet. The imbalance is the worst of 10
-fixed-seed mismatch samples.
+The table gives each row at typical on the schematic and on the
+extracted core, and the worst corner on the extracted core. The
+extracted figures are from `signoff run signoff/prance.toml` on this
+revision. The schematic figures are from `signoff sim signoff/prance.toml
+BENCH --corner tt --schematic` on the same revision, where the schematic
+carries no wiring capacitance. Imbalance and the supply gain under
+mismatch are the worst of 10 fixed-seed samples.
 
-| Row | Figure at tt | Limit | Source |
+| Row | Schematic, tt | Extracted, tt | Extracted, worst | Limit |
+|---|---|---|---|---|
+| S11, worst from 2.0 to 2.8 GHz | -12.9 dB | -11.3 dB | -11.1 dB (ss_cold) | at most -8 dB |
+| Gain, rfin to differential output, 2.4 GHz | 19.4 dB | 19.2 dB | 17.5 dB (ff_hot) | at least 15 dB |
+| Noise figure at 2.4 GHz, source at 290 K | 3.18 dB | 3.22 dB | 4.10 dB (ff_hot) | at most 5.0 dB |
+| CG transistor share of output noise | 0.56 % | 0.37 % | tt only | at most 10 % |
+| Output imbalance, 10 mismatch samples | 0.77 dB | 0.46 dB | 0.81 dB (ff_hot) | at most 1.5 dB |
+| Supply to differential output, 1 MHz to 1 GHz | -30.7 dB | -32.3 dB | -25.6 dB (ss_hot) | at most -20 dB |
+| The same, 10 mismatch samples (own row) | -30.4 dB | -31.0 dB | -22.1 dB (ss_hot) | at most -20 dB |
+| Power from 1.8 V, no signal | 20.0 mW | 20.0 mW | tt only | at most 22 mW |
+| Rollett K, least from 0.1 to 10 GHz | 252 | 288 | 260 (ff_cold) | at least 1 |
+| Transient tone gain, -30 dBm at 2.4 GHz | 19.4 dB | 19.2 dB | 17.5 dB (ff_hot) | at least 15 dB |
+| Least vds - vdsat, biased transistors (own row) | 179 mV | 185 mV | 100 mV (ss_hot) | at least 50 mV |
+| Noise figure, stretch | 3.18 dB | 3.22 dB | 4.10 dB (ff_hot), missed | at most 4.0 dB |
+| Core area | | 59 771 um2 | | reported only |
+
+The stretch noise figure is missed at ff_hot by 0.10 dB. The attempt to
+recover it within the power row is in doc/notes/stretch_noise_figure.rst.
+
+The outputs are not exactly in antiphase. The phase error and the
+nominal imbalance at each corner are given below, from the same run on
+the extracted core, without mismatch.
+
+| Corner | Phase error | Imbalance | CG / CS output time constant |
 |---|---|---|---|
-| S11, worst from 2.0 to 2.8 GHz | -12.1 dB | at most -8 dB | schematic |
-| Gain, rfin to differential output, 2.4 GHz | 19.6 dB | at least 15 dB | schematic |
-| Noise figure at 2.4 GHz, source at 290 K | 3.13 dB | at most 5.0 dB | schematic |
-| CG transistor share of output noise | 0.25 % | at most 10 % | schematic |
-| Output imbalance, 10 mismatch samples | 0.36 dB | at most 1.5 dB | schematic |
-| Supply to differential output, 1 MHz to 1 GHz | -33.9 dB | at most -20 dB | schematic |
-| Power from 1.8 V, no signal | 20.0 mW | at most 22 mW | schematic |
-| Rollett K, least from 0.1 to 10 GHz | 272 | at least 1 | schematic |
-| Transient tone gain, -30 dBm at 2.4 GHz | 19.6 dB | at least 15 dB | schematic |
-| Noise figure, stretch | 3.13 dB | at most 4.0 dB | schematic |
+| tt | 2.6 degrees | 0.23 dB | 37.9 / 31.7 ps |
+| ss_cold | 2.2 degrees | 0.28 dB | 43.2 / 37.4 ps |
+| ss_hot | 4.1 degrees | 0.29 dB | 48.8 / 40.2 ps |
+| ff_cold | 2.7 degrees | 0.30 dB | 29.6 / 24.4 ps |
+| ff_hot | 3.0 degrees | 0.56 dB | 32.5 / 26.3 ps |
 
-The worst corners in the same run are S11 -11.8 dB (ss_cold), gain 17.7 dB
-(ff_hot), noise figure 3.99 dB (ff_hot), imbalance 0.75 dB (ff_hot) and
-supply gain -24.8 dB (ss_hot), so every binding row and the stretch noise
-figure are met on the schematic at every corner.
+The corner crossings that the specification's ranges allow were run on
+the extracted core (doc/crossings.rst), and so was an off-die
+transformer with 1 nH in each tap (doc/off_die_transformer.rst).
 
-## 3. Ports
+## 3. Layout
+
+The core is drawn by layout/prance_lna.tcl with the kit's device
+generators, in 453.5 um by 131.8 um. The decoupling bank fills the west
+side. The gain stages sit on the south edge with rfin and aux, the
+follower pair above them with outp and outn on the north edge, and the
+bias network on the east with iref. The RCG and RCS units form one
+interleaved row with a dummy at each end, each replica stands beside the
+device that it copies, and the two followers are mirror images with
+equal output wiring. signoff/prance_core.toml runs DRC, LVS and the ac
+bench on the drawn core. The picture below is made by `make layout-png`
+(layout/plot_layout.py) and shows the wells, diffusion, poly, metals and
+MIM top plates.
+
+![Core layout](doc/img/prance_lna_layout.png)
+
+## 4. Ports
 
 The top cell `prance_lna` (netlist/prance_lna.spice) has these ports. The
-DC levels are the range over the five corners in the same run.
+DC levels are the range over the five corners in the same run on the
+extracted core.
 
 | Port | Direction | Description |
 |---|---|---|
 | rfin | input | Antenna input, CG source and autotransformer tap, at ground in DC through LP |
 | aux | input | Autotransformer secondary, into the CS coupling capacitor |
-| outp | output | Non-inverting output (CG path), rests at 0.31 V to 0.78 V |
+| outp | output | Non-inverting output (CG path), rests at 0.32 V to 0.78 V |
 | outn | output | Inverting output (CS path), rests at 0.59 V to 0.97 V |
 | iref | input | Reference current of 100 µA, sunk by the bias network |
 | vdd | supply | 1.8 V (1.71 V to 1.89 V) |
@@ -79,40 +118,48 @@ both outputs. The bench's mixer model carries 10 pF of coupling and its own
 bias.
 
 The autotransformer is a bench model with LP = 2.75 nH, LS = 1.5625 LP,
-k = 0.8 and Q = 10 at 2.4 GHz in each winding. The CG bias replica assumes
-the primary's DC resistance of 4.15 ohm. A pad of 150 fF is assumed at both
-rfin and aux.
+k = 0.8 and Q = 10 at 2.4 GHz in each winding, placed on the die beside
+the core with 0.15 nH of wiring in each tap. The CG bias replica assumes
+the primary's DC resistance of 4.15 ohm. A capacitance of 150 fF is
+assumed at rfin and at aux. The followers' p-well junctions to the deep
+n-well are not extracted by Magic, so every bench adds the kit's junction
+model at each output (benches/models/pwell.spice).
 
-## 4. Use
+## 5. Use
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, with ngspice, xschem and the SKY130 kit under `$PDK_ROOT`. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that fails is on the pending list.
+machines, with ngspice, Magic, xschem and the SKY130 kit under `$PDK_ROOT`.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that fails is on the pending list.
 
 Two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make bench` | Netlists the schematics and runs every bench at typical (`signoff sim ... --corner tt`) |
-| `make test` | Netlists the schematics, runs the pytest suite, prints `signoff/pending` and runs `signoff run signoff/prance.toml` |
+| `make bench` | Netlists the schematics, draws the core and runs every bench at typical on its extraction (`signoff sim ... --corner tt`) |
+| `make test` | Netlists and draws, runs the pytest suite, prints `signoff/pending` and runs `signoff run` on signoff/prance_core.toml and signoff/prance.toml |
+
+Other targets are run by hand and recorded in doc/: `make crossings`
+(the corner crossings), `make off-die` (1 nH taps) and `make layout-png`
+(the layout picture).
 
 `.ci/run` installs the Debian and Python packages that the project uses
 (make, patch, numpy, scipy, scikit-rf, pytest, matplotlib) and then runs
 `make test`. Every package named by the specification is served by the
 registries here, so none was replaced.
 
-## 5. Repository
+## 6. Repository
 
 The repository is laid out as below.
 
 | Path | Contents |
 |---|---|
 | xschem/ | Leaf schematics and symbols (cg_stage, cs_stage, sf_buffer, bias), xschemrc |
-| netlist/prance_lna.spice | Top cell with supply decoupling and estimated wire loads |
+| netlist/prance_lna.spice | Top cell with the supply decoupling |
+| layout/ | prance_lna.tcl, the Magic script of the core, and plot_layout.py |
 | benches/ | ngspice decks, benches/harness.spice, and benches/models/ for the bench-only models |
-| prance/ | Measurements in Python (noise figure, S-parameters, balance, tone fit) |
-| signoff/ | prance.limits.toml (the locked limits), prance.toml, pending |
+| prance/ | Measurements in Python (noise figure, S-parameters, balance, tone fit, saturation margin) |
+| signoff/ | prance.limits.toml (the locked limits), prance.toml, prance_core.toml, pending |
 | runs/ | crossings.toml, the corner crossings run outside CI by `make crossings` |
 | tests/ | pytest, tests/cases/, tests/faults/ (planted faults) |
-| doc/ | design_review.rst, crossings.rst (the record of the crossing runs) and the design notes in doc/notes/ |
+| doc/ | design_review.rst, crossings.rst, off_die_transformer.rst, the design notes in doc/notes/ and the layout picture in doc/img/ |
