@@ -12,7 +12,8 @@ XSCHEM_TCL  = set undo_type memory; set bespice_listen_port {}; set top_is_subck
 
 export PDK_ROOT
 
-.PHONY: netlist layout layout-png bench test crossings off-die clean
+.PHONY: netlist layout layout-png bench test crossings off-die datasheet \
+        touchstone clean
 
 BENCHES   = sparams ac noise psrr function headroom
 CONFIGS   = signoff/prance_core.toml signoff/prance.toml
@@ -58,6 +59,15 @@ off-die: netlist layout
 	            --at tap_henry=1n || exit 1; \
 	    done; \
 	done
+
+# ---- Datasheet, after signoff run signoff/prance.toml -----------------
+# The committed plots doc/img/*.png come from here, all from one run.
+datasheet:
+	python3 -m prance.datasheet --run build/signoff/prance --out doc/img
+
+touchstone:
+	python3 -m prance.touchstone --run build/signoff/prance --corner tt \
+	    --out build/touchstone/prance_lna_tt.s3p
 
 # ---- Schematic netlists ----------------------------------------------
 # Runs started together (make -j) fail unless ~/.xschem exists and undo

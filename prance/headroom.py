@@ -3,22 +3,18 @@
 # ----------------------------------------------------------------------
 import fnmatch
 import os
-import re
 import subprocess
 import sys
 
-from prance import MeasureError, netlist
+from prance import MeasureError, netlist, spice
+from prance.spice import read_values
 
 PROG        = "prance.headroom"
-ROOT        = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-HARNESS     = os.path.join(ROOT, "benches", "harness.spice")
 KIT_MOSFET  = "sky130_fd_pr__[np]fet_*"
 DUT         = "xdut"
 CELL        = "prance_lna"
 CG_GATE     = "vbcg"
 CG_INPUT    = "rfin"
-SPICEINIT   = "set ngbehavior=hsa\nset num_threads=1\n"
-_VALUE      = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 # ---- Devices ---------------------------------------------------------
@@ -55,27 +51,13 @@ def probe(device, quantity):
 
 # ---- Deck ------------------------------------------------------------
 
-def harness_lines(path=HARNESS):
-    """The bench harness with its includes made absolute, because the
-    deck runs in its own folder."""
-    lines = []
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) == 2 and words[0].lower() == ".include" \
-                    and not os.path.isabs(words[1]):
-                line = f".include {os.path.join(ROOT, words[1])}\n"
-            lines.append(line.rstrip("\n"))
-    return lines
-
-
-def write_deck(path, header, cells, devices, cg_devices):
+def deck_lines(header, cells, devices, cg_devices):
     """Operating point of the amplifier in its bench, echoing vds and
     vdsat of every device and gm and gmbs of the CG devices."""
     lines = ["Prance saturation margin at the operating point",
              f".include {header}",
              f".include {cells}"]
-    lines += harness_lines()
+    lines += spice.harness_lines()
     lines += [
              "vsupply vext 0 dc {vdd}",
              "vsrc    emf  0 dc 0",
@@ -91,27 +73,8 @@ def write_deck(path, header, cells, devices, cg_devices):
             name = f"cg{quantity}{index}"
             lines.append(f"let {name} = {probe(device, quantity)}")
             lines.append(f'echo "{name} = $&{name}"')
-    lines += [".endc", ".end", ""]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines))
-
-
-def read_values(text, names):
-    """Values of 'name = number' lines for every name asked for."""
-    values = {}
-    for line in text.splitlines():
-        match = _VALUE.match(line.strip())
-        if match and match.group(1) in names:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasureError(f"'{line.strip()}' is not a number") \
-                    from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"ngspice printed no value for {missing[0]} "
-                           f"and {len(missing) - 1} more")
-    return values
+    lines += [".endc", ".end"]
+    return lines
 
 
 # ---- Figures ---------------------------------------------------------
@@ -136,11 +99,7 @@ def figures(values, devices, cg_devices):
 
 
 def run(environ):
-    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not environ.get(key):
-            raise MeasureError(f"{key} is not set")
-    folder = environ["SIGNOFF_DIR"]
-    cells = environ["SIGNOFF_NETLIST"]
+    folder, header, cells = spice.require(environ)
     flat = netlist.flatten(netlist.read_netlist(cells, title=False),
                            top=CELL)
     devices = saturated_devices(flat)
@@ -151,22 +110,13 @@ def run(environ):
         raise MeasureError(f"{cells}: no kit NMOS with its gate on "
                            f"{CG_GATE} and {CG_INPUT} on a diffusion")
 
-    deck = os.path.join(folder, "headroom.sp")
-    write_deck(deck, environ["SIGNOFF_HEADER"], cells, devices, cg_devices)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
-    with open(os.path.join(folder, "headroom.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, "
-                           f"see {folder}/headroom.log")
+    stdout = spice.run_deck(folder, "headroom.sp",
+                            deck_lines(header, cells, devices, cg_devices))
     names = [f"{quantity}{index}" for index in range(len(devices))
              for quantity in ("vds", "vdsat")]
     names += [f"cg{quantity}{index}" for index in range(len(cg_devices))
               for quantity in ("gm", "gmbs")]
-    values = read_values(result.stdout, names)
+    values = read_values(stdout, names)
     return figures(values, devices, cg_devices)
 
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from prance import MeasureError
 
-SCALE_NAMES = ("frequency", "time")
+SCALE_NAMES = ("frequency", "time", "v-sweep")
 
 
 class WrData:
@@ -106,8 +106,8 @@ def read_wrdata(path, scale=None):
     names = [name.lower() for name in lines[0].split()]
     if names[0] not in SCALE_NAMES:
         raise MeasureError(
-            f"{path}: header starts with '{names[0]}', expected "
-            f"'frequency' or 'time'")
+            f"{path}: header starts with '{names[0]}', expected one of "
+            f"{', '.join(SCALE_NAMES)}")
     if scale is not None and names[0] != scale:
         raise MeasureError(
             f"{path}: scale is '{names[0]}', expected '{scale}'")

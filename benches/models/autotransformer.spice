@@ -3,7 +3,9 @@
 * ----------------------------------------------------------------------
 * LP runs from rfin to ground and carries the CG bias current, LS from
 * the tap (rfin) up to aux. Each winding has Q = 10 at 2.4 GHz as a
-* series resistance. vprobe is a DC ammeter for the CG current.
+* series resistance. vprobe is a DC ammeter for the CG current. vprobe
+* and vwinding sit in series with each winding's resistance, and the
+* model injects its AC noise test voltages there.
 *
 * The transformer is placed on the die beside the core's south edge, and
 * each tap reaches the core's rfin or aux pin through about 150 um of
@@ -27,6 +29,7 @@ lprimary   tap     primary   {lp_henry}
 vprobe     primary primary_r 0
 rprimary   primary_r 0       {rp_ohm}
 lsecondary end     secondary {ls_ratio*lp_henry}
-rsecondary secondary tap     {rs_ohm}
+vwinding   secondary secondary_r 0
+rsecondary secondary_r tap   {rs_ohm}
 kcoupling  lprimary lsecondary {at_k}
 .ends autotransformer
