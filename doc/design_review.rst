@@ -78,7 +78,8 @@ the fix and the run or test that covers it.
      - high
      - All three terms are in the budget and must be in the model.
      - noise per-device contributions at every corner, extracted;
-       model.nf_error_db (listed until the model is built)
+       model.nf_error_db at every corner, whose model carries all three
+       terms (row model_nf, 0.025 dB at worst)
    * - R7
      - LP = 8 nH resonated the input near 1.7 GHz, and S11 at 2.8 GHz
        was -8.6 dB at ss_hot. A replica resistor sized for that LP set

@@ -37,7 +37,8 @@ class Blocks:
     outputs are v(outp) - v(outn). An injection transfer t_X is the
     differential output for 1 A into node X (or 1 V in series with a
     winding), with the source connected and quiet. Densities s_X are
-    drain noise currents in A^2/Hz, white above 0.1 GHz.
+    drain noise currents in A^2/Hz over freq, of each device alone at
+    its operating point.
     """
     freq:        np.ndarray
     temp_k:      float
@@ -55,14 +56,14 @@ class Blocks:
     g_cg:        float          # gm + gmb of the CG device
     r_cg:        float
     r_cs:        float
-    s_cg:        float
-    s_cs:        float
-    s_cg_cascode: float
-    s_cs_cascode: float
-    s_sfp:       float
-    s_sfn:       float
-    s_sinkp:     float
-    s_sinkn:     float
+    s_cg:        np.ndarray
+    s_cs:        np.ndarray
+    s_cg_cascode: np.ndarray
+    s_cs_cascode: np.ndarray
+    s_sfp:       np.ndarray
+    s_sfn:       np.ndarray
+    s_sinkp:     np.ndarray
+    s_sinkn:     np.ndarray
     t_cg_drain:  np.ndarray     # CG drain, the cascode's source (ncg)
     t_cs_drain:  np.ndarray     # CS drain, the cascode's source (ncs)
     r_primary:   float
@@ -75,7 +76,9 @@ class Blocks:
     r_load:      float          # mixer model's series resistor
     t_loadp:     np.ndarray
     t_loadn:     np.ndarray
+    b2_cg:       float          # d2 I / d v_source^2 / 2, A/V^2
     b3_cg:       float          # d3 I / d v_source^3 / 6, A/V^3
+    d2_cs:       float          # d2 I / d v_gate^2 / 2
     d3_cs:       float          # d3 I / d v_gate^3 / 6
     f3_sfp:      float          # d3 I / d v_gs^3 / 6
     f3_sfn:      float
@@ -229,12 +232,40 @@ def noise_shares(blocks, index):
 #  Distortion
 # ======================================================================
 
+def _at(values, freq, target):
+    """A complex transfer at one frequency, interpolated on the sweep
+    and held at its ends."""
+    return complex(np.interp(target, freq, values.real),
+                   np.interp(target, freq, values.imag))
+
+
+def second_order_interaction(blocks, index):
+    """Cubic coefficient that the two square terms make together.
+
+    The CG's square current lands on rfin at the tone spacing and at
+    twice the tone, reaches the CS gate through the transformer, and
+    mixes there with the tone through the CS device's own square term.
+    The spacing is taken at the sweep's lowest frequency.
+    """
+    freq = blocks.freq
+    tone = freq[index]
+    gate = blocks.a_gate[index]
+    low, double = freq[0], 2 * tone
+    bracket = (gate * _at(blocks.a_gate, freq, low)
+               * _at(blocks.z_in, freq, low)
+               + np.conj(gate) * _at(blocks.a_gate, freq, double)
+               * _at(blocks.z_in, freq, double) / 2)
+    return (-4.0 / 3.0 * blocks.d2_cs * blocks.b2_cg * bracket
+            * blocks.t_cs_drain[index])
+
+
 def third_order_output(blocks, index):
     """Cubic coefficient of the differential output in v(rfin).
 
     The CG device's cubic current takes the CG noise's path, so it
     cancels with it. The CS cubic current is driven by the gate voltage
     ACS,g vin, and each follower's by its own vgs = (1 - ASF) vin,g.
+    The square terms add through the CS gate.
     """
     i = index
     rfin_to_out = from_rfin(blocks)[i] - blocks.t_cg_drain[i]
@@ -244,7 +275,8 @@ def third_order_output(blocks, index):
     return (blocks.b3_cg * rfin_to_out
             - blocks.d3_cs * gate * abs(gate) ** 2 * blocks.t_cs_drain[i]
             + blocks.f3_sfp * sfp_vgs * abs(sfp_vgs) ** 2 * blocks.z_op[i]
-            - blocks.f3_sfn * sfn_vgs * abs(sfn_vgs) ** 2 * blocks.z_on[i])
+            - blocks.f3_sfn * sfn_vgs * abs(sfn_vgs) ** 2 * blocks.z_on[i]
+            + second_order_interaction(blocks, i))
 
 
 def iip3_dbm(blocks, index):
@@ -511,7 +543,7 @@ def device_deck(header, groups, op):
                   f"h_{key} out_{key} 0 vm_{key} 1"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for key in groups:
-        lines += [f"noise v(out_{key}) vg_{key} lin 1 2.4g 2.4g",
+        lines += [f"noise v(out_{key}) vg_{key} {SWEEP}",
                   "setplot noise1",
                   f"wrdata device_noise_{key}.txt onoise_spectrum",
                   "destroy all"]
@@ -526,14 +558,14 @@ def device_deck(header, groups, op):
     return lines
 
 
-def cubic_coefficient(voltage, current, centre):
-    """Third-order Taylor coefficient of current(voltage) at centre,
-    from a fifth-order fit."""
+def taylor_coefficient(voltage, current, centre, order):
+    """Taylor coefficient of current(voltage) at centre, from a
+    fifth-order fit."""
     x = np.asarray(voltage, dtype=float) - centre
     y = np.asarray(current, dtype=float)
     if x.size < 8 or not np.all(np.isfinite(y)):
         raise MeasureError("the DC sweep has too few or bad points")
-    return float(np.polynomial.polynomial.polyfit(x, y, 5)[3])
+    return float(np.polynomial.polynomial.polyfit(x, y, 5)[order])
 
 
 def _ratio(numerator, denominator, what):
@@ -571,18 +603,19 @@ def read_blocks(folder, op, groups, nets, temp_k):
     def density(key):
         data = read_wrdata(os.path.join(folder, f"device_noise_{key}.txt"),
                            scale="frequency")
-        value = data.real("onoise_spectrum")
-        if value.size != 1:
-            raise MeasureError(f"{data.path}: expected one point")
-        return float(value[0]) ** 2 * groups[key].scale
+        if data.scale.shape != freq.shape or \
+                not np.allclose(data.scale, freq, rtol=1e-9, atol=0):
+            raise MeasureError(f"{data.path}: frequencies differ from "
+                               f"drive.txt")
+        return data.real("onoise_spectrum") ** 2 * groups[key].scale
 
-    def cubic(key):
+    def coefficient(key, order):
         data = read_wrdata(os.path.join(folder, f"device_dc_{key}.txt"),
                            scale="v-sweep")
         centre = 0.0 if SWEPT[key] == "source" \
             else oriented_bias(op, key)[0]
-        return cubic_coefficient(data.scale, data.real(f"i(vm_{key})"),
-                                 centre) * groups[key].scale
+        return taylor_coefficient(data.scale, data.real(f"i(vm_{key})"),
+                                  centre, order) * groups[key].scale
 
     i_cs = abs(op["cs_id"]) * groups["cs"].scale
     blocks = Blocks(
@@ -612,8 +645,9 @@ def read_blocks(folder, op, groups, nets, temp_k):
                     for line in ("vbcg", "vbcas", "vbcs", "vbsf")],
         r_load=op["r_load"], t_loadp=injected["loadp"],
         t_loadn=injected["loadn"],
-        b3_cg=cubic("cg"), d3_cs=cubic("cs"),
-        f3_sfp=cubic("sfp"), f3_sfn=cubic("sfn"))
+        b2_cg=coefficient("cg", 2), b3_cg=coefficient("cg", 3),
+        d2_cs=coefficient("cs", 2), d3_cs=coefficient("cs", 3),
+        f3_sfp=coefficient("sfp", 3), f3_sfn=coefficient("sfn", 3))
     check_blocks(blocks)
     return blocks
 

@@ -40,7 +40,7 @@ def toy(**changes):
         r_primary=0.0, t_primary=zero, r_secondary=0.0, t_secondary=zero,
         r_gate=1e30, t_gate=zero, bias_lines=[(1e30, zero)],
         r_load=1.0, t_loadp=zero, t_loadn=zero,
-        b3_cg=0.0, d3_cs=0.0, f3_sfp=0.0, f3_sfn=0.0)
+        b2_cg=0.0, b3_cg=0.0, d2_cs=0.0, d3_cs=0.0, f3_sfp=0.0, f3_sfn=0.0)
     return dataclasses.replace(blocks, **changes)
 
 
@@ -105,6 +105,22 @@ def test_iip3_of_a_cubic_cs_stage():
     stronger = toy(d3_cs=-1.0)
     assert model.iip3_dbm(blocks, 1) - model.iip3_dbm(stronger, 1) == \
         pytest.approx(10 * math.log10(2))
+
+
+# The CG's square current b2 vin^2 lands on ZIN = 25 ohm at the spacing
+# and at twice the tone, reaches the CS gate with a step-up of 2 at every
+# frequency, and mixes there through d2: the cubic coefficient is
+# -4/3 d2 b2 (2 2 25 + 2 2 25 / 2) times the CS drain's transfer.
+def test_square_terms_interact_through_the_cs_gate():
+    blocks = toy(b2_cg=0.1, d2_cs=0.05)
+    expected = -4 / 3 * 0.05 * 0.1 * (100 + 50) * (-RCS * FOLLOWER)
+    assert model.second_order_interaction(blocks, 1) == \
+        pytest.approx(expected)
+    assert model.third_order_output(blocks, 1) == pytest.approx(expected)
+    linear = 2 * FOLLOWER * GAIN
+    amplitude = math.sqrt(4 / 3 * linear / expected)
+    assert model.iip3_dbm(blocks, 1) == pytest.approx(
+        10 * math.log10((amplitude / 0.5) ** 2 / (8 * 50) / 1e-3))
 
 
 def test_balanced_cg_distortion_cancels_like_its_noise():
@@ -185,11 +201,13 @@ def test_bias_is_oriented_to_a_positive_vds(vgs, vds, vbs, expected):
     assert model.oriented_bias(op, "cs") == pytest.approx(expected)
 
 
-def test_cubic_coefficient_of_a_known_polynomial():
+def test_taylor_coefficients_of_a_known_polynomial():
     voltage = np.linspace(0.48, 0.52, 41)
     x = voltage - 0.5
     current = 1e-3 + 0.02 * x + 0.3 * x ** 2 - 4.0 * x ** 3
-    assert model.cubic_coefficient(voltage, current, 0.5) == \
+    assert model.taylor_coefficient(voltage, current, 0.5, 3) == \
         pytest.approx(-4.0, rel=1e-6)
+    assert model.taylor_coefficient(voltage, current, 0.5, 2) == \
+        pytest.approx(0.3, rel=1e-6)
     with pytest.raises(MeasureError):
-        model.cubic_coefficient(voltage[:4], current[:4], 0.5)
+        model.taylor_coefficient(voltage[:4], current[:4], 0.5, 3)

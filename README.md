@@ -27,9 +27,14 @@ p-wells drive the mixer.
 The whole amplifier is drawn by one Magic script and signed off on its
 extraction. DRC is clean, LVS matches, and every binding row of the
 specification is met on the extracted core at every corner, with
-mismatch where the specification asks for it. The model and the
-datasheet are not written yet. What is not built or not met is listed
-in `signoff/pending`, which CI prints.
+mismatch where the specification asks for it. The model agrees with the
+transistors' noise figure within 0.03 dB at every corner. Both
+configurations end SIGNOFF PASS, and `signoff/pending` lists what is not
+built or not met. The datasheet is doc/datasheet.rst.
+
+The stretch noise figure of 4.0 dB is missed at ff_hot (4.10 dB), and it
+gates nothing. doc/notes/stretch_noise_figure.rst gives the analysis and
+the attempt to recover it within the power row.
 
 The amplifier has no feedback loop and the bias network is fed forward
 from iref with no self-biased loop, so there is no loop stability or
@@ -38,32 +43,33 @@ amplifier from 0.1 to 10 GHz.
 
 ## 2. Results
 
-The table gives each row at typical on the schematic and on the
-extracted core, and the worst corner on the extracted core. The
-extracted figures are from `signoff run signoff/prance.toml` on this
-revision. The schematic figures are from `signoff sim signoff/prance.toml
-BENCH --corner tt --schematic` on the same revision, where the schematic
-carries no wiring capacitance. Imbalance and the supply gain under
-mismatch are the worst of 10 fixed-seed samples.
+The table gives each row at typical on the schematic, on the extracted
+core and from the model, and the worst corner on the extracted core.
+The extracted and model figures are from `signoff run
+signoff/prance.toml` on this revision. The schematic figures are from
+`signoff sim signoff/prance.toml BENCH --corner tt --schematic` on the
+same revision, where the schematic carries no wiring capacitance.
+Imbalance and the supply gain under mismatch are the worst of 10
+fixed-seed samples.
 
-| Row | Schematic, tt | Extracted, tt | Extracted, worst | Limit |
-|---|---|---|---|---|
-| S11, worst from 2.0 to 2.8 GHz | -12.9 dB | -11.3 dB | -11.1 dB (ss_cold) | at most -8 dB |
-| Gain, rfin to differential output, 2.4 GHz | 19.4 dB | 19.2 dB | 17.5 dB (ff_hot) | at least 15 dB |
-| Noise figure at 2.4 GHz, source at 290 K | 3.18 dB | 3.22 dB | 4.10 dB (ff_hot) | at most 5.0 dB |
-| CG transistor share of output noise | 0.56 % | 0.37 % | tt only | at most 10 % |
-| Output imbalance, 10 mismatch samples | 0.77 dB | 0.46 dB | 0.81 dB (ff_hot) | at most 1.5 dB |
-| Supply to differential output, 1 MHz to 1 GHz | -30.7 dB | -32.3 dB | -25.6 dB (ss_hot) | at most -20 dB |
-| The same, 10 mismatch samples (own row) | -30.4 dB | -31.0 dB | -22.1 dB (ss_hot) | at most -20 dB |
-| Power from 1.8 V, no signal | 20.0 mW | 20.0 mW | tt only | at most 22 mW |
-| Rollett K, least from 0.1 to 10 GHz | 252 | 288 | 260 (ff_cold) | at least 1 |
-| Transient tone gain, -30 dBm at 2.4 GHz | 19.4 dB | 19.2 dB | 17.5 dB (ff_hot) | at least 15 dB |
-| Least vds - vdsat, biased transistors (own row) | 179 mV | 185 mV | 100 mV (ss_hot) | at least 50 mV |
-| Noise figure, stretch | 3.18 dB | 3.22 dB | 4.10 dB (ff_hot), missed | at most 4.0 dB |
-| Core area | | 59 771 um2 | | reported only |
-
-The stretch noise figure is missed at ff_hot by 0.10 dB. The attempt to
-recover it within the power row is in doc/notes/stretch_noise_figure.rst.
+| Row | Schematic, tt | Extracted, tt | Model, tt | Extracted or model, worst | Limit |
+|---|---|---|---|---|---|
+| S11, worst from 2.0 to 2.8 GHz | -12.9 dB | -11.3 dB | | -11.1 dB (ss_cold) | at most -8 dB |
+| Gain, rfin to differential output, 2.4 GHz | 19.4 dB | 19.2 dB | 19.2 dB | 17.5 dB (ff_hot) | at least 15 dB |
+| Noise figure at 2.4 GHz, source at 290 K | 3.18 dB | 3.22 dB | 3.20 dB | 4.10 dB (ff_hot) | at most 5.0 dB |
+| CG transistor share of output noise | 0.56 % | 0.37 % | | tt only | at most 10 % |
+| Output imbalance, 10 mismatch samples | 0.77 dB | 0.46 dB | 0.23 dB, nominal | 0.81 dB (ff_hot) | at most 1.5 dB |
+| Supply to differential output, 1 MHz to 1 GHz | -30.7 dB | -32.3 dB | | -25.6 dB (ss_hot) | at most -20 dB |
+| The same, 10 mismatch samples (own row) | -30.4 dB | -31.0 dB | | -22.1 dB (ss_hot) | at most -20 dB |
+| Power from 1.8 V, no signal | 20.0 mW | 20.0 mW | | tt only | at most 22 mW |
+| Rollett K, least from 0.1 to 10 GHz | 252 | 288 | | 260 (ff_cold) | at least 1 |
+| Transient tone gain, -30 dBm at 2.4 GHz | 19.4 dB | 19.2 dB | | 17.5 dB (ff_hot) | at least 15 dB |
+| Model against transistors, noise figure | | | 0.020 dB | 0.025 dB (ff_hot) | at most 0.5 dB |
+| CS path against canceling, magnitude (own row) | | | 0.06 dB | tt only | at most 0.5 dB |
+| Least vds - vdsat, biased transistors (own row) | 179 mV | 185 mV | | 100 mV (ss_hot) | at least 50 mV |
+| Noise figure, stretch | 3.18 dB | 3.22 dB | 3.20 dB | 4.10 dB (ff_hot), missed | at most 4.0 dB |
+| IIP3, stretch | | | 2.0 dBm | 1.4 dBm (ss_hot) | at least -10 dBm |
+| Core area | | 59 771 um2 | | | reported only |
 
 The outputs are not exactly in antiphase. The phase error and the
 nominal imbalance at each corner are given below, from the same run on
@@ -78,8 +84,10 @@ the extracted core, without mismatch.
 | ff_hot | 3.0 degrees | 0.56 dB | 32.5 / 26.3 ps |
 
 The corner crossings that the specification's ranges allow were run on
-the extracted core (doc/crossings.rst), and so was an off-die
-transformer with 1 nH in each tap (doc/off_die_transformer.rst).
+the extracted core (doc/crossings.rst), so was an off-die transformer
+with 1 nH in each tap (doc/off_die_transformer.rst), and the model was
+checked against the transistors over the whole band and for IIP3
+(doc/model_check.rst).
 
 ## 3. Layout
 
@@ -140,8 +148,11 @@ Two commands do all the set-up and the work:
 | `make test` | Netlists and draws, runs the pytest suite, prints `signoff/pending` and runs `signoff run` on signoff/prance_core.toml and signoff/prance.toml |
 
 Other targets are run by hand and recorded in doc/: `make crossings`
-(the corner crossings), `make off-die` (1 nH taps) and `make layout-png`
-(the layout picture).
+(the corner crossings), `make off-die` (1 nH taps), `make model-check`
+(the model against the transistors over the band and for IIP3),
+`make datasheet` and `make layout-png` (the committed plots, from one
+`signoff run`) and `make touchstone` (the three-port S-parameters at tt
+under build/touchstone/).
 
 `.ci/run` installs the Debian and Python packages that the project uses
 (make, patch, numpy, scipy, scikit-rf, pytest, matplotlib) and then runs
@@ -158,8 +169,8 @@ The repository is laid out as below.
 | netlist/prance_lna.spice | Top cell with the supply decoupling |
 | layout/ | prance_lna.tcl, the Magic script of the core, and plot_layout.py |
 | benches/ | ngspice decks, benches/harness.spice, and benches/models/ for the bench-only models |
-| prance/ | Measurements in Python (noise figure, S-parameters, balance, tone fit, saturation margin) |
+| prance/ | Measurements in Python (noise figure, S-parameters, balance, tone fits, saturation margin), the model, the datasheet plots and the Touchstone export |
 | signoff/ | prance.limits.toml (the locked limits), prance.toml, prance_core.toml, pending |
-| runs/ | crossings.toml, the corner crossings run outside CI by `make crossings` |
+| runs/ | crossings.toml and model_check.toml, run outside CI by `make crossings` and `make model-check` |
 | tests/ | pytest, tests/cases/, tests/faults/ (planted faults) |
-| doc/ | design_review.rst, crossings.rst, off_die_transformer.rst, the design notes in doc/notes/ and the layout picture in doc/img/ |
+| doc/ | datasheet.rst, design_review.rst, crossings.rst, off_die_transformer.rst, model_check.rst, the design notes in doc/notes/ and the plots in doc/img/ |
