@@ -13,7 +13,7 @@ XSCHEM_TCL  = set undo_type memory; set bespice_listen_port {}; set top_is_subck
 export PDK_ROOT
 
 .PHONY: netlist layout layout-png bench test crossings off-die datasheet \
-        touchstone clean
+        touchstone model-check clean
 
 BENCHES   = sparams ac noise psrr function headroom
 CONFIGS   = signoff/prance_core.toml signoff/prance.toml
@@ -59,6 +59,16 @@ off-die: netlist layout
 	            --at tap_henry=1n || exit 1; \
 	    done; \
 	done
+
+# ---- Model check, outside CI, after signoff run signoff/prance.toml ----
+# The model's band sweeps against the transistors' from that run, and a
+# two-tone transient at tt for the transistors' IIP3.
+TWOTONE_RUN = build/signoff/model_check.sim.twotone/spec/twotone/tt
+
+model-check: netlist layout
+	signoff sim runs/model_check.toml twotone --corner tt --samples 0
+	python3 -m prance.model_check --run build/signoff/prance \
+	    --twotone $(TWOTONE_RUN)
 
 # ---- Datasheet, after signoff run signoff/prance.toml -----------------
 # The committed plots doc/img/*.png come from here, all from one run.

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------
 # datasheet.py  --  datasheet plots from a sign-off run
 # ----------------------------------------------------------------------
-import argparse
 import csv
 import io
 import os
@@ -17,7 +16,7 @@ from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 from matplotlib.ticker import FuncFormatter
 
-from prance import MeasureError, rf
+from prance import CommandParser, MeasureError, rf, run_command
 from prance.touchstone import file_mode, read_z
 from prance.wrdata import read_wrdata
 
@@ -339,17 +338,9 @@ def write_set(out, images):
 
 # ---- Command line ----------------------------------------------------
 
-class _Parser(argparse.ArgumentParser):
-    """argparse that reports a usage error in one line."""
-
-    def error(self, message):
-        sys.stderr.write(f"{PROG}: {message}\n")
-        sys.exit(2)
-
-
 def _parser():
-    parser = _Parser(prog=PROG, description="Plot the datasheet figures "
-                     "of a sign-off run.")
+    parser = CommandParser(prog=PROG, description="Plot the datasheet "
+                           "figures of a sign-off run.")
     parser.add_argument("--run", required=True,
                         help="signoff run folder, such as "
                              "build/signoff/prance")
@@ -359,16 +350,8 @@ def _parser():
 
 def main(argv=None):
     args = _parser().parse_args(argv)
-    try:
-        paths = write_set(args.out, render(load_run(args.run)))
-    except MeasureError as error:
-        sys.stderr.write(f"{PROG}: {error}\n")
-        return 1
-    except Exception as error:
-        sys.stderr.write(f"{PROG}: {type(error).__name__}: {error}\n")
-        return 1
-    print("\n".join(paths))
-    return 0
+    return run_command(
+        PROG, lambda: write_set(args.out, render(load_run(args.run))))
 
 
 if __name__ == "__main__":

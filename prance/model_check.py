@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------
 # model_check.py  --  model against transistors, full band and IIP3
 # ----------------------------------------------------------------------
-import argparse
 import csv
 import math
 import os
@@ -10,7 +9,7 @@ import sys
 
 import numpy as np
 
-from prance import MeasureError
+from prance import CommandParser, MeasureError, run_command
 
 PROG    = "prance.model_check"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -84,8 +83,8 @@ def figure(figures, name, path):
 
 
 def _parser():
-    parser = argparse.ArgumentParser(prog=PROG, description="Compare the "
-                                     "model with the transistors.")
+    parser = CommandParser(prog=PROG, description="Compare the model with "
+                           "the transistors.")
     parser.add_argument("--run", required=True,
                         help="signoff run folder, such as "
                              "build/signoff/prance")
@@ -97,7 +96,8 @@ def _parser():
 def main(argv=None):
     args = _parser().parse_args(argv)
     spec = os.path.join(args.run, "spec")
-    try:
+
+    def work():
         lines = ["corner    0.1-1 GHz  1-4 GHz  4-10 GHz  (largest "
                  "|model - transistors|, dB)"]
         for corner in CORNERS:
@@ -115,11 +115,9 @@ def main(argv=None):
         lines.append(f"IIP3 at tt: model {model_iip3:.2f} dBm, two-tone "
                      f"transient {tone_iip3:.2f} dBm, difference "
                      f"{model_iip3 - tone_iip3:+.2f} dB")
-    except MeasureError as error:
-        sys.stderr.write(f"{PROG}: {error}\n")
-        return 1
-    print("\n".join(lines))
-    return 0
+        return lines
+
+    return run_command(PROG, work)
 
 
 if __name__ == "__main__":

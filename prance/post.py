@@ -9,14 +9,14 @@ import sys
 
 import numpy as np
 
-from prance import MeasureError, netlist, noise, rf, tone
+from prance import (CommandParser, MeasureError, netlist, noise, rf,
+                    run_command, tone, touchstone, twotone)
 from prance.wrdata import band_mask, index_at, read_wrdata
 
 PROG              = "prance.post"
 TONE_HZ           = 2.4e9
 SPOT_TOLERANCE_HZ = 1e6
 BAND_HZ           = (2.0e9, 2.8e9)
-PORT_NODES        = ("v(ant)", "v(outp)", "v(outn)")
 
 
 # ---- Benches ---------------------------------------------------------
@@ -24,20 +24,7 @@ PORT_NODES        = ("v(ant)", "v(outp)", "v(outn)")
 def sparams(folder, args):
     """S11 in band and the least K and mu of the input / differential
     output two-port."""
-    files = [read_wrdata(os.path.join(folder, f"zport{k}.txt"),
-                         scale="frequency") for k in (1, 2, 3)]
-    freq = files[0].scale
-    for data in files[1:]:
-        if data.scale.shape != freq.shape or not np.allclose(
-                data.scale, freq, rtol=1e-9, atol=0):
-            raise MeasureError(f"{data.path}: frequencies differ from "
-                               f"{files[0].path}")
-    # File k holds the response to 1 A into port k, so its port
-    # voltages are column k of Z.
-    z = np.empty((freq.size, 3, 3), dtype=complex)
-    for k, data in enumerate(files):
-        for j, node in enumerate(PORT_NODES):
-            z[:, j, k] = data.complex(node)
+    freq, z = touchstone.read_z(folder)
     s11_db, _ = rf.s11_max_db(freq, z[:, 0, 0], *BAND_HZ)
     k_min, _, mu_min, _ = rf.stability_min(freq, z)
     return [("s11_max_db", s11_db), ("k_min", k_min), ("mu_min", mu_min)]
@@ -143,31 +130,43 @@ def function(folder, args):
             ("polarity", polarity), ("phase_deg", phase_deg)]
 
 
+def two_tone(folder, args):
+    """IIP3 per tone from the 50 ohm source, with the tones' gain and
+    both IM3 levels."""
+    # A sweep with --at tone_emf=... reaches the deck as a parameter, so
+    # its value stands in for the one on the command line.
+    emf = args.emf
+    text = os.environ.get("SIGNOFF_TONE_EMF")
+    if text is not None:
+        emf = twotone.spice_number(text)
+    data = read_wrdata(os.path.join(folder, "twotone.txt"), scale="time")
+    figures = twotone.intercept(
+        data.scale, data.real("v(rfin)"), data.real("v(outp)"),
+        data.real("v(outn)"), emf, *args.tones, *args.window)
+    return [(name, figures[name]) for name in
+            ("iip3_dbm", "pin_dbm", "gain_db", "im3_low_dbc",
+             "im3_high_dbc", "floor_dbc")]
+
+
 BENCHES = {
     "sparams":  sparams,
     "ac":       ac,
     "noise":    noise_bench,
     "psrr":     psrr,
     "function": function,
+    "twotone":  two_tone,
 }
 
 
 # ---- Command line ----------------------------------------------------
 
-class _Parser(argparse.ArgumentParser):
-    """argparse that reports a usage error in one line."""
-
-    def error(self, message):
-        sys.stderr.write(f"{PROG}: {message}\n")
-        sys.exit(2)
-
-
 def _parser():
-    parser = _Parser(prog=PROG, description="Print a bench's figures.")
+    parser = CommandParser(prog=PROG,
+                           description="Print a bench's figures.")
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     benches = parser.add_subparsers(dest="bench", required=True,
-                                    parser_class=_Parser)
+                                    parser_class=CommandParser)
     for name in ("sparams", "ac", "psrr"):
         benches.add_parser(name, parents=[common])
     bench = benches.add_parser("noise", parents=[common])
@@ -197,6 +196,14 @@ def _parser():
                        metavar=("T2", "T3"), help="tone fit window, s")
     bench.add_argument("--vdd", type=float,
                        help="supply voltage (default $SIGNOFF_VDD)")
+    bench = benches.add_parser("twotone", parents=[common])
+    bench.add_argument("--emf", type=float, required=True,
+                       help="peak EMF of each tone as the deck states, V "
+                            "($SIGNOFF_TONE_EMF takes its place)")
+    bench.add_argument("--tones", type=float, nargs=2, required=True,
+                       metavar=("F1", "F2"), help="tone frequencies, Hz")
+    bench.add_argument("--window", type=float, nargs=2, required=True,
+                       metavar=("T1", "T2"), help="fit window, s")
     return parser
 
 
@@ -209,24 +216,17 @@ def _format(name, value):
 
 def main(argv=None):
     args = _parser().parse_args(argv)
-    try:
+
+    def work():
         folder = args.dir or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasureError("no --dir and SIGNOFF_DIR is not set")
         if not os.path.isdir(folder):
             raise MeasureError(f"{folder}: run folder not found")
-        # Nothing is printed until every figure has been measured, so a
-        # failure leaves stdout empty.
-        lines = [_format(name, value)
-                 for name, value in BENCHES[args.bench](folder, args)]
-    except MeasureError as error:
-        sys.stderr.write(f"{PROG}: {error}\n")
-        return 1
-    except Exception as error:
-        sys.stderr.write(f"{PROG}: {type(error).__name__}: {error}\n")
-        return 1
-    print("\n".join(lines))
-    return 0
+        return [_format(name, value)
+                for name, value in BENCHES[args.bench](folder, args)]
+
+    return run_command(PROG, work)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,8 @@ MIN_PERIODS           = 4
 MIN_POINTS_PER_PERIOD = 20
 
 
-def _window(time, start, stop, what):
+def checked_window(time, start, stop, what):
+    """The times, once the window is known to lie inside them."""
     time = np.asarray(time, dtype=float)
     if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
         raise MeasureError(f"{what}: window {start:g} to {stop:g} s is "
@@ -29,7 +30,7 @@ def mean_over(time, values, start, stop, what="mean"):
     The trapezoidal rule is used because ngspice steps time unevenly.
     The values at the window ends are interpolated.
     """
-    time = _window(time, start, stop, what)
+    time = checked_window(time, start, stop, what)
     values = np.asarray(values, dtype=float)
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
@@ -58,7 +59,7 @@ def fit_tone(time, values, freq, start, stop):
     weighted by the time it stands for, so that dense stretches of an
     uneven time grid do not dominate the fit.
     """
-    time = _window(time, start, stop, "tone fit")
+    time = checked_window(time, start, stop, "tone fit")
     if not (math.isfinite(freq) and freq > 0):
         raise MeasureError(f"tone fit: tone frequency {freq}")
     values = np.asarray(values, dtype=float)

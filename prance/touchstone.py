@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------
 # touchstone.py  --  three-port S-parameter export of one corner
 # ----------------------------------------------------------------------
-import argparse
 import os
 import shlex
 import sys
@@ -10,7 +9,7 @@ import tempfile
 import numpy as np
 import skrf
 
-from prance import MeasureError, rf
+from prance import CommandParser, MeasureError, rf, run_command
 from prance.wrdata import read_wrdata
 
 PROG       = "prance.touchstone"
@@ -96,17 +95,9 @@ def _write_atomic(path, text):
 
 # ---- Command line ----------------------------------------------------
 
-class _Parser(argparse.ArgumentParser):
-    """argparse that reports a usage error in one line."""
-
-    def error(self, message):
-        sys.stderr.write(f"{PROG}: {message}\n")
-        sys.exit(2)
-
-
 def _parser():
-    parser = _Parser(prog=PROG, description="Write a corner's 3-port "
-                     "S-parameters as a Touchstone file.")
+    parser = CommandParser(prog=PROG, description="Write a corner's "
+                           "3-port S-parameters as a Touchstone file.")
     parser.add_argument("--run", required=True,
                         help="signoff run folder, such as "
                              "build/signoff/prance")
@@ -132,17 +123,14 @@ def main(argv=None):
                                enumerate(PORT_NAMES, start=1))
         + f", each referred to {Z0_PORT:g} ohm"])
     folder = os.path.join(args.run, "spec", "sparams", args.corner)
-    try:
+
+    def work():
         if not os.path.isdir(folder):
             raise MeasureError(f"{folder}: run folder not found")
         write_touchstone(folder, args.out, comment)
-    except MeasureError as error:
-        sys.stderr.write(f"{PROG}: {error}\n")
-        return 1
-    except Exception as error:
-        sys.stderr.write(f"{PROG}: {type(error).__name__}: {error}\n")
-        return 1
-    return 0
+        return []
+
+    return run_command(PROG, work)
 
 
 if __name__ == "__main__":
