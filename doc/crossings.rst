@@ -121,6 +121,8 @@ recorded only.
      - 89
      - 273
 
-The crossings were not run under mismatch. The first run of the
-crossings, on the schematic with estimated wire loads, met every binding
-row as well.
+The crossings were not run under mismatch. They were run twice on the
+extracted core, before and after the load row's guard ring was tied to
+the vss spine in metal, and every figure above came out the same in
+both runs. The first run of the crossings, on the schematic with
+estimated wire loads, met every binding row as well.

@@ -232,9 +232,9 @@ simulations of the extracted layout at the same corner. Figures at
      - extracted
      -
    * - IIP3, per tone of available power
-     - 1.4
-     - 2.0
-     - 3.0
+     - 1.6
+     - 2.3
+     - 3.3
      - dBm
      - model
      - at least -10 (stretch)

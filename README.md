@@ -68,7 +68,7 @@ fixed-seed samples.
 | CS path against canceling, magnitude (own row) | | | 0.06 dB | tt only | at most 0.5 dB |
 | Least vds - vdsat, biased transistors (own row) | 179 mV | 185 mV | | 100 mV (ss_hot) | at least 50 mV |
 | Noise figure, stretch | 3.18 dB | 3.22 dB | 3.20 dB | 4.10 dB (ff_hot), missed | at most 4.0 dB |
-| IIP3, stretch | | | 2.0 dBm | 1.4 dBm (ss_hot) | at least -10 dBm |
+| IIP3, stretch | | | 2.3 dBm | 1.6 dBm (ss_hot) | at least -10 dBm |
 | Core area | | 59 771 um2 | | | reported only |
 
 The outputs are not exactly in antiphase. The phase error and the
