@@ -72,7 +72,7 @@ model-check: netlist layout
 
 # ---- Datasheet, after signoff run signoff/prance.toml -----------------
 # The committed plots doc/img/*.png come from here, all from one run.
-datasheet:
+datasheet: layout-png
 	python3 -m prance.datasheet --run build/signoff/prance --out doc/img
 
 touchstone:
