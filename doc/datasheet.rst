@@ -451,7 +451,10 @@ the follower pair above them with outp and outn on the north edge, and
 the bias network on the east side with iref. RCG and RCS are one
 interleaved row of 18 equal res_high_po units with a dummy at each end,
 each bias replica stands beside the device that it copies, and the two
-followers are mirror images with equal output wiring. DRC is clean and
-LVS matches (signoff/prance_core.toml).
+followers are mirror images with equal output wiring. The kit's
+generator contacts each gate finger at one end, alternating top and
+bottom, so the wide CG, CS and follower devices carry a gate strap along
+each end, joined at both sides, and each poly finger is fed from one
+end. DRC is clean and LVS matches (signoff/prance_core.toml).
 
 .. image:: img/prance_lna_layout.png
