@@ -6,6 +6,7 @@ import io
 import os
 import sys
 import tempfile
+import tomllib
 
 import matplotlib
 
@@ -31,13 +32,29 @@ COLORS  = {
 }
 
 # ---- Limits ----------------------------------------------------------
-# As locked in signoff/prance.limits.toml.
-S11_MAX_DB       = -8.0
-GAIN_MIN_DB      = 15.0
-NF_MAX_DB        = 5.0
-SUPPLY_MAX_DB    = -20.0
-STABILITY_MIN    = 1.0
-BAND_HZ          = (2.0e9, 2.8e9)
+LIMITS_FILE = os.path.join(os.path.dirname(os.path.dirname(
+    os.path.abspath(__file__))), "signoff", "prance.limits.toml")
+
+
+def locked_limit(row, bound, path=LIMITS_FILE):
+    """A row's bound as the locked limits file gives it."""
+    try:
+        with open(path, "rb") as handle:
+            specs = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    for spec in specs:
+        if spec.get("name") == row and bound in spec:
+            return float(spec[bound])
+    raise MeasureError(f"{path}: no {bound} for row {row}")
+
+
+S11_MAX_DB    = locked_limit("s11", "max")
+GAIN_MIN_DB   = locked_limit("gain", "min")
+NF_MAX_DB     = locked_limit("nf", "max")
+SUPPLY_MAX_DB = locked_limit("supply_gain", "max")
+STABILITY_MIN = locked_limit("stability", "min")
+BAND_HZ       = (2.0e9, 2.8e9)
 
 # ---- Figure style ----------------------------------------------------
 FIGURE_INCHES    = (6.4, 4.0)

@@ -324,3 +324,14 @@ def test_command_fails_on_a_missing_corner(tmp_path):
     assert result.returncode == 1
     assert "sparams/ff_hot: run folder not found" in result.stderr
     assert not (tmp_path / "img").exists()
+
+
+def test_limits_come_from_the_locked_file(tmp_path):
+    assert datasheet.S11_MAX_DB == -8.0
+    assert datasheet.NF_MAX_DB == 5.0
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[spec]\nname = \n")
+    with pytest.raises(MeasureError):
+        datasheet.locked_limit("s11", "max", str(garbled))
+    with pytest.raises(MeasureError, match="no min for row s11"):
+        datasheet.locked_limit("s11", "min")
