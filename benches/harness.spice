@@ -12,6 +12,7 @@
 .include benches/models/supply.spice
 .include benches/models/reference.spice
 .include benches/models/pwell.spice
+.include benches/models/gain_drive.spice
 
 xsupply   vext vdd  supply_feed
 xref      vext iref reference
@@ -19,7 +20,8 @@ xcouple   ant  rfin source_coupling
 xpadin    rfin      pad
 xpadaux   aux       pad
 xat       rfin aux  autotransformer
-xdut      rfin aux outp outn iref vdd 0 prance_lna
+xgain     gain_low  gain_drive
+xdut      rfin aux outp outn iref gain_low vdd 0 prance_lna
 xmixp     outp      mixer_input
 xmixn     outn      mixer_input
 xwellp    outp vdd  follower_pwell

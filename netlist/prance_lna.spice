@@ -2,16 +2,27 @@
 * prance_lna.spice  --  Prance LNA top cell
 * ----------------------------------------------------------------------
 
-.subckt prance_lna rfin aux outp outn iref vdd vss
+.subckt prance_lna rfin aux outp outn iref gain_low vdd vss
 
 * ---- Signal path -----------------------------------------------------
-xcg    rfin  outcg vbcg  vbcas vdd vss  cg_stage
-xcs    aux   outcs vbcs  vbcas vdd vss  cs_stage
+xcg    rfin  outcg vbcg  vbcas vbsw vbdump dump vdd vss        cg_stage
+xcs    aux   outcs biasa biasb vbcas vbsw vbdump dump vdd vss  cs_stage
 xsfp   outcg outp  vbsf  vdd   vss      sf_buffer
 xsfn   outcs outn  vbsf  vdd   vss      sf_buffer
 
-* ---- Bias ------------------------------------------------------------
-xbias  iref  vbcg  vbcas vbcs  vbsf vdd vss  bias
+* ---- Bias and gain state ---------------------------------------------
+xbias  iref  vbcg  vbcas vbcs  vbsf vbcslg np vdd vss  bias
+xgain  gain_low np vbcs vbcslg biasa biasb vbsw vbdump vdd vss  gain_switch
+
+* ---- Dump rail -------------------------------------------------------
+* In LG the dump units carry three quarters of each path's signal
+* current. The rail closes that current on the die (30 ohm and 6.8 pF,
+* a corner near 0.8 GHz) instead of through the bond wire, where it
+* would unbalance the outputs.
+xrdump  vdd  dump sky130_fd_pr__res_generic_po W=5 L=3.1 mult=1 m=1
+xmdump  vss dump vss vss sky130_fd_pr__nfet_01v8 L=4 W=150 nf=5
++ ad=26.1 as=26.1 pd=181.74 ps=181.74 nrd=0.001 nrs=0.001 sa=0 sb=0 sd=0 mult=1 m=1
+xcdump  dump vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 
 * ---- Supply decoupling -----------------------------------------------
 * Ten damped sections, 11 pF each with 25 ohm in series, so the bank

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import fnmatch
 import os
+import re
 import subprocess
 import sys
 
@@ -15,6 +16,12 @@ DUT         = "xdut"
 CELL        = "prance_lna"
 CG_GATE     = "vbcg"
 CG_INPUT    = "rfin"
+IDLE_AMPS   = 1e-6
+
+# The gain_low pin and the two phases that the inverter pair makes
+# (gl, glb), as the schematic (xgain.gl) or the extraction (xgain_gl)
+# names them.
+STATE_NET   = re.compile(r"(^gain_low$)|((^|[._])glb?$)")
 
 
 # ---- Devices ---------------------------------------------------------
@@ -24,19 +31,27 @@ def is_kit_mosfet(cell):
     return fnmatch.fnmatchcase(cell.lower(), KIT_MOSFET)
 
 
+def is_state_net(net):
+    """True for the gain_low pin and the gain-state phases."""
+    return STATE_NET.search(net.lower()) is not None
+
+
 def saturated_devices(devices):
-    """Transistors that carry a bias current and must be saturated.
+    """Transistors that may carry a bias current and must then be
+    saturated.
 
     Diode-connected devices (drain on the gate) are saturated by
     construction, MOS capacitors have drain and source on one net, and
-    dummies have all three on one net, so all of those are left out.
+    dummies have all three on one net. Devices whose gate is on the
+    gain-state pin or its phases are the inverters and switches, which
+    work in triode or cut off. All of those are left out.
     """
     found = []
     for device in devices:
         if not is_kit_mosfet(device.cell):
             continue
         drain, gate, source = netlist.mosfet_terminals(device)
-        if drain in (gate, source):
+        if drain in (gate, source) or is_state_net(gate):
             continue
         found.append(device)
     return found
@@ -65,7 +80,7 @@ def deck_lines(header, cells, devices, cg_devices):
              ".control",
              "op"]
     for index, device in enumerate(devices):
-        for quantity in ("vds", "vdsat"):
+        for quantity in ("vds", "vdsat", "id"):
             lines.append(f"let {quantity}{index} = {probe(device, quantity)}")
             lines.append(f'echo "{quantity}{index} = $&{quantity}{index}"')
     for index, device in enumerate(cg_devices):
@@ -80,21 +95,27 @@ def deck_lines(header, cells, devices, cg_devices):
 # ---- Figures ---------------------------------------------------------
 
 def margins_mv(values, devices):
-    """|vds| - |vdsat| of each device, in mV, by device path."""
+    """|vds| - |vdsat| of each device that conducts, in mV, by device
+    path. The cascode units that the gain state turns off and the
+    mirror whose line is switched off carry no current, so they are
+    left out."""
     return {device.path: 1e3 * (abs(values[f"vds{index}"])
                                 - abs(values[f"vdsat{index}"]))
-            for index, device in enumerate(devices)}
+            for index, device in enumerate(devices)
+            if abs(values[f"id{index}"]) >= IDLE_AMPS}
 
 
 def figures(values, devices, cg_devices):
     margins = margins_mv(values, devices)
+    if not margins:
+        raise MeasureError("no transistor conducts at the operating point")
     worst = min(margins, key=margins.get)
     for path in sorted(margins, key=margins.get):
         sys.stderr.write(f"{PROG}: {path:<24} {margins[path]:8.1f} mV\n")
     gm = sum(values[f"cggm{index}"] for index in range(len(cg_devices)))
     gmb = sum(values[f"cggmbs{index}"] for index in range(len(cg_devices)))
     return worst, [("sat_margin_mv", margins[worst]),
-                   ("sat_devices", len(devices)),
+                   ("sat_devices", len(margins)),
                    ("cg_gm_ms", 1e3 * gm), ("cg_gmb_ms", 1e3 * gmb)]
 
 
@@ -113,7 +134,7 @@ def run(environ):
     stdout = spice.run_deck(folder, "headroom.sp",
                             deck_lines(header, cells, devices, cg_devices))
     names = [f"{quantity}{index}" for index in range(len(devices))
-             for quantity in ("vds", "vdsat")]
+             for quantity in ("vds", "vdsat", "id")]
     names += [f"cg{quantity}{index}" for index in range(len(cg_devices))
               for quantity in ("gm", "gmbs")]
     values = read_values(stdout, names)

@@ -22,9 +22,15 @@ def require(environ, keys=("SIGNOFF_DIR", "SIGNOFF_HEADER",
     return [environ[key] for key in keys]
 
 
-def harness_lines(path=HARNESS):
+def harness_lines(path=HARNESS, environ=None):
     """The bench harness with its includes made absolute, because a
-    command bench's deck runs in its own folder."""
+    command bench's deck runs in its own folder.
+
+    signoff gives a command bench a row's `at` parameters only as
+    environment variables, so the gain state is written back into the
+    deck here, after the harness's own default.
+    """
+    environ = os.environ if environ is None else environ
     lines = []
     with open(path) as handle:
         for line in handle:
@@ -33,6 +39,16 @@ def harness_lines(path=HARNESS):
                     and not os.path.isabs(words[1]):
                 line = f".include {os.path.join(ROOT, words[1])}\n"
             lines.append(line.rstrip("\n"))
+    state = environ.get("SIGNOFF_GAIN_LOW")
+    if state is not None:
+        try:
+            value = float(state)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_GAIN_LOW='{state}' is not a "
+                               f"number") from None
+        if value not in (0.0, 1.0):
+            raise MeasureError(f"SIGNOFF_GAIN_LOW={state} is not 0 or 1")
+        lines.append(f".param gain_low = {value:g}")
     return lines
 
 

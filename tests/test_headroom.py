@@ -33,17 +33,46 @@ def test_probe_names_the_kit_device_inside_the_dut():
 # The PMOS reads negative in ngspice, and its margin is 0.4 - 0.3 V.
 def test_margin_is_taken_on_magnitudes():
     devices = headroom.saturated_devices(flat())
-    values = {"vds0": 0.5, "vdsat0": 0.2, "vds1": -0.4, "vdsat1": -0.3}
+    values = {"vds0": 0.5, "vdsat0": 0.2, "id0": 1e-3,
+              "vds1": -0.4, "vdsat1": -0.3, "id1": -1e-4}
     margins = headroom.margins_mv(values, devices)
     assert margins == pytest.approx({"xbiased": 300.0, "xload": 100.0})
+
+
+# A cascode unit that the gain state turns off has no drain voltage to
+# speak of but carries no current either, so it is not judged.
+def test_a_device_without_current_is_left_out():
+    devices = headroom.saturated_devices(flat())
+    values = {"vds0": 0.5, "vdsat0": 0.2, "id0": 1e-3,
+              "vds1": -0.01, "vdsat1": -0.3, "id1": -2e-9}
+    assert headroom.margins_mv(values, devices) == \
+        pytest.approx({"xbiased": 300.0})
+
+
+def test_no_conducting_device_fails():
+    devices = headroom.saturated_devices(flat())
+    values = {"vds0": 0.5, "vdsat0": 0.2, "id0": 0.0,
+              "vds1": -0.4, "vdsat1": -0.3, "id1": 0.0}
+    with pytest.raises(MeasureError, match="conducts"):
+        headroom.figures(values, devices, [])
+
+
+@pytest.mark.parametrize("net, state", [("gain_low", True),
+                                        ("xgain.gl", True),
+                                        ("xgain_glb", True),
+                                        ("glb", True),
+                                        ("xcs_ngb", False),
+                                        ("vbcg", False)])
+def test_state_nets_are_recognised(net, state):
+    assert headroom.is_state_net(net) is state
 
 
 @pytest.mark.parametrize("first, second", [((0.5, 0.2), (-0.4, -0.3)),
                                            ((0.4, 0.3), (-0.5, -0.2))])
 def test_least_margin_in_either_order(first, second):
     devices = headroom.saturated_devices(flat())
-    values = {"vds0": first[0], "vdsat0": first[1],
-              "vds1": second[0], "vdsat1": second[1],
+    values = {"vds0": first[0], "vdsat0": first[1], "id0": 1e-3,
+              "vds1": second[0], "vdsat1": second[1], "id1": -1e-4,
               "cggm0": 0.018, "cggmbs0": 0.003}
     cg = nl.find_cg_devices(flat(), "vbcg", "rfin")
     worst, lines = headroom.figures(values, devices, cg)

@@ -33,7 +33,7 @@ T {100k, 0.9 MHz corner with CF} 130 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 130 -110 0 0 0.25 0.25 {}
 T {100k, 0.9 MHz corner with CF} 690 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 690 -110 0 0 0.25 0.25 {}
-T {100k, 0.9 MHz corner with CF} 1250 -210 0 0 0.25 0.25 {}
+T {22k, 4 MHz with CF, so the CS gate bias recovers from the gain step's charge} 1250 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 1250 -110 0 0 0.25 0.25 {}
 T {100k, 0.9 MHz corner with CF} 1810 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 1810 -110 0 0 0.25 0.25 {}
@@ -128,6 +128,8 @@ C {devices/opin.sym} -580 -980 0 0 {name=p2 lab=vbcg}
 C {devices/opin.sym} -580 -950 0 0 {name=p3 lab=vbcas}
 C {devices/opin.sym} -580 -920 0 0 {name=p4 lab=vbcs}
 C {devices/opin.sym} -580 -890 0 0 {name=p5 lab=vbsf}
+C {devices/opin.sym} -580 -770 0 0 {name=p200 lab=vbcslg}
+C {devices/opin.sym} -580 -740 0 0 {name=p201 lab=np}
 C {devices/iopin.sym} -580 -860 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -580 -830 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MN0
@@ -327,7 +329,7 @@ mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -100 0 0 {name=CF2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1140 -200 2 1 {name=RF3
 W=0.35
-L=110
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -400,3 +402,72 @@ C {devices/lab_pin.sym} 1700 -250 0 1 {name=p65 sig_type=std_logic lab=nbsf}
 C {devices/lab_pin.sym} 1700 -150 0 1 {name=p66 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} 1660 -200 0 0 {name=p67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 -50 0 1 {name=p68 sig_type=std_logic lab=vss}
+T {LG CS replica} 3320 -920 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3360 -800 0 0 {name=MP5
+W=105
+L=1
+nf=21
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3380 -830 0 1 {name=l301 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3340 -800 0 0 {name=l302 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 3380 -770 0 1 {name=l303 sig_type=std_logic lab=nbcslg}
+C {devices/lab_pin.sym} 3380 -800 0 1 {name=l304 sig_type=std_logic lab=vdd}
+T {21 fingers of MP0, 260 uA, sets the CS step equal to the CG step} 3420 -810 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 -700 0 0 {name=MN10
+W=8
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3380 -730 0 1 {name=l305 sig_type=std_logic lab=nbcslg}
+C {devices/lab_pin.sym} 3340 -700 0 0 {name=l306 sig_type=std_logic lab=nbcas}
+C {devices/lab_pin.sym} 3380 -670 0 1 {name=l307 sig_type=std_logic lab=n10}
+C {devices/lab_pin.sym} 3380 -700 0 1 {name=l308 sig_type=std_logic lab=vss}
+T {LG replica cascode, two fingers for its replica margin} 3420 -710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 -600 0 0 {name=MN11
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3380 -630 0 1 {name=l309 sig_type=std_logic lab=n10}
+C {devices/lab_pin.sym} 3340 -600 0 0 {name=l310 sig_type=std_logic lab=nbcslg}
+C {devices/lab_pin.sym} 3380 -570 0 1 {name=l311 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3380 -600 0 1 {name=l312 sig_type=std_logic lab=vss}
+T {one finger of group A, which carries all of the CS current in LG} 3420 -610 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 2260 -200 2 1 {name=RF5
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2240 -200 0 0 {name=l313 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2260 -230 0 1 {name=l314 sig_type=std_logic lab=nbcslg}
+C {devices/lab_pin.sym} 2260 -170 0 1 {name=l315 sig_type=std_logic lab=vbcslg}
+T {22k, 4 MHz with CF5} 2300 -210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 -100 0 0 {name=CF5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 -130 0 1 {name=l316 sig_type=std_logic lab=vbcslg}
+C {devices/lab_pin.sym} 2260 -70 0 1 {name=l317 sig_type=std_logic lab=vss}
+T {1.8 pF filter cap} 2300 -110 0 0 0.25 0.25 {}

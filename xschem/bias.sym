@@ -9,31 +9,37 @@ S {}
 E {}
 T {----------------------------------------------------------------------
 bias.sym  --  Replica bias generator symbol
-----------------------------------------------------------------------} -100 -240 0 0 0.3 0.3 {hide=true}
-L 4 -100 -100 100 -100 {}
-L 4 100 -100 100 100 {}
-L 4 -100 100 100 100 {}
-L 4 -100 -100 -100 100 {}
-L 4 -120 0 -100 0 {}
+----------------------------------------------------------------------} -100 -280 0 0 0.3 0.3 {hide=true}
+L 4 -100 -140 100 -140 {}
+L 4 100 -140 100 140 {}
+L 4 -100 140 100 140 {}
+L 4 -100 -140 -100 140 {}
+L 4 0 -160 0 -140 {}
+L 4 0 140 0 160 {}
+L 4 -120 -100 -100 -100 {}
+L 4 100 -100 120 -100 {}
 L 4 100 -60 120 -60 {}
 L 4 100 -20 120 -20 {}
 L 4 100 20 120 20 {}
 L 4 100 60 120 60 {}
-L 4 0 -120 0 -100 {}
-L 4 0 100 0 120 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=iref dir=in}
-B 5 117.5 -62.5 122.5 -57.5 {name=vbcg dir=out}
-B 5 117.5 -22.5 122.5 -17.5 {name=vbcas dir=out}
-B 5 117.5 17.5 122.5 22.5 {name=vbcs dir=out}
-B 5 117.5 57.5 122.5 62.5 {name=vbsf dir=out}
-B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
-B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
-T {@symname} -100 -150 0 0 0.3 0.3 {}
-T {@name} -100 -126 0 0 0.2 0.2 {}
-T {iref} -95 -6 0 0 0.2 0.2 {}
-T {vbcg} 95 -66 0 1 0.2 0.2 {}
-T {vbcas} 95 -26 0 1 0.2 0.2 {}
-T {vbcs} 95 14 0 1 0.2 0.2 {}
-T {vbsf} 95 54 0 1 0.2 0.2 {}
-T {vdd} 0 -96 0 0 0.2 0.2 {hcenter=true}
-T {vss} 0 84 0 0 0.2 0.2 {hcenter=true}
+L 4 100 100 120 100 {}
+B 5 -122.5 -102.5 -117.5 -97.5 {name=iref dir=in}
+B 5 117.5 -102.5 122.5 -97.5 {name=vbcg dir=out}
+B 5 117.5 -62.5 122.5 -57.5 {name=vbcas dir=out}
+B 5 117.5 -22.5 122.5 -17.5 {name=vbcs dir=out}
+B 5 117.5 17.5 122.5 22.5 {name=vbsf dir=out}
+B 5 117.5 57.5 122.5 62.5 {name=vbcslg dir=out}
+B 5 117.5 97.5 122.5 102.5 {name=np dir=out}
+B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout}
+B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
+T {iref} -95 -106 0 0 0.2 0.2 {}
+T {vbcg} 95 -106 0 1 0.2 0.2 {}
+T {vbcas} 95 -66 0 1 0.2 0.2 {}
+T {vbcs} 95 -26 0 1 0.2 0.2 {}
+T {vbsf} 95 14 0 1 0.2 0.2 {}
+T {vbcslg} 95 54 0 1 0.2 0.2 {}
+T {np} 95 94 0 1 0.2 0.2 {}
+T {vdd} 0 -136 0 0 0.2 0.2 {hcenter=true}
+T {vss} 0 124 0 0 0.2 0.2 {hcenter=true}
+T {@symname} -100 -190 0 0 0.3 0.3 {}
+T {@name} -100 -166 0 0 0.2 0.2 {}

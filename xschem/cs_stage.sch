@@ -5,184 +5,141 @@ V {}
 S {}
 E {}
 T {----------------------------------------------------------------------
-cs_stage.sch  --  Common-source stage with cascode and load
-----------------------------------------------------------------------} -700 -900 0 0 0.3 0.3 {}
+cs_stage.sch  --  Common-source stage, split device and steered cascode
+----------------------------------------------------------------------} -700 -1150 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -580 -1010 0 0 {name=p1 lab=aux}
+C {devices/opin.sym} -580 -980 0 0 {name=p2 lab=outcs}
+C {devices/ipin.sym} -580 -950 0 0 {name=p3 lab=biasa}
+C {devices/ipin.sym} -580 -920 0 0 {name=p4 lab=biasb}
+C {devices/ipin.sym} -580 -890 0 0 {name=p5 lab=vbcas}
+C {devices/ipin.sym} -580 -860 0 0 {name=p6 lab=vbsw}
+C {devices/ipin.sym} -580 -830 0 0 {name=p7 lab=vbdump}
+C {devices/iopin.sym} -580 -800 0 0 {name=p8 lab=dump}
+C {devices/iopin.sym} -580 -770 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -580 -740 0 0 {name=p10 lab=vss}
 T {RCS 13 units, 107 ohm, for output balance} 0 -720 0 0 0.25 0.25 {}
-T {cascode, same size as CS} 870 -430 0 0 0.25 0.25 {}
-T {gm 28 mS at 3 mA} 870 -330 0 0 0.25 0.25 {}
-T {1.8 pF coupling, bottom plate on aux} 110 -330 0 0 0.25 0.25 {}
-T {gate bias feed, 10.9k} 110 -160 0 0 0.25 0.25 {}
-T {padding, set on the extracted core} 1370 -430 0 0 0.25 0.25 {}
-T {cascode gate AC ground} 1370 -280 0 0 0.25 0.25 {}
-N 0 -650 0 -630 {lab=vdd}
-N 0 -570 0 -550 {lab=outcs}
-N -40 -600 -20 -600 {lab=vss}
-N 180 -650 180 -630 {lab=vdd}
-N 180 -570 180 -550 {lab=outcs}
-N 140 -600 160 -600 {lab=vss}
-N 360 -650 360 -630 {lab=vdd}
-N 360 -570 360 -550 {lab=outcs}
-N 320 -600 340 -600 {lab=vss}
-N 540 -650 540 -630 {lab=vdd}
-N 540 -570 540 -550 {lab=outcs}
-N 500 -600 520 -600 {lab=vss}
-N 720 -650 720 -630 {lab=vdd}
-N 720 -570 720 -550 {lab=outcs}
-N 680 -600 700 -600 {lab=vss}
-N 900 -650 900 -630 {lab=vdd}
-N 900 -570 900 -550 {lab=outcs}
-N 860 -600 880 -600 {lab=vss}
-N 1080 -650 1080 -630 {lab=vdd}
-N 1080 -570 1080 -550 {lab=outcs}
-N 1040 -600 1060 -600 {lab=vss}
-N 1260 -650 1260 -630 {lab=vdd}
-N 1260 -570 1260 -550 {lab=outcs}
-N 1220 -600 1240 -600 {lab=vss}
-N 1440 -650 1440 -630 {lab=vdd}
-N 1440 -570 1440 -550 {lab=outcs}
-N 1400 -600 1420 -600 {lab=vss}
-N 1620 -650 1620 -630 {lab=vdd}
-N 1620 -570 1620 -550 {lab=outcs}
-N 1580 -600 1600 -600 {lab=vss}
-N 1800 -650 1800 -630 {lab=vdd}
-N 1800 -570 1800 -550 {lab=outcs}
-N 1760 -600 1780 -600 {lab=vss}
-N 1980 -650 1980 -630 {lab=vdd}
-N 2160 -650 2160 -630 {lab=vdd}
-N 2160 -570 2160 -550 {lab=outcs}
-N 1980 -650 2160 -650 {lab=vdd}
-N 1980 -550 2160 -550 {lab=outcs}
-N 1980 -570 1980 -550 {lab=outcs}
-N 1940 -600 1960 -600 {lab=vss}
-N 2120 -600 2140 -600 {lab=vss}
-N 0 -650 180 -650 {lab=vdd}
-N 0 -550 180 -550 {lab=outcs}
-N 180 -650 360 -650 {lab=vdd}
-N 180 -550 360 -550 {lab=outcs}
-N 360 -650 540 -650 {lab=vdd}
-N 360 -550 540 -550 {lab=outcs}
-N 540 -650 720 -650 {lab=vdd}
-N 540 -550 720 -550 {lab=outcs}
-N 720 -650 900 -650 {lab=vdd}
-N 720 -550 900 -550 {lab=outcs}
-N 900 -650 1080 -650 {lab=vdd}
-N 900 -550 1080 -550 {lab=outcs}
-N 1080 -650 1260 -650 {lab=vdd}
-N 1080 -550 1260 -550 {lab=outcs}
-N 1260 -650 1440 -650 {lab=vdd}
-N 1260 -550 1440 -550 {lab=outcs}
-N 1440 -650 1620 -650 {lab=vdd}
-N 1440 -550 1620 -550 {lab=outcs}
-N 1620 -650 1800 -650 {lab=vdd}
-N 1620 -550 1800 -550 {lab=outcs}
-N 1800 -650 1980 -650 {lab=vdd}
-N 1800 -550 1980 -550 {lab=outcs}
-N 720 -470 720 -450 {lab=outcs}
-N 660 -420 680 -420 {lab=vbcas}
-N 720 -390 720 -370 {lab=ncs}
-N 720 -420 820 -420 {lab=vss}
-N 720 -550 720 -470 {lab=outcs}
-N 720 -370 720 -350 {lab=ncs}
-N 660 -320 680 -320 {lab=ng}
-N 720 -290 720 -270 {lab=vss}
-N 720 -320 820 -320 {lab=vss}
-N 0 -370 0 -350 {lab=ng}
-N 0 -290 0 -270 {lab=aux}
-N 0 -200 0 -180 {lab=vbcs}
-N 0 -120 0 -100 {lab=ng}
-N -40 -150 -20 -150 {lab=vss}
-N 1260 -470 1260 -450 {lab=outcs}
-N 1260 -390 1260 -370 {lab=vss}
-N 1260 -320 1260 -300 {lab=vbcas}
-N 1260 -240 1260 -220 {lab=vss}
-C {devices/ipin.sym} -580 -760 0 0 {name=p1 lab=aux}
-C {devices/opin.sym} -580 -730 0 0 {name=p2 lab=outcs}
-C {devices/ipin.sym} -580 -700 0 0 {name=p3 lab=vbcs}
-C {devices/ipin.sym} -580 -670 0 0 {name=p4 lab=vbcas}
-C {devices/iopin.sym} -580 -640 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -580 -610 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 -600 2 1 {name=R2
+C {sky130_fd_pr/res_high_po.sym} 0 -600 2 1 {name=R1
 W=2.85
 L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 180 -600 2 1 {name=R3
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 -630 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 -570 0 1 {name=l13 sig_type=std_logic lab=outcs}
+C {sky130_fd_pr/res_high_po.sym} 180 -600 2 1 {name=R2
 W=2.85
 L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 360 -600 2 1 {name=R4
+C {devices/lab_pin.sym} 160 -600 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 -630 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 180 -570 0 1 {name=l16 sig_type=std_logic lab=outcs}
+C {sky130_fd_pr/res_high_po.sym} 360 -600 2 1 {name=R3
 W=2.85
 L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 540 -600 2 1 {name=R5
+C {devices/lab_pin.sym} 340 -600 0 0 {name=l17 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 360 -630 0 1 {name=l18 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 360 -570 0 1 {name=l19 sig_type=std_logic lab=outcs}
+C {sky130_fd_pr/res_high_po.sym} 540 -600 2 1 {name=R4
 W=2.85
 L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 720 -600 2 1 {name=R6
+C {devices/lab_pin.sym} 520 -600 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 -630 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 -570 0 1 {name=l22 sig_type=std_logic lab=outcs}
+C {sky130_fd_pr/res_high_po.sym} 720 -600 2 1 {name=R5
 W=2.85
 L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 900 -600 2 1 {name=R7
+C {devices/lab_pin.sym} 700 -600 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 -630 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 -570 0 1 {name=l25 sig_type=std_logic lab=outcs}
+C {sky130_fd_pr/res_high_po.sym} 900 -600 2 1 {name=R6
 W=2.85
 L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1080 -600 2 1 {name=R8
+C {devices/lab_pin.sym} 880 -600 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 900 -630 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 900 -570 0 1 {name=l28 sig_type=std_logic lab=outcs}
+C {sky130_fd_pr/res_high_po.sym} 1080 -600 2 1 {name=R7
 W=2.85
 L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1260 -600 2 1 {name=R9
+C {devices/lab_pin.sym} 1060 -600 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1080 -630 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 -570 0 1 {name=l31 sig_type=std_logic lab=outcs}
+C {sky130_fd_pr/res_high_po.sym} 1260 -600 2 1 {name=R8
 W=2.85
 L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1440 -600 2 1 {name=R10
+C {devices/lab_pin.sym} 1240 -600 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 -630 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1260 -570 0 1 {name=l34 sig_type=std_logic lab=outcs}
+C {sky130_fd_pr/res_high_po.sym} 1440 -600 2 1 {name=R9
 W=2.85
 L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1620 -600 2 1 {name=R11
+C {devices/lab_pin.sym} 1420 -600 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1440 -630 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1440 -570 0 1 {name=l37 sig_type=std_logic lab=outcs}
+C {sky130_fd_pr/res_high_po.sym} 1620 -600 2 1 {name=R10
 W=2.85
 L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1800 -600 2 1 {name=R12
+C {devices/lab_pin.sym} 1600 -600 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 -630 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 -570 0 1 {name=l40 sig_type=std_logic lab=outcs}
+C {sky130_fd_pr/res_high_po.sym} 1800 -600 2 1 {name=R11
 W=2.85
 L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1980 -600 2 1 {name=R13
+C {devices/lab_pin.sym} 1780 -600 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 -630 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1800 -570 0 1 {name=l43 sig_type=std_logic lab=outcs}
+C {sky130_fd_pr/res_high_po.sym} 1980 -600 2 1 {name=R12
 W=2.85
 L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2160 -600 2 1 {name=R14
+C {devices/lab_pin.sym} 1960 -600 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 -630 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 -570 0 1 {name=l46 sig_type=std_logic lab=outcs}
+C {sky130_fd_pr/res_high_po.sym} 2160 -600 2 1 {name=R13
 W=2.85
 L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -420 0 0 {name=M2
-W=100
+C {devices/lab_pin.sym} 2140 -600 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2160 -630 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2160 -570 0 1 {name=l49 sig_type=std_logic lab=outcs}
+T {Cascode, nine units of 4 x 4 um. LG keeps half the current in RCS, the device split takes the rest of the step} 0 -470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M10
+W=16
 L=0.15
-nf=25
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -192,10 +149,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -320 0 0 {name=M1
-W=100
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l50 sig_type=std_logic lab=outcs}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l51 sig_type=std_logic lab=vbcas}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l52 sig_type=std_logic lab=ncs}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l53 sig_type=std_logic lab=vss}
+T {always on} 60 -410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M11
+W=16
 L=0.15
-nf=25
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -205,42 +167,258 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -320 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 0 -150 2 1 {name=R1
+C {devices/lab_pin.sym} 220 -430 0 1 {name=l54 sig_type=std_logic lab=outcs}
+C {devices/lab_pin.sym} 180 -400 0 0 {name=l55 sig_type=std_logic lab=vbcas}
+C {devices/lab_pin.sym} 220 -370 0 1 {name=l56 sig_type=std_logic lab=ncs}
+C {devices/lab_pin.sym} 220 -400 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=M12
+W=16
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 -430 0 1 {name=l58 sig_type=std_logic lab=outcs}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l59 sig_type=std_logic lab=vbcas}
+C {devices/lab_pin.sym} 420 -370 0 1 {name=l60 sig_type=std_logic lab=ncs}
+C {devices/lab_pin.sym} 420 -400 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=M13
+W=16
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 -430 0 1 {name=l62 sig_type=std_logic lab=outcs}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l63 sig_type=std_logic lab=vbsw}
+C {devices/lab_pin.sym} 620 -370 0 1 {name=l64 sig_type=std_logic lab=ncs}
+C {devices/lab_pin.sym} 620 -400 0 1 {name=l65 sig_type=std_logic lab=vss}
+T {off in LG} 660 -410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=M14
+W=16
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 -430 0 1 {name=l66 sig_type=std_logic lab=outcs}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l67 sig_type=std_logic lab=vbsw}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l68 sig_type=std_logic lab=ncs}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=M15
+W=16
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -430 0 1 {name=l70 sig_type=std_logic lab=outcs}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=l71 sig_type=std_logic lab=vbsw}
+C {devices/lab_pin.sym} 1020 -370 0 1 {name=l72 sig_type=std_logic lab=ncs}
+C {devices/lab_pin.sym} 1020 -400 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=M16
+W=16
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -430 0 1 {name=l74 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 1180 -400 0 0 {name=l75 sig_type=std_logic lab=vbdump}
+C {devices/lab_pin.sym} 1220 -370 0 1 {name=l76 sig_type=std_logic lab=ncs}
+C {devices/lab_pin.sym} 1220 -400 0 1 {name=l77 sig_type=std_logic lab=vss}
+T {on in LG only} 1260 -410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=M17
+W=16
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -430 0 1 {name=l78 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 1380 -400 0 0 {name=l79 sig_type=std_logic lab=vbdump}
+C {devices/lab_pin.sym} 1420 -370 0 1 {name=l80 sig_type=std_logic lab=ncs}
+C {devices/lab_pin.sym} 1420 -400 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=M18
+W=16
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -430 0 1 {name=l82 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 1580 -400 0 0 {name=l83 sig_type=std_logic lab=vbdump}
+C {devices/lab_pin.sym} 1620 -370 0 1 {name=l84 sig_type=std_logic lab=ncs}
+C {devices/lab_pin.sym} 1620 -400 0 1 {name=l85 sig_type=std_logic lab=vss}
+T {CS device, five units of 5 x 4 um, gm 28 mS at 3 mA in HG} 0 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=M1
+W=20
+L=0.15
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -280 0 1 {name=l86 sig_type=std_logic lab=ncs}
+C {devices/lab_pin.sym} -20 -250 0 0 {name=l87 sig_type=std_logic lab=nga}
+C {devices/lab_pin.sym} 20 -220 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=l89 sig_type=std_logic lab=vss}
+T {group A, all of the current in LG} 60 -260 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=M2
+W=20
+L=0.15
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -280 0 1 {name=l90 sig_type=std_logic lab=ncs}
+C {devices/lab_pin.sym} 180 -250 0 0 {name=l91 sig_type=std_logic lab=nga}
+C {devices/lab_pin.sym} 220 -220 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -250 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=M3
+W=20
+L=0.15
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 -280 0 1 {name=l94 sig_type=std_logic lab=ncs}
+C {devices/lab_pin.sym} 580 -250 0 0 {name=l95 sig_type=std_logic lab=ngb}
+C {devices/lab_pin.sym} 620 -220 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -250 0 1 {name=l97 sig_type=std_logic lab=vss}
+T {group B, off in LG} 660 -260 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -250 0 0 {name=M4
+W=20
+L=0.15
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 -280 0 1 {name=l98 sig_type=std_logic lab=ncs}
+C {devices/lab_pin.sym} 780 -250 0 0 {name=l99 sig_type=std_logic lab=ngb}
+C {devices/lab_pin.sym} 820 -220 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 -250 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=M5
+W=20
+L=0.15
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -280 0 1 {name=l102 sig_type=std_logic lab=ncs}
+C {devices/lab_pin.sym} 980 -250 0 0 {name=l103 sig_type=std_logic lab=ngb}
+C {devices/lab_pin.sym} 1020 -220 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 -250 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=C1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -130 0 1 {name=l106 sig_type=std_logic lab=nga}
+C {devices/lab_pin.sym} 0 -70 0 1 {name=l107 sig_type=std_logic lab=aux}
+T {0.72 pF, 2/5 of the coupling, bottom plate on aux} 40 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 50 2 1 {name=R14
 W=0.35
-L=10
+L=25
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -420 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -270 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -40 -600 0 0 {name=p7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 140 -600 0 0 {name=p8 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 -600 0 0 {name=p9 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 500 -600 0 0 {name=p10 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 680 -600 0 0 {name=p11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 -600 0 0 {name=p12 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1040 -600 0 0 {name=p13 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 -600 0 0 {name=p14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1400 -600 0 0 {name=p15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 -600 0 0 {name=p16 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1760 -600 0 0 {name=p17 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1940 -600 0 0 {name=p18 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 -600 0 0 {name=p36 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 0 -650 0 0 {name=p19 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 -550 0 1 {name=p20 sig_type=std_logic lab=outcs}
-C {devices/lab_pin.sym} 660 -420 0 0 {name=p21 sig_type=std_logic lab=vbcas}
-C {devices/lab_pin.sym} 720 -370 0 1 {name=p22 sig_type=std_logic lab=ncs}
-C {devices/lab_pin.sym} 820 -420 0 1 {name=p23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 660 -320 0 0 {name=p24 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 720 -270 0 1 {name=p25 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 -320 0 1 {name=p26 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 0 -370 0 1 {name=p27 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 0 -270 0 1 {name=p28 sig_type=std_logic lab=aux}
-C {devices/lab_pin.sym} 0 -200 0 1 {name=p29 sig_type=std_logic lab=vbcs}
-C {devices/lab_pin.sym} 0 -100 0 1 {name=p30 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} -40 -150 0 0 {name=p31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 -470 0 1 {name=p32 sig_type=std_logic lab=outcs}
-C {devices/lab_pin.sym} 1260 -370 0 1 {name=p33 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 -320 0 1 {name=p34 sig_type=std_logic lab=vbcas}
-C {devices/lab_pin.sym} 1260 -220 0 1 {name=p35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 50 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 20 0 1 {name=l109 sig_type=std_logic lab=biasa}
+C {devices/lab_pin.sym} 0 80 0 1 {name=l110 sig_type=std_logic lab=nga}
+T {27k, same RC as group B} 40 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=C2 model=cap_mim_m3_1 W=27 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -130 0 1 {name=l111 sig_type=std_logic lab=ngb}
+C {devices/lab_pin.sym} 600 -70 0 1 {name=l112 sig_type=std_logic lab=aux}
+T {1.08 pF, 3/5 of the coupling} 640 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 50 2 1 {name=R15
+W=0.35
+L=17
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 580 50 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 20 0 1 {name=l114 sig_type=std_logic lab=biasb}
+C {devices/lab_pin.sym} 600 80 0 1 {name=l115 sig_type=std_logic lab=ngb}
+T {18k} 640 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -130 0 1 {name=l116 sig_type=std_logic lab=outcs}
+C {devices/lab_pin.sym} 1200 -70 0 1 {name=l117 sig_type=std_logic lab=vss}
+T {padding, set on the extracted core} 1240 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -100 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -130 0 1 {name=l118 sig_type=std_logic lab=vbcas}
+C {devices/lab_pin.sym} 1500 -70 0 1 {name=l119 sig_type=std_logic lab=vss}
+T {cascode gate lines AC ground} 1540 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -100 0 0 {name=C5 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -130 0 1 {name=l120 sig_type=std_logic lab=vbsw}
+C {devices/lab_pin.sym} 1800 -70 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -100 0 0 {name=C6 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -130 0 1 {name=l122 sig_type=std_logic lab=vbdump}
+C {devices/lab_pin.sym} 2100 -70 0 1 {name=l123 sig_type=std_logic lab=vss}

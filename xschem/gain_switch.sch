@@ -1,0 +1,391 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {----------------------------------------------------------------------
+gain_switch.sch  --  Gain-step control and switched cascode lines
+----------------------------------------------------------------------} -700 -1150 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -580 -1010 0 0 {name=p1 lab=gain_low}
+C {devices/ipin.sym} -580 -980 0 0 {name=p2 lab=np}
+C {devices/ipin.sym} -580 -950 0 0 {name=p3 lab=vbcs}
+C {devices/ipin.sym} -580 -920 0 0 {name=p4 lab=vbcslg}
+C {devices/opin.sym} -580 -890 0 0 {name=p5 lab=biasa}
+C {devices/opin.sym} -580 -860 0 0 {name=p6 lab=biasb}
+C {devices/opin.sym} -580 -830 0 0 {name=p7 lab=vbsw}
+C {devices/opin.sym} -580 -800 0 0 {name=p8 lab=vbdump}
+C {devices/iopin.sym} -580 -770 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -580 -740 0 0 {name=p10 lab=vss}
+T {Gain state} -40 -920 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MN1
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -730 0 1 {name=l11 sig_type=std_logic lab=gain_low}
+C {devices/lab_pin.sym} -20 -700 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -670 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -700 0 1 {name=l14 sig_type=std_logic lab=vss}
+T {about 8 uA pull-down, HG when undriven} 60 -710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=MP2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 -830 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 -800 0 0 {name=l16 sig_type=std_logic lab=gain_low}
+C {devices/lab_pin.sym} 420 -770 0 1 {name=l17 sig_type=std_logic lab=glb}
+C {devices/lab_pin.sym} 420 -800 0 1 {name=l18 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=MN2
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 -730 0 1 {name=l19 sig_type=std_logic lab=glb}
+C {devices/lab_pin.sym} 380 -700 0 0 {name=l20 sig_type=std_logic lab=gain_low}
+C {devices/lab_pin.sym} 420 -670 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 -700 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -800 0 0 {name=MP3
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 -830 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 680 -800 0 0 {name=l24 sig_type=std_logic lab=glb}
+C {devices/lab_pin.sym} 720 -770 0 1 {name=l25 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 720 -800 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -700 0 0 {name=MN3
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 -730 0 1 {name=l27 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 680 -700 0 0 {name=l28 sig_type=std_logic lab=glb}
+C {devices/lab_pin.sym} 720 -670 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 -700 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {Switched-load line, on in HG} 1060 -920 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=MP4
+W=40
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -830 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 -800 0 0 {name=l32 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 1120 -770 0 1 {name=l33 sig_type=std_logic lab=nsw}
+C {devices/lab_pin.sym} 1120 -800 0 1 {name=l34 sig_type=std_logic lab=vdd}
+T {100 uA, as MP2 of the bias} 1160 -810 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -700 0 0 {name=MP5
+W=10
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -730 0 1 {name=l35 sig_type=std_logic lab=nsw}
+C {devices/lab_pin.sym} 1080 -700 0 0 {name=l36 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 1120 -670 0 1 {name=l37 sig_type=std_logic lab=vbsw}
+C {devices/lab_pin.sym} 1120 -700 0 1 {name=l38 sig_type=std_logic lab=vdd}
+T {switch at the mirror output, wide to keep MP4 saturated} 1160 -710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1120 -600 2 1 {name=R1
+W=0.35
+L=4
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1100 -600 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 -630 0 1 {name=l40 sig_type=std_logic lab=vbsw}
+C {devices/lab_pin.sym} 1120 -570 0 1 {name=l41 sig_type=std_logic lab=ndsw}
+T {copy of the vbcas diode and RC} 1160 -610 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -500 0 0 {name=MN4
+W=8
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -530 0 1 {name=l42 sig_type=std_logic lab=ndsw}
+C {devices/lab_pin.sym} 1080 -500 0 0 {name=l43 sig_type=std_logic lab=ndsw}
+C {devices/lab_pin.sym} 1120 -470 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 -500 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -600 0 0 {name=MN5
+W=0.42
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -630 0 1 {name=l46 sig_type=std_logic lab=vbsw}
+C {devices/lab_pin.sym} 1380 -600 0 0 {name=l47 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 1420 -570 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 -600 0 1 {name=l49 sig_type=std_logic lab=vss}
+T {Current-limited pull-down. The old line falls slower than the new one rises, so the cascode never opens.} 1460 -610 0 0 0.25 0.25 {}
+T {Dump line, on in LG} 2060 -920 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -800 0 0 {name=MP6
+W=40
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -830 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2080 -800 0 0 {name=l51 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 2120 -770 0 1 {name=l52 sig_type=std_logic lab=ndp}
+C {devices/lab_pin.sym} 2120 -800 0 1 {name=l53 sig_type=std_logic lab=vdd}
+T {100 uA, as MP2 of the bias} 2160 -810 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -700 0 0 {name=MP7
+W=10
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -730 0 1 {name=l54 sig_type=std_logic lab=ndp}
+C {devices/lab_pin.sym} 2080 -700 0 0 {name=l55 sig_type=std_logic lab=glb}
+C {devices/lab_pin.sym} 2120 -670 0 1 {name=l56 sig_type=std_logic lab=vbdump}
+C {devices/lab_pin.sym} 2120 -700 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 2120 -600 2 1 {name=R2
+W=0.35
+L=4
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2100 -600 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 -630 0 1 {name=l59 sig_type=std_logic lab=vbdump}
+C {devices/lab_pin.sym} 2120 -570 0 1 {name=l60 sig_type=std_logic lab=nddp}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -500 0 0 {name=MN6
+W=8
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -530 0 1 {name=l61 sig_type=std_logic lab=nddp}
+C {devices/lab_pin.sym} 2080 -500 0 0 {name=l62 sig_type=std_logic lab=nddp}
+C {devices/lab_pin.sym} 2120 -470 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 -500 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -600 0 0 {name=MN7
+W=0.42
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -630 0 1 {name=l65 sig_type=std_logic lab=vbdump}
+C {devices/lab_pin.sym} 2380 -600 0 0 {name=l66 sig_type=std_logic lab=glb}
+C {devices/lab_pin.sym} 2420 -570 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 -600 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {CS gate bias, selected at the far end of the gate resistors} -40 -320 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN8
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l69 sig_type=std_logic lab=biasa}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l70 sig_type=std_logic lab=glb}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l71 sig_type=std_logic lab=vbcs}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {group A: vbcs in HG} 60 -210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP8
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l73 sig_type=std_logic lab=biasa}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l74 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l75 sig_type=std_logic lab=vbcs}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MN9
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 520 -230 0 1 {name=l77 sig_type=std_logic lab=biasa}
+C {devices/lab_pin.sym} 480 -200 0 0 {name=l78 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 520 -170 0 1 {name=l79 sig_type=std_logic lab=vbcslg}
+C {devices/lab_pin.sym} 520 -200 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {group A: vbcslg in LG} 560 -210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=MP9
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 520 -130 0 1 {name=l81 sig_type=std_logic lab=biasa}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=l82 sig_type=std_logic lab=glb}
+C {devices/lab_pin.sym} 520 -70 0 1 {name=l83 sig_type=std_logic lab=vbcslg}
+C {devices/lab_pin.sym} 520 -100 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MN10
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -230 0 1 {name=l85 sig_type=std_logic lab=biasb}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l86 sig_type=std_logic lab=glb}
+C {devices/lab_pin.sym} 1020 -170 0 1 {name=l87 sig_type=std_logic lab=vbcs}
+C {devices/lab_pin.sym} 1020 -200 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {group B: vbcs in HG} 1060 -210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=MP10
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -130 0 1 {name=l89 sig_type=std_logic lab=biasb}
+C {devices/lab_pin.sym} 980 -100 0 0 {name=l90 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 1020 -70 0 1 {name=l91 sig_type=std_logic lab=vbcs}
+C {devices/lab_pin.sym} 1020 -100 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=MN11
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -230 0 1 {name=l93 sig_type=std_logic lab=biasb}
+C {devices/lab_pin.sym} 1480 -200 0 0 {name=l94 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 1520 -170 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 -200 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {group B: off in LG} 1560 -210 0 0 0.25 0.25 {}
