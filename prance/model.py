@@ -70,8 +70,7 @@ class Blocks:
     t_primary:   np.ndarray
     r_secondary: float
     t_secondary: np.ndarray
-    r_gate:      float
-    t_gate:      np.ndarray
+    gate_resistors: list        # (resistance, transfer) of each CS gate
     bias_lines:  list           # (resistance, transfer) of each filter
     r_load:      float          # mixer model's series resistor
     t_loadp:     np.ndarray
@@ -94,13 +93,18 @@ def check_blocks(blocks):
     """Every block figure must be present and finite."""
     for field in dataclasses.fields(blocks):
         value = getattr(blocks, field.name)
-        if field.name == "bias_lines":
+        if field.name in ("bias_lines", "gate_resistors"):
+            if not value:
+                raise MeasureError(f"block figure {field.name} is empty")
             for resistance, transfer in value:
-                _finite("bias line resistance", resistance)
-                _finite("bias line transfer", transfer)
+                _finite(f"{field.name} resistance", resistance)
+                _finite(f"{field.name} transfer", transfer)
+                if resistance <= 0:
+                    raise MeasureError(f"block figure {field.name} has a "
+                                       f"resistance of {resistance}")
             continue
         _finite(field.name, value)
-    for name in ("r_cg", "r_cs", "r_gate", "r_load", "temp_k"):
+    for name in ("r_cg", "r_cs", "r_load", "temp_k"):
         if getattr(blocks, name) <= 0:
             raise MeasureError(f"block figure {name} must be positive")
 
@@ -203,7 +207,9 @@ def noise_terms(blocks, cs_scale=1.0):
                          * _power(blocks.t_cg_drain - outcg)
                          + blocks.s_cs_cascode
                          * _power(blocks.t_cs_drain - outcs),
-        "gate_resistor": kt4 / blocks.r_gate * _power(blocks.t_gate),
+        "gate_resistor": sum(kt4 / resistance * _power(transfer)
+                             for resistance, transfer
+                             in blocks.gate_resistors),
         "bias_lines":    bias * np.ones_like(blocks.freq),
         "mixer_load":    kt4 * blocks.r_load
                          * (_power(blocks.t_loadp) + _power(blocks.t_loadn)),
@@ -346,8 +352,21 @@ def _one_net(devices, pick, what):
     return nets.pop()
 
 
+# Cascode gate lines that conduct into the loads in HG: the always-on
+# units and the switched load units. The dump units are off in HG.
+CASCODE_LINES = ("vbcas", "vbsw")
+
+
+def _cascodes(devices, output):
+    found = []
+    for line in CASCODE_LINES:
+        found += _with_nets(devices, line, output)
+    return found
+
+
 def find_groups(devices):
-    """The amplifier's device groups and its inner nets, by their nets."""
+    """The amplifier's device groups and its inner nets, by their nets.
+    The CS device may be split into groups with gates of their own."""
     def group(name, found):
         if not found:
             raise MeasureError(f"no devices found for the {name}")
@@ -357,8 +376,8 @@ def find_groups(devices):
                 if not _is_lvt(device.cell)]
     cg = group("CG device", netlist.find_cg_devices(standard, "vbcg",
                                                     "rfin"))
-    cg_cascode = group("CG cascode", _with_nets(standard, "vbcas", "outcg"))
-    cs_cascode = group("CS cascode", _with_nets(standard, "vbcas", "outcs"))
+    cg_cascode = group("CG cascode", _cascodes(standard, "outcg"))
+    cs_cascode = group("CS cascode", _cascodes(standard, "outcs"))
     cg_drain = _one_net(cg_cascode.devices,
                         lambda d: _other_diffusion(d, "outcg"),
                         "CG cascode source")
@@ -369,7 +388,7 @@ def find_groups(devices):
                              _with_nets(standard, None, cs_drain)
                              if _other_diffusion(device, cs_drain) == "vss"
                              and device not in cs_cascode.devices])
-    cs_gate = _one_net(cs.devices, lambda d: d.nets[1], "CS gate")
+    cs_gates = sorted({device.nets[1] for device in cs.devices})
     lvt = [device for device in devices if _is_lvt(device.cell)]
     groups = {
         "cg": cg, "cs": cs, "cg_cascode": cg_cascode,
@@ -381,7 +400,8 @@ def find_groups(devices):
         "sinkp": group("outp sink", _with_nets(standard, "vbsf", "outp")),
         "sinkn": group("outn sink", _with_nets(standard, "vbsf", "outn")),
     }
-    nets = {"cg_drain": cg_drain, "cs_drain": cs_drain, "cs_gate": cs_gate}
+    nets = {"cg_drain": cg_drain, "cs_drain": cs_drain,
+            "cs_gate": cs_gates[0], "cs_gates": cs_gates}
     return groups, nets
 
 
@@ -396,6 +416,16 @@ def find_resistor(devices, first, second):
     if len(found) != 1:
         raise MeasureError(f"expected one resistor between {first} and "
                            f"{second}, found {len(found)}")
+    return found[0]
+
+
+def find_gate_resistor(devices, gate):
+    """The one kit resistor that feeds a CS gate its bias."""
+    found = [device for device in devices if _is_resistor(device.cell)
+             and gate in device.nets[:2]]
+    if len(found) != 1:
+        raise MeasureError(f"expected one resistor on the CS gate {gate}, "
+                           f"found {len(found)}")
     return found[0]
 
 
@@ -438,7 +468,9 @@ def injections(nets):
     points = [("rfin", "iinj_rfin"), ("outcg", "iinj_outcg"),
               ("outcs", "iinj_outcs"), ("outp", "iinj_outp"),
               ("outn", "iinj_outn"), ("cg_drain", "iinj_cg_drain"),
-              ("cs_drain", "iinj_cs_drain"), ("cs_gate", "iinj_cs_gate")]
+              ("cs_drain", "iinj_cs_drain")]
+    points += [(f"cs_gate{index}", f"iinj_cs_gate{index}")
+               for index in range(len(nets["cs_gates"]))]
     points += [(line, f"iinj_{line}")
                for line in ("vbcg", "vbcas", "vbcs", "vbsf")]
     points += [("primary", "v.xat.vprobe"), ("secondary", "v.xat.vwinding"),
@@ -449,8 +481,10 @@ def injections(nets):
 def _injection_node(name, nets):
     inner = {"outcg": "outcg", "outcs": "outcs",
              "cg_drain": nets["cg_drain"], "cs_drain": nets["cs_drain"],
-             "cs_gate": nets["cs_gate"], "vbcg": "vbcg", "vbcas": "vbcas",
-             "vbcs": "vbcs", "vbsf": "vbsf"}
+             "vbcg": "vbcg", "vbcas": "vbcas", "vbcs": "vbcs",
+             "vbsf": "vbsf"}
+    inner.update((f"cs_gate{index}", gate)
+                 for index, gate in enumerate(nets["cs_gates"]))
     if name in inner:
         return _node(inner[name])
     return name
@@ -640,7 +674,8 @@ def read_blocks(folder, op, groups, nets, temp_k):
         t_cg_drain=injected["cg_drain"], t_cs_drain=injected["cs_drain"],
         r_primary=op["r_primary"], t_primary=injected["primary"],
         r_secondary=op["r_secondary"], t_secondary=injected["secondary"],
-        r_gate=op["r_gate"], t_gate=injected["cs_gate"],
+        gate_resistors=[(op[f"r_gate{index}"], injected[f"cs_gate{index}"])
+                        for index in range(len(nets["cs_gates"]))],
         bias_lines=[(op[f"r_{line}"], injected[line])
                     for line in ("vbcg", "vbcas", "vbcs", "vbsf")],
         r_load=op["r_load"], t_loadp=injected["loadp"],
@@ -673,7 +708,8 @@ def simulate(environ):
     devices = netlist.flatten(netlist.read_netlist(cells, title=False),
                               top=CELL)
     groups, nets = find_groups(devices)
-    resistors = {"gate": find_resistor(devices, "vbcs", nets["cs_gate"])}
+    resistors = {f"gate{index}": find_gate_resistor(devices, gate)
+                 for index, gate in enumerate(nets["cs_gates"])}
     resistors.update(find_bias_filters(devices))
 
     lines, names = amplifier_deck(header, cells, groups, nets, resistors)

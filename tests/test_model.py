@@ -38,7 +38,7 @@ def toy(**changes):
         s_sfp=0.0, s_sfn=0.0, s_sinkp=0.0, s_sinkn=0.0,
         t_cg_drain=RCG * FOLLOWER * ones, t_cs_drain=-RCS * FOLLOWER * ones,
         r_primary=0.0, t_primary=zero, r_secondary=0.0, t_secondary=zero,
-        r_gate=1e30, t_gate=zero, bias_lines=[(1e30, zero)],
+        gate_resistors=[(1e30, zero)], bias_lines=[(1e30, zero)],
         r_load=1.0, t_loadp=zero, t_loadn=zero,
         b2_cg=0.0, b3_cg=0.0, d2_cs=0.0, d3_cs=0.0, f3_sfp=0.0, f3_sfn=0.0)
     return dataclasses.replace(blocks, **changes)
@@ -135,8 +135,12 @@ def test_missing_or_bad_block_figures_fail():
         model.check_blocks(toy(z_cg=np.array([np.nan, 1.0])))
     with pytest.raises(MeasureError, match="r_cs"):
         model.check_blocks(toy(r_cs=-1.0))
-    with pytest.raises(MeasureError, match="bias line"):
+    with pytest.raises(MeasureError, match="bias_lines"):
         model.check_blocks(toy(bias_lines=[(float("inf"), np.zeros(2))]))
+    with pytest.raises(MeasureError, match="gate_resistors is empty"):
+        model.check_blocks(toy(gate_resistors=[]))
+    with pytest.raises(MeasureError, match="gate_resistors has a"):
+        model.check_blocks(toy(gate_resistors=[(-5.0, np.zeros(2))]))
     with pytest.raises(MeasureError, match="zero"):
         model.iip3_dbm(toy(), 1)
 
@@ -172,7 +176,7 @@ def test_groups_are_found_by_their_nets():
         "cs_cascode": ["x6"], "sfp": ["x7"], "sfn": ["x8"],
         "sinkp": ["x9"], "sinkn": ["x10"]}
     assert nets == {"cg_drain": "xcg_ncg", "cs_drain": "xcs_ncs",
-                    "cs_gate": "xcs_ng"}
+                    "cs_gate": "xcs_ng", "cs_gates": ["xcs_ng"]}
     assert groups["cg"].scale == pytest.approx(2.0)
 
 
@@ -185,6 +189,38 @@ def test_resistors_are_found_by_their_nets():
         "vbcg": "x12", "vbcas": "x13", "vbcs": "x14", "vbsf": "x15"}
     with pytest.raises(MeasureError, match="between vdd and xcs_ng"):
         model.find_resistor(devices, "vdd", "xcs_ng")
+
+
+def test_split_cs_gates_and_steered_cascodes_are_found():
+    (groups, nets), devices = groups_of("model_groups_split.spice")
+    paths = {key: sorted(device.path for device in groups[key].devices)
+             for key in ("cg_cascode", "cs_cascode", "cs")}
+    assert paths == {"cg_cascode": ["x2", "x3"],
+                     "cs_cascode": ["x7", "x8"], "cs": ["x5", "x6"]}
+    assert nets["cs_gates"] == ["xcs_nga", "xcs_ngb"]
+    assert nets["cs_gate"] == "xcs_nga"
+    found = [model.find_gate_resistor(devices, gate).path
+             for gate in nets["cs_gates"]]
+    assert found == ["x14", "x15"]
+    with pytest.raises(MeasureError, match="resistor on the CS gate"):
+        model.find_gate_resistor(devices, "xcs_ncs")
+
+
+# Two gate resistors of unequal size add their noise, in either order.
+def test_gate_resistor_noise_adds():
+    first = np.array([0.0, 2.0])
+    second = np.array([0.0, 1.0])
+    both = model.noise_terms(toy(gate_resistors=[(1e3, first),
+                                                 (4e3, second)]))
+    swapped = model.noise_terms(toy(gate_resistors=[(4e3, second),
+                                                    (1e3, first)]))
+    alone = model.noise_terms(toy(gate_resistors=[(1e3, first)]))
+    kt4 = 4 * 1.380649e-23 * toy().temp_k
+    assert both["gate_resistor"][1] == pytest.approx(
+        kt4 * (4.0 / 1e3 + 1.0 / 4e3))
+    assert swapped["gate_resistor"][1] == pytest.approx(
+        both["gate_resistor"][1])
+    assert alone["gate_resistor"][1] < both["gate_resistor"][1]
 
 
 def test_a_missing_group_fails():
