@@ -12,8 +12,8 @@ XSCHEM_TCL  = set undo_type memory; set bespice_listen_port {}; set top_is_subck
 
 export PDK_ROOT
 
-.PHONY: netlist layout layout-png bench test crossings off-die datasheet \
-        touchstone model-check clean
+.PHONY: netlist layout layout-png antenna bench test crossings off-die \
+        datasheet touchstone model-check clean
 
 BENCHES   = sparams ac noise psrr function headroom
 CONFIGS   = signoff/prance_core.toml signoff/prance.toml
@@ -31,7 +31,7 @@ bench: netlist layout
 	done
 
 # ---- Tests and sign-off ----------------------------------------------
-test: netlist layout
+test: netlist layout antenna
 	python3 -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -100,6 +100,11 @@ build/gds/prance_lna.gds: layout/prance_lna.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/prance_lna.tcl \
 	    > build/gds/magic.log 2>&1 || { tail -20 build/gds/magic.log; exit 1; }
 	test -s $@
+
+# Magic's antenna check, which signoff's DRC does not run. Magic writes
+# its .ext files into the working folder, so it runs in build/antenna.
+antenna: build/gds/prance_lna.gds
+	python3 layout/antenna.py $< prance_lna build/antenna
 
 # The committed picture doc/img/prance_lna_layout.png comes from here.
 PYTHON_EXE ?= python3

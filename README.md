@@ -140,12 +140,13 @@ machines, with ngspice, Magic, xschem and the SKY130 kit under `$PDK_ROOT`.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that fails is on the pending list.
 
-Two commands do all the set-up and the work:
+Three commands do the set-up and the work:
 
 | Command | What it does |
 |---|---|
 | `make bench` | Netlists the schematics, draws the core and runs every bench at typical on its extraction (`signoff sim ... --corner tt`) |
-| `make test` | Netlists and draws, runs the pytest suite, prints `signoff/pending` and runs `signoff run` on signoff/prance_core.toml and signoff/prance.toml |
+| `make antenna` | Runs Magic's antenna check on the drawn core in build/antenna/ and fails on any violation or on a log that it cannot read |
+| `make test` | Netlists and draws, runs `make antenna` and the pytest suite, prints `signoff/pending` and runs `signoff run` on signoff/prance_core.toml and signoff/prance.toml |
 
 Other targets are run by hand and recorded in doc/: `make crossings`
 (the corner crossings), `make off-die` (1 nH taps), `make model-check`
@@ -167,10 +168,15 @@ The repository is laid out as below.
 |---|---|
 | xschem/ | Leaf schematics and symbols (cg_stage, cs_stage, sf_buffer, bias), xschemrc |
 | netlist/prance_lna.spice | Top cell with the supply decoupling |
-| layout/ | prance_lna.tcl, the Magic script of the core, and plot_layout.py |
+| layout/ | prance_lna.tcl, the Magic script of the core, plot_layout.py, and antenna.tcl with antenna.py for the antenna check |
 | benches/ | ngspice decks, benches/harness.spice, and benches/models/ for the bench-only models |
 | prance/ | Measurements in Python (noise figure, S-parameters, balance, tone fits, saturation margin), the model, the datasheet plots and the Touchstone export |
 | signoff/ | prance.limits.toml (the locked limits), prance.toml, prance_core.toml, pending |
 | runs/ | crossings.toml and model_check.toml, run outside CI by `make crossings` and `make model-check` |
 | tests/ | pytest, tests/cases/, tests/faults/ (planted faults) |
 | doc/ | datasheet.rst, design_review.rst, crossings.rst, off_die_transformer.rst, model_check.rst, the design notes in doc/notes/ and the plots in doc/img/ |
+
+The sign-off DRC runs no antenna rules, so `make antenna` stands in with
+Magic's own check and the kit's ratios (a sidewall ratio of 400 for
+every metal on a gate net without diffusion). tests/cases/antenna_plant.tcl draws a minimum nfet
+with 300 um of metal1 on its gate, on which the check must fail.
