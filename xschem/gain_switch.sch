@@ -124,9 +124,9 @@ C {devices/lab_pin.sym} 1120 -770 0 1 {name=l33 sig_type=std_logic lab=nsw}
 C {devices/lab_pin.sym} 1120 -800 0 1 {name=l34 sig_type=std_logic lab=vdd}
 T {100 uA, as MP2 of the bias} 1160 -810 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -700 0 0 {name=MP5
-W=10
+W=20
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -206,9 +206,9 @@ C {devices/lab_pin.sym} 2120 -770 0 1 {name=l52 sig_type=std_logic lab=ndp}
 C {devices/lab_pin.sym} 2120 -800 0 1 {name=l53 sig_type=std_logic lab=vdd}
 T {100 uA, as MP2 of the bias} 2160 -810 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -700 0 0 {name=MP7
-W=10
+W=20
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
