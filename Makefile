@@ -95,8 +95,11 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/gds/prance_lna.gds
 
+# The old GDS is removed first, so that a script which stops before its
+# gds write cannot leave an earlier drawing in place.
 build/gds/prance_lna.gds: layout/prance_lna.tcl
 	mkdir -p build/gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/prance_lna.tcl \
 	    > build/gds/magic.log 2>&1 || { tail -20 build/gds/magic.log; exit 1; }
 	test -s $@
