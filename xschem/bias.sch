@@ -33,7 +33,7 @@ T {100k, 0.9 MHz corner with CF} 130 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 130 -110 0 0 0.25 0.25 {}
 T {100k, 0.9 MHz corner with CF} 690 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 690 -110 0 0 0.25 0.25 {}
-T {22k, 4 MHz with CF, so the CS gate bias recovers from the gain step's charge} 1250 -210 0 0 0.25 0.25 {}
+T {about 4k, 20 MHz with CF. The CS gate resistors filter further, and the line recovers quickly from the gain step's charge} 1250 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 1250 -110 0 0 0.25 0.25 {}
 T {100k, 0.9 MHz corner with CF} 1810 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 1810 -110 0 0 0.25 0.25 {}
@@ -329,7 +329,7 @@ mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -100 0 0 {name=CF2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1140 -200 2 1 {name=RF3
 W=0.35
-L=20
+L=3.5
 model=res_high_po
 spiceprefix=X
 mult=1}
