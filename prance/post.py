@@ -9,8 +9,9 @@ import sys
 
 import numpy as np
 
-from prance import (CommandParser, MeasureError, netlist, noise, rf,
-                    run_command, tone, touchstone, twotone)
+from prance import (CommandParser, MeasureError, compression, netlist,
+                    noise, rf, run_command, settling, tone, touchstone,
+                    twotone)
 from prance.wrdata import band_mask, index_at, read_wrdata
 
 PROG              = "prance.post"
@@ -148,13 +149,71 @@ def two_tone(folder, args):
              "im3_high_dbc", "floor_dbc")]
 
 
+def compression_bench(folder, args):
+    """Input 1 dB compression point from the stepped tone, and the
+    small-signal gain from the EMF."""
+    data = read_wrdata(os.path.join(folder, "compression.txt"),
+                       scale="time")
+    windows = compression.step_windows(args.tone, args.steps,
+                                       args.lead_periods,
+                                       args.dwell_periods,
+                                       args.fit_periods)
+    power, gain, output = compression.step_gains(
+        data.scale, data.real("v(emf)"), data.real("v(outp)"),
+        data.real("v(outn)"), args.tone, windows)
+    figures = compression.compression_point(power, gain, output)
+    return [(name, figures[name]) for name in
+            ("p1db_dbm", "gain_small_db", "out_p1db_v",
+             "compression_last_db", "p_last_dbm")]
+
+
+def _edge(args):
+    # A row's at = {gain_edge = ...} reaches the deck as a parameter, so
+    # its value stands in for the one on the command line.
+    text = os.environ.get("SIGNOFF_GAIN_EDGE")
+    return twotone.spice_number(text) if text is not None else args.edge
+
+
+def modechange(folder, args):
+    """Settling of the differential tone amplitude and of each mixer
+    gate's DC level after the gain_low edge."""
+    edge = _edge(args)
+
+    # tone amplitude
+    data = read_wrdata(os.path.join(folder, "modechange_tone.txt"),
+                       scale="time")
+    amp_settle, step_db, final = settling.amplitude_settling(
+        data.scale, data.real("v(outp)"), data.real("v(outn)"),
+        args.tone, edge, args.band_db, args.amp_hold,
+        args.window_periods, args.hop_periods)
+
+    # mixer gates
+    data = read_wrdata(os.path.join(folder, "modechange_dc.txt"),
+                       scale="time")
+    gates = {}
+    for side in ("p", "n"):
+        gates[side] = settling.dc_settling(
+            data.scale, data.real(f"v(xmix{side}.gate)"), edge,
+            args.dc_band, args.dc_hold, f"mixer gate xmix{side}")
+    return [("amp_settle_ns", 1e9 * amp_settle),
+            ("amp_step_db", step_db),
+            ("amp_final_v", final),
+            ("dc_settle_ns", 1e9 * max(gates["p"][0], gates["n"][0])),
+            ("dc_settle_p_ns", 1e9 * gates["p"][0]),
+            ("dc_settle_n_ns", 1e9 * gates["n"][0]),
+            ("dc_step_p_mv", 1e3 * gates["p"][1]),
+            ("dc_step_n_mv", 1e3 * gates["n"][1])]
+
+
 BENCHES = {
-    "sparams":  sparams,
-    "ac":       ac,
-    "noise":    noise_bench,
-    "psrr":     psrr,
-    "function": function,
-    "twotone":  two_tone,
+    "sparams":     sparams,
+    "ac":          ac,
+    "noise":       noise_bench,
+    "psrr":        psrr,
+    "function":    function,
+    "twotone":     two_tone,
+    "compression": compression_bench,
+    "modechange":  modechange,
 }
 
 
@@ -204,6 +263,38 @@ def _parser():
                        metavar=("F1", "F2"), help="tone frequencies, Hz")
     bench.add_argument("--window", type=float, nargs=2, required=True,
                        metavar=("T1", "T2"), help="fit window, s")
+    bench = benches.add_parser("compression", parents=[common])
+    bench.add_argument("--tone", type=float, default=TONE_HZ,
+                       help="tone frequency in Hz")
+    bench.add_argument("--steps", type=int, required=True,
+                       help="number of power steps")
+    bench.add_argument("--lead-periods", type=float, required=True,
+                       help="extra periods of the first step")
+    bench.add_argument("--dwell-periods", type=float, required=True,
+                       help="periods of each step")
+    bench.add_argument("--fit-periods", type=float, required=True,
+                       help="periods fitted at the end of each step")
+    bench = benches.add_parser("modechange", parents=[common])
+    bench.add_argument("--tone", type=float, default=TONE_HZ,
+                       help="tone frequency in Hz")
+    bench.add_argument("--edge", type=float, required=True,
+                       help="time of the gain_low edge as the deck "
+                            "states, s ($SIGNOFF_GAIN_EDGE takes its "
+                            "place)")
+    bench.add_argument("--band-db", type=float, default=0.5,
+                       help="amplitude band about its final value, dB")
+    bench.add_argument("--amp-hold", type=float, default=100e-9,
+                       help="least settled stretch before the end of "
+                            "the tone record, s")
+    bench.add_argument("--window-periods", type=float, default=4,
+                       help="periods in each sliding fit")
+    bench.add_argument("--hop-periods", type=float, default=1,
+                       help="periods between sliding fits")
+    bench.add_argument("--dc-band", type=float, default=10e-3,
+                       help="gate band about its final DC level, V")
+    bench.add_argument("--dc-hold", type=float, default=300e-9,
+                       help="least settled stretch before the end of "
+                            "the DC record, s")
     return parser
 
 

@@ -59,6 +59,17 @@ def fit_tone(time, values, freq, start, stop):
     weighted by the time it stands for, so that dense stretches of an
     uneven time grid do not dominate the fit.
     """
+    amplitude, phase, _ = fit_sine(time, values, freq, start, stop)
+    return amplitude, phase
+
+
+def fit_sine(time, values, freq, start, stop, slope=False):
+    """Amplitude, phase (rad) and RMS residual of the tone fit from
+    start to stop, as fit_tone gives them.
+
+    With slope set, a straight line takes the place of the constant,
+    so that a drifting DC level does not leak into the tone.
+    """
     time = checked_window(time, start, stop, "tone fit")
     if not (math.isfinite(freq) and freq > 0):
         raise MeasureError(f"tone fit: tone frequency {freq}")
@@ -68,7 +79,8 @@ def fit_tone(time, values, freq, start, stop):
 
     # window checks
     periods = (stop - start) * freq
-    if periods < MIN_PERIODS:
+    # Rounding must not turn a window of exactly MIN_PERIODS into too few.
+    if periods < MIN_PERIODS * (1 - 1e-9):
         raise MeasureError(f"tone fit: window holds {periods:.3g} periods, "
                            f"need {MIN_PERIODS}")
     if t.size < MIN_POINTS_PER_PERIOD * periods:
@@ -78,18 +90,24 @@ def fit_tone(time, values, freq, start, stop):
 
     # weighted least squares
     edges = np.concatenate(([t[0]], (t[1:] + t[:-1]) / 2, [t[-1]]))
-    weight = np.sqrt(np.diff(edges))
+    span = np.diff(edges)
+    weight = np.sqrt(span)
     omega = 2 * math.pi * freq
     # The basis runs from the window start to stay well conditioned.
     angle = omega * (t - start)
-    basis = np.column_stack((np.cos(angle), np.sin(angle),
-                             np.ones_like(t)))
-    (a, b, _), *_ = np.linalg.lstsq(basis * weight[:, None], v * weight,
-                                    rcond=None)
+    columns = [np.cos(angle), np.sin(angle), np.ones_like(t)]
+    if slope:
+        columns.append((t - start) / (stop - start))
+    basis = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(basis * weight[:, None], v * weight,
+                                   rcond=None)
+    a, b = solution[:2]
+    residual = v - basis @ solution
+    rms = math.sqrt(float(np.sum(span * residual ** 2) / np.sum(span)))
 
     # amplitude and phase at t = 0
     phase = math.atan2(-b, a) - omega * start
-    return float(math.hypot(a, b)), _wrap(phase)
+    return float(math.hypot(a, b)), _wrap(phase), rms
 
 
 def _wrap(radians):

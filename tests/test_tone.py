@@ -32,6 +32,35 @@ def test_fit_recovers_amplitude_and_phase():
     assert phase == pytest.approx(0.6, abs=1e-3)
 
 
+def test_fit_residual_is_what_the_tone_leaves():
+    t = uneven_time()
+    v = 0.3 + 1.7 * np.cos(OMEGA * t + 0.6) + 0.2 * np.cos(3 * OMEGA * t)
+    amplitude, phase, residual = tone.fit_sine(t, v, F, 2e-9, 7e-9)
+    assert amplitude == pytest.approx(1.7, rel=1e-3)
+    # RMS of the third harmonic alone
+    assert residual == pytest.approx(0.2 / math.sqrt(2), rel=1e-2)
+
+
+def test_fit_with_a_slope_ignores_a_drifting_level():
+    t = uneven_time()
+    v = 0.05 * np.cos(OMEGA * t + 0.6) + 2e6 * t
+    plain = tone.fit_sine(t, v, F, 2e-9, 3.7e-9)
+    sloped = tone.fit_sine(t, v, F, 2e-9, 3.7e-9, slope=True)
+    assert sloped[0] == pytest.approx(0.05, rel=1e-5)
+    assert sloped[1] == pytest.approx(0.6, abs=1e-3)
+    assert sloped[2] < 1e-6
+    # 3.4 mV of ramp over 4.08 periods pulls the plain fit off by 0.2 %
+    assert abs(plain[0] / 0.05 - 1) > 1e-3
+
+
+def test_a_window_of_exactly_four_periods_is_enough():
+    t = uneven_time()
+    start = 2e-9
+    amplitude, _ = tone.fit_tone(t, np.cos(OMEGA * t), F, start,
+                                 start + 4 / F)
+    assert amplitude == pytest.approx(1.0, rel=1e-4)
+
+
 def waves(sign=1.0):
     t = uneven_time()
     vin = 0.1 * np.cos(OMEGA * t + 0.2)
