@@ -1,0 +1,30 @@
+====================================
+CS Gate Bias Slow After a Gain Step
+====================================
+
+1. Seen
+=======
+
+A change from LG to HG under a -20 dBm tone took 190 ns at tt on the
+schematic to bring the differential amplitude within 0.5 dB of its final
+value, against a limit of 200 ns. The change from HG to LG took 44 ns.
+
+2. Cause
+========
+
+In LG the CS group B is held off by tying the far end of its gate
+resistor to vss. Back in HG that end returns to vbcs, and group B's
+coupling capacitor (1.08 pF) draws its charge from the vbcs line. With
+the line's filter at 22 kohm the line fell from 0.88 V to about 0.70 V and
+took some 90 ns to recover, and the CS gain with it.
+
+3. Fix
+======
+
+The vbcs filter resistor is about 4 kohm, a corner near 20 MHz with its
+1.8 pF. The CS gate resistors and coupling capacitors filter the line
+again at about 8 MHz, so the supply gain at ss_hot did not move
+(-24.7 dB before and after, on the schematic). The change from LG to HG
+then took 104 ns at tt on the schematic. The first cut of the vbcs
+filter, 100 kohm as on the other bias lines, would have taken several
+hundred nanoseconds.
