@@ -15,7 +15,7 @@ export PDK_ROOT
 .PHONY: netlist layout layout-png antenna bench test crossings off-die \
         datasheet touchstone model-check clean
 
-BENCHES   = sparams ac noise psrr function headroom
+BENCHES   = sparams ac noise psrr function headroom step compression
 CONFIGS   = signoff/prance_core.toml signoff/prance.toml
 CORNERS   = tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS = ff_hot_low_vdd ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc

@@ -198,3 +198,143 @@ extracted core unless it says otherwise.
        on the extraction brought it from 6 to 9 degrees down to about
        4 degrees at the worst corner.
      - ac.phase_error_deg at every corner, extracted
+
+3. Review of the Drawn Core and the Model
+=========================================
+
+The drawn core, its extraction and the model were reviewed by reading
+the layout script, the extracted netlist, the benches and the data of one
+sign-off run, and by short runs on the extracted netlist (a compression
+sweep at tt and two-tone transients at tt and ss_hot). F10 to F13 are
+repaired with the gain step. F8 and F9 concern the model and are not
+repaired yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F8
+     - The model's IIP3 was held to the transistors at tt only, where it
+       was 3.4 dB optimistic. At ss_hot it gave +1.6 dBm against
+       -4.4 dBm from a two-tone transient on the extracted core.
+     - high
+     - Not repaired. The model's distortion still leaves out the
+       drain-voltage and junction terms, and the pending row model_iip3
+       says so.
+     - make model-check (two-tone transient at tt), recorded in the
+       model check record; pending row model_iip3
+   * - F9
+     - The model forms the noise figure from the whole amplifier's
+       injection transfers, which is what .noise itself does, so its
+       agreement shows bookkeeping rather than block parameters.
+     - medium
+     - Not repaired. The model still takes those transfers. It now reads
+       the split CS device and the steered cascodes in HG, and the
+       pending row model_lg lists the LG model.
+     - model_nf at every corner, extracted; pending row model_lg
+   * - F10
+     - No figure gave the compression point. At tt the input 1 dB point
+       was about -11 dBm of available power, below the -10 dBm maximum
+       input of common 2.4 GHz standards.
+     - high
+     - A compression bench (a tone stepped from -24 dBm to -2 dBm in
+       2 dB steps) in both states, and the low-gain state. The HG point
+       is a printed stretch row at -10 dBm and the LG point a row at
+       -8 dBm.
+     - own rows lg_compression and hg_compression at every corner,
+       extracted
+   * - F11
+     - Under mismatch the supply gain at ss_hot had a 3 sigma point of
+       -20.6 dB against -20 dB. Its systematic part comes from the
+       followers working at different points (outcg at 1.22 V, outcs at
+       1.46 V at tt).
+     - medium
+     - Own rows with 30 samples and the 3 sigma statistic on the supply
+       gain and the imbalance. Longer sinks were tried on the schematic
+       and gained 0.4 dB at the 3 sigma point at ss_hot, but were not
+       taken (design note "Difference Between the Output Branches"). The
+       branches' DC levels are unchanged in HG.
+     - own rows supply_gain_3sigma and imbalance_3sigma at every corner,
+       extracted
+   * - F12
+     - The sign-off's DRC runs no antenna rules, and the bias lines run
+       about 100 um in metal2 and metal3 to small cascode and replica
+       gates.
+     - medium
+     - Magic's own antenna check of the drawn core stands in (make
+       antenna, run by make test), and fails on any violation or on a
+       log it cannot read. The pending row antenna_rules starts with
+       'tool:'. A planted 300 um wire on a minimum gate fails it.
+     - make antenna in CI; tests/test_antenna.py
+   * - F13
+     - The layout script carried three sets of via and placement
+       helpers and many bare coordinates.
+     - low
+     - One set of drawing primitives at the top of the script, and
+       per-block floorplan tables. The refactor left the GDS identical
+       (KLayout XOR, 181 272 shapes, no difference) before the gain step
+       was drawn.
+     - make layout; DRC and LVS in prance_core
+
+4. Review of the Gain-Step Plan
+===============================
+
+The low-gain state was reviewed before any design work by one reviewer
+who had the requirements, the plan, the earlier findings and the
+design's records, working by hand. The plan was fixed, and no
+requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Transmission gates between the switched cascode gates and their
+       decoupling carry the gates' RF current. Near threshold they leave
+       the gates floating at RF, and the step fell to about 5.4 dB at the
+       slow corners.
+     - high
+     - No switch between a cascode gate and its RF ground. The
+       always-on, switched-load and dump units each have one gate line
+       shared by both paths, with a MIM at the gates in each stage and
+       its own copy of the vbcas diode, switched at the mirror output
+       and pulled down when off.
+     - own row gain_step at every corner; the HG rows; own rows
+       saturation and lg_saturation
+   * - G2
+     - Steering after the input devices keeps HG's third-order term,
+       which the CS device sets, so LG compressed no better than
+       -7.3 dBm at tt and -8.0 dBm at ss_hot.
+     - high
+     - In LG two of the five CS device units carry all of the CS current
+       from a replica line of their own, selected at the far end of the
+       gate resistor, and the CS cascode steering is set for an equal
+       step. No rfin shunt is used (design note "Gain Step Without the
+       Input Shunt").
+     - own row lg_compression at every corner, extracted
+   * - G3
+     - The dump units send three quarters of each path's signal current
+       into vdd, which cost 0.64 dB of LG imbalance on the built core's
+       supply impedance.
+     - high
+     - The dump drains are on a rail of their own, fed from vdd through
+       30 ohm and decoupled on the die by 6.8 pF, so the dumped current
+       closes locally.
+     - own row lg_imbalance with 10 samples at every corner, extracted
+   * - G4
+     - The plan's LG noise figure left out the split cascodes' partition
+       noise (3/4 of one unit's channel noise in the load current).
+     - medium
+     - The LG noise row is judged on .noise, which carries the partition
+       noise. The model does not carry it yet (pending row model_lg).
+     - own row lg_nf at every corner, extracted
