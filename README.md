@@ -14,12 +14,22 @@ path copies the source voltage with inversion, so that noise cancels at the
 differential output while the signal adds. Two source followers in isolated
 p-wells drive the mixer.
 
+A static pin, gain_low, selects a low-gain state (LG) for strong signals.
+Each cascode is split into identical units, and in LG three of every four
+CG units, and half of the CS cascode's current, are steered to a dump rail
+of their own instead of the loads. Two of the five CS device units then
+carry all of the CS current at a higher overdrive. The gain falls by a
+ratio of units (12 dB), the input stays matched, the outputs stay balanced
+and the input compression point rises by about 5 dB. The high-gain state
+(HG) is the amplifier of the specification.
+
 ```
  antenna ── 50 Ω ── 100 pF ──┬── rfin ──── cg_stage ── outcg ── sf_buffer ── outp ──┐
                              │   LP to vss                                            ├── mixer
                              └── LS ── aux ── cs_stage ── outcs ── sf_buffer ── outn ─┘
                                      (autotransformer, bench model)
-          iref ── bias ── vbcg, vbcas, vbcs, vbsf (RC-filtered)
+          iref ── bias ── vbcg, vbcas, vbcs, vbsf (RC-filtered), vbcslg
+      gain_low ── gain_switch ── vbsw, vbdump (switched cascode lines), CS gate bias
 ```
 
 ## 1. Status
@@ -166,7 +176,7 @@ The repository is laid out as below.
 
 | Path | Contents |
 |---|---|
-| xschem/ | Leaf schematics and symbols (cg_stage, cs_stage, sf_buffer, bias), xschemrc |
+| xschem/ | Leaf schematics and symbols (cg_stage, cs_stage, sf_buffer, bias, gain_switch), xschemrc |
 | netlist/prance_lna.spice | Top cell with the supply decoupling |
 | layout/ | prance_lna.tcl, the Magic script of the core, plot_layout.py, and antenna.tcl with antenna.py for the antenna check |
 | benches/ | ngspice decks, benches/harness.spice, and benches/models/ for the bench-only models |
