@@ -13,7 +13,8 @@ proc grid_um {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [grid_um $x1] [grid_um $y1] [grid_um $x2] [grid_um $y2]
+    box [grid_um [expr {min($x1, $x2)}]] [grid_um [expr {min($y1, $y2)}]] \
+        [grid_um [expr {max($x1, $x2)}]] [grid_um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -198,25 +199,146 @@ proc floorplan_value {block name} {
 #  Gain stages with their replicas
 # ======================================================================
 
-# Device columns with the y of their lower and upper devices, the load
-# row, the capacitor columns, the routing lanes and the bias channel.
-# The output padding cap C2 is to be retuned on the extracted netlist. It
-# grows west from a fixed east edge (pad_east), so up to 8 um still clears
-# C3.
+# p-tap ring, 0.5 um wide, around the rectangle given as its inner edge
+proc ptap_ring {x1 y1 x2 y2} {
+    set ox1 [expr {$x1 - 0.5}]
+    set oy1 [expr {$y1 - 0.5}]
+    set ox2 [expr {$x2 + 0.5}]
+    set oy2 [expr {$y2 + 0.5}]
+    foreach {a b c d} [list $ox1 $oy1 $ox2 $y1  $ox1 $y2 $ox2 $oy2 \
+            $ox1 $oy1 $x1 $oy2  $x2 $oy1 $ox2 $oy2] {
+        rect psubdiff $a $b $c $d
+        rect locali   $a $b $c $d
+    }
+    set m1 [expr {$ox1 + 0.165}]
+    set n1 [expr {$oy1 + 0.165}]
+    set m2 [expr {$ox2 - 0.165}]
+    set n2 [expr {$oy2 - 0.165}]
+    foreach {a b c d} [list $m1 $n1 $m2 [expr {$n1 + 0.17}] \
+            $m1 [expr {$n2 - 0.17}] $m2 $n2 \
+            $m1 $n1 [expr {$m1 + 0.17}] $n2 \
+            [expr {$m2 - 0.17}] $n1 $m2 $n2] {
+        rect psubdiffcont $a $b $c $d
+    }
+}
+
+# Row of guard-less nfet units of fingers W wide and L = 0.15, centred on
+# (xc, y), one slot PITCH apart for each letter of ORDER. X marks a
+# dummy, which sits 0.3 um further out and has every terminal on the row
+# ring. Each unit has its gate bars joined by a strap on its east side,
+# its even strips on a lower metal2 bar (one bar for the whole row) and
+# its odd strips on an upper bar of its own, or on one shared bar when
+# SHARED is set. Returns the letter and x of every slot.
+proc unit_row {prefix xc y w nf pitch order {shared 0}} {
+    set count [llength $order]
+    set half  [expr {$nf * 0.48 / 2.0}]
+    set h     [expr {$w / 2.0}]
+    set box_w [expr {$nf * 0.48 + 0.29}]
+    set box_h [expr {$w + 0.88}]
+    set bar   [expr {$h - 0.3}]
+
+    set slots {}
+    set index 0
+    foreach letter $order {
+        set x [expr {$xc + ($index - ($count - 1) / 2.0) * $pitch}]
+        if {$index == 0} {set x [expr {$x - 0.3}]}
+        if {$index == $count - 1} {set x [expr {$x + 0.3}]}
+        lappend slots $letter $x
+        device ${prefix}[incr index] nfet_01v8 $x $y [list w $w l 0.15 nf $nf guard 0]
+    }
+
+    set first [lindex $slots 3]
+    set last  [lindex $slots end-2]
+    set ring_x1 [expr {[lindex $slots 1] - $box_w / 2.0 - 0.6}]
+    set ring_x2 [expr {[lindex $slots end] + $box_w / 2.0 + 0.6}]
+    set ring_y1 [expr {$y - $box_h / 2.0 - 0.45}]
+    set ring_y2 [expr {$y + $box_h / 2.0 + 0.45}]
+    ptap_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
+
+    # shared bars
+    hwire metal2 [expr {$y - $h / 2.0}] $bar [expr {$first - $half - 0.2}] \
+        [expr {$last + $half + 0.2}]
+    if {$shared} {
+        hwire metal2 [expr {$y + $h / 2.0}] $bar [expr {$first - $half - 0.2}] \
+            [expr {$last + $half + 0.2}]
+    }
+
+    foreach {letter x} $slots {
+        if {$letter eq "X"} {
+            # dummy: one metal1 slab over the device, out to the ring
+            if {$x < $xc} {
+                set x1 [expr {$ring_x1 - 0.5}]
+                set x2 [expr {$x + $box_w / 2.0}]
+                set cx [expr {$ring_x1 - 0.25}]
+            } else {
+                set x1 [expr {$x - $box_w / 2.0}]
+                set x2 [expr {$ring_x2 + 0.5}]
+                set cx [expr {$ring_x2 + 0.25}]
+            }
+            rect metal1 $x1 [expr {$y - $box_h / 2.0}] $x2 [expr {$y + $box_h / 2.0}]
+            rect viali [expr {$cx - 0.085}] [expr {$y - $box_h / 2.0 + 0.2}] \
+                [expr {$cx + 0.085}] [expr {$y + $box_h / 2.0 - 0.2}]
+            continue
+        }
+        foreach first_strip {0 1} bar_y [list [expr {$y - $h / 2.0}] [expr {$y + $h / 2.0}]] {
+            strip_vias $x $nf 0.48 $first_strip $bar_y [list 0.26 $bar] [list 0.26 $bar]
+        }
+        if {!$shared} {
+            hwire metal2 [expr {$y + $h / 2.0}] $bar [expr {$x - $half - 0.2}] \
+                [expr {$x + $half + 0.2}]
+        }
+        set right [expr {$x + $half + 0.67}]
+        rect metal1 [expr {$x - $half}] [expr {$y + $h + 0.16}] $right [expr {$y + $h + 0.48}]
+        rect metal1 [expr {$x - $half}] [expr {$y - $h - 0.48}] $right [expr {$y - $h - 0.16}]
+        rect metal1 [expr {$right - 0.28}] [expr {$y - $h - 0.48}] $right [expr {$y + $h + 0.48}]
+    }
+    return $slots
+}
+
+# Gate and drain stubs of the units of a steered row up to their metal3
+# lines. GATES and DRAINS map a slot letter to the y of its line, and a
+# letter missing from DRAINS keeps its drain on its own bar.
+proc row_stubs {slots y w nf gates drains} {
+    set half [expr {$nf * 0.48 / 2.0}]
+    set h    [expr {$w / 2.0}]
+    foreach {letter x} $slots {
+        if {$letter eq "X"} continue
+        set gate_x [expr {$x + $half + 0.53}]
+        set gate_y [expr {$y + $h + 0.32}]
+        set line_y [dict get $gates $letter]
+        via metal1 metal2 $gate_x $gate_y 0.32
+        vwire metal2 $gate_x 0.32 $gate_y $line_y
+        via metal2 metal3 $gate_x $line_y 0.5 0.32
+        if {[dict exists $drains $letter]} {
+            set line_y [dict get $drains $letter]
+            vwire metal2 $x 0.4 [expr {$y + $h / 2.0}] $line_y
+            via metal2 metal3 $x $line_y 0.5 0.32
+        }
+    }
+}
+
+# Rows from the south edge: input devices, CS gate lines, cascodes, the
+# cascode gate lines (vbcas, vbsw, vbdump), the dump rail and the output
+# buses. The east runs carry the bias lines out to the pins above them.
+# Two rows of MIMs follow, then the load row. Caps are placed by the
+# lower left corner of their box.
 set floorplan(gain_core) {
-    width     116.0    height    92.9     rail      3.0
-    cg_x      42.7     cg_y1     6.2      cg_y2     11.4
-    cgr_x     52.1     rr_y      18.5
-    cs_x      101.5    cs_y1     6.65     cs_y2     13.25
-    csr_x     110.9    r1_x      92.4     r1_y      11.41
-    aux_x     74.0     vbcs_y    17.85
-    row_x     58.0     row_y     80.9     unit      3.33
-    cgcap_x   16.0     cscap_x   74.45    c3_x      69.45
-    cap_y1    19.2     cap_y2    46.2
-    pad_w     7.0      pad_l     7.0      pad_east  91.8     pad_y     52.7
-    lane_a    33.75    lane_b    34.75    lane_cs   93.3     vss_lane  56.95
-    ch_vbcg   58.6     ch_vbcas  61.8     ch_nbcg   65.0     ch_nbcas  68.2
-    bus_cg    70.0     bus_cs    71.4
+    width     184.0    height    104.2    rail      3.0
+    y1        7.2      y2        16.9
+    nga_y     11.35    ngb_y     12.55
+    vbcas_y   21.0     vbsw_y    22.2     vbdump_y  23.4
+    dump_y    25.0     out_y     26.8
+    nbcs_y    28.4     nbcas_y   29.6     nbcg_y    30.8
+    vbcg_y    32.0     biasa_y   33.2     biasb_y   34.4
+    strap_y   36.5     cap_a     37.5     cap_b     59.4
+    cg_x      58.0     cgr_x     82.5     rr_x      90.5     aux_x     96.0
+    cs_x      119.5    csr_x     144.5    r14_x     150.0    r15_x     152.0
+    out_cg_x  58.0     out_cs_x  149.0
+    cgcap_x   16.0     cgcap_y   {19.2 46.2 68.1}
+    vss_x     33.5     lane_vbcg 35.0     lane_vbcas 36.0    lane_vbsw 37.0
+    row_x     62.0     row_y     92.2     unit      3.33
+    bus_cg    81.3     bus_cs    82.7
+    pad_w     7.0      pad_l     7.0      pad_east  134.44
 }
 
 proc draw_gain_core {} {
@@ -224,48 +346,40 @@ proc draw_gain_core {} {
     load gain_core
     box 0 0 0 0
 
-    set pad_x   [expr {$pad_east - ($pad_w + 1.86) / 2.0}]
-    set nbcs_y  [expr {$cs_y2 + 1.0}]
-
-    # load row: dummies at both ends, RCG units spread about the centre
     set cg_units {2 6 9 13 17}
+    set lines [dict create A $vbcas_y S $vbsw_y D $vbdump_y]
 
     # ----------------------------------------------------------------
-    #  Devices
+    #  Input devices and replicas
     # ----------------------------------------------------------------
-    device xcg_XM1 nfet_01v8 $cg_x  $cg_y1 {w 3 l 0.15 nf 24 viagb 100}
-    device xcg_XM2 nfet_01v8 $cg_x  $cg_y2 {w 3 l 0.15 nf 24}
-    device XMN8    nfet_01v8 $cgr_x $cg_y1 {w 3 l 0.15 nf 4 viagb 100}
-    device XMN7    nfet_01v8 $cgr_x $cg_y2 {w 3 l 0.15 nf 4}
-    device XRR     res_generic_po $cgr_x $rr_y {w 5 l 2.5}
-
-    device xcs_XM1 nfet_01v8 $cs_x  $cs_y1 {w 4 l 0.15 nf 25 viagb 100}
-    device xcs_XM2 nfet_01v8 $cs_x  $cs_y2 {w 4 l 0.15 nf 25}
-    device XMN1    nfet_01v8 $csr_x $cs_y1 {w 4 l 0.15 nf 4 viagb 100}
-    device XMN2    nfet_01v8 $csr_x $cs_y2 {w 4 l 0.15 nf 4}
-    device xcs_R1  res_high_po_0p35 $r1_x $r1_y {l 10 viagb 100}
-
-    device xload res_high_po_2p85 $row_x $row_y {l 11 nx 20 viagl 100 viagr 100}
-
-    # Caps are mirrored so that the bottom-plate strap of the kit cell
-    # faces west and the top plates can leave on metal4 to the east.
-    device xcg_C1 cap_mim_m3_1 $cgcap_x $cap_y1 {w 30 l 30} -flip
-    device xcg_C2 cap_mim_m3_1 $cgcap_x $cap_y2 {w 20 l 20} -flip
-    device xcs_C1 cap_mim_m3_1 $cscap_x $cap_y1 {w 30 l 30} -flip
-    device xcs_C3 cap_mim_m3_1 $c3_x    $cap_y2 {w 20 l 20} -flip
-    device xcs_C2 cap_mim_m3_1 $pad_x   $pad_y  [list w $pad_w l $pad_l] -flip
+    device xcg_XM1 nfet_01v8 $cg_x  $y1 {w 3 l 0.15 nf 24 viagb 100}
+    device XMN8    nfet_01v8 $cgr_x $y1 {w 3 l 0.15 nf 4 viagb 100}
+    device XMN7    nfet_01v8 $cgr_x $y2 {w 3 l 0.15 nf 4}
+    device XRR     res_generic_po $rr_x 12.05 {w 5 l 2.5}
+    device XMN1    nfet_01v8 $csr_x $y1 {w 4 l 0.15 nf 4 viagb 100}
+    device XMN2    nfet_01v8 $csr_x $y2 {w 4 l 0.15 nf 4}
+    finger_straps $cg_x  $y1 24 3
+    finger_straps $cgr_x $y1 4  3 1 0
+    finger_straps $cgr_x $y2 4  3 0 1
+    finger_straps $csr_x $y1 4  4 0 1
+    finger_straps $csr_x $y2 4  4 1 0
 
     # ----------------------------------------------------------------
-    #  Finger straps
+    #  Steered rows
     # ----------------------------------------------------------------
-    finger_straps $cg_x  $cg_y1 24 3
-    finger_straps $cg_x  $cg_y2 24 3
-    finger_straps $cgr_x $cg_y1 4  3 0 1
-    finger_straps $cgr_x $cg_y2 4  3 0 1
-    finger_straps $cs_x  $cs_y1 25 4
-    finger_straps $cs_x  $cs_y2 25 4
-    finger_straps $csr_x $cs_y1 4  4 0 1
-    finger_straps $csr_x $cs_y2 4  4 0 1
+    # Each cascode unit is two halves placed symmetrically about the row
+    # centre, so that the always-on (A), switched (S) and dump (D) groups
+    # share one centroid. The CS device units alternate between group A
+    # (nga) and group B (ngb) the same way.
+    set cs_slots  [unit_row xcs_MA $cs_x $y1 4 5 3.4 {X B A B A B X} 1]
+    set cg_slots  [unit_row xcg_MC $cg_x $y2 3 3 2.4 \
+        {X S D S D S D A A D S D S D S X}]
+    set csc_slots [unit_row xcs_MC $cs_x $y2 4 2 2.0 \
+        {X S D A S D A S D A A D S A D S A D S X}]
+    set outs [dict create A $out_y S $out_y D $dump_y]
+    row_stubs $cs_slots  $y1 4 5 [dict create A $nga_y B $ngb_y] {}
+    row_stubs $cg_slots  $y2 3 3 $lines $outs
+    row_stubs $csc_slots $y2 4 2 $lines $outs
 
     # ----------------------------------------------------------------
     #  Supply rails
@@ -280,200 +394,269 @@ proc draw_gain_core {} {
         via_array metal1 metal2 $x1 0 $x2 $rail 0.5
     }
 
-    # ring taps of the lower devices
-    foreach {x half} [list $cg_x 6.0 $cgr_x 0.8 $cs_x 6.0 $csr_x 0.8 $r1_x 0.4] {
-        rect metal1 [expr {$x - $half}] 2.9 [expr {$x - $half + 0.6}] 3.8
-        rect metal1 [expr {$x + $half - 0.6}] 2.9 [expr {$x + $half}] 3.8
+    # ring taps of the guarded devices
+    foreach {x half} [list $cg_x 6.0 $cgr_x 0.8 $csr_x 0.8] {
+        rect metal1 [expr {$x - $half}] 2.9 [expr {$x - $half + 0.6}] 4.9
+        rect metal1 [expr {$x + $half - 0.6}] 2.9 [expr {$x + $half}] 4.9
     }
+    # The steered rows' rings reach the rail through the CS device ring.
+    rect metal1 [expr {$cs_x - 10.0}] 2.9 [expr {$cs_x + 10.0}] 4.3
+    rect viali  [expr {$cs_x - 9.8}] 3.975 [expr {$cs_x + 9.8}] 4.145
 
-    # The upper rings reach vss through the lower ones by short local
+    # Upper replica rings reach vss through the lower ones by short local
     # interconnect bridges.
-    foreach {x half y1 y2} [list $cg_x 5.0 $cg_y1 $cg_y2  $cgr_x 0.8 $cg_y1 $cg_y2 \
-            $cs_x 5.0 $cs_y1 $cs_y2  $csr_x 0.8 $cs_y1 $cs_y2] {
-        set h [expr {($y2 - $y1) > 6.0 ? 2.0 : 1.5}]
-        rect locali [expr {$x - $half}] [expr {$y1 + $h + 0.75}] \
-            [expr {$x + $half}] [expr {$y2 - $h - 0.75}]
+    foreach {x margin} [list $cgr_x 2.2 $csr_x 2.7] {
+        rect locali [expr {$x - 0.8}] [expr {$y1 + $margin}] [expr {$x + 0.8}] [expr {$y2 - $margin}]
     }
-    vwire locali $cgr_x 1.6 [expr {$cg_y2 + 2.25}] [expr {$rr_y - 3.9}]
 
     # ----------------------------------------------------------------
-    #  CG stage
+    #  CG input device
     # ----------------------------------------------------------------
     set cg_gate_west [expr {$cg_x - 7.015}]
 
     # rfin to the south edge
-    vwire metal2 $cg_x 1.0 0 [expr {$cg_y1 - 0.5}]
+    vwire metal2 $cg_x 1.0 0 [expr {$y1 - 0.5}]
 
-    # ncg between the two devices
+    # ncg up to the cascode row
     foreach dx {-5.0 -2.0 2.0 5.0} {
-        vwire metal2 [expr {$cg_x + $dx}] 0.8 [expr {$cg_y1 + 0.5}] [expr {$cg_y2 - 0.5}]
+        vwire metal2 [expr {$cg_x + $dx}] 0.8 [expr {$y1 + 0.5}] [expr {$y2 - 0.5}]
     }
 
-    # outcg straight up to the north edge
-    vwire metal3 $cg_x 1.0 [expr {$cg_y2 + 0.15}] $height
-    rect via2 [expr {$cg_x - 0.35}] [expr {$cg_y2 + 0.3}] [expr {$cg_x + 0.35}] [expr {$cg_y2 + 1.2}]
-    via metal2 metal3 $cg_x $bus_cg 0.5 0.32
+    # vbcg from the lane to the gate, C1 and the east run
+    set gate_y [expr {$y1 - 1.0}]
+    via metal1 metal2 [expr {$cg_gate_west + 0.15}] $gate_y 0.32
+    hwire metal2 $gate_y 0.5 $lane_vbcg [expr {$cg_gate_west + 0.3}]
+    via metal2 metal4 $lane_vbcg $gate_y 0.6 0.32
+    vwire metal4 $lane_vbcg 0.5 $gate_y $vbcg_y
+    via metal2 metal4 $lane_vbcg $vbcg_y 0.6 0.32
+    hwire metal4 $gate_y 0.6 [expr {$cgcap_x + 13.0}] $lane_vbcg
+    hwire metal2 $vbcg_y 0.6 $lane_vbcg $width
 
-    # vbcg lane to the CG gate and C1 top plate
-    vwire metal3 $lane_a 0.5 5.8 [expr {$ch_vbcg + 0.3}]
-    vwire metal3 $lane_a 0.7 5.8 7.0
-    rect metal2 [expr {$lane_a - 0.3}] 5.8 $cg_gate_west 6.45
-    rect via2 [expr {$lane_a - 0.16}] 5.95 [expr {$lane_a + 0.16}] 6.27
-    via metal1 metal2 [expr {$cg_gate_west + 0.15}] 6.12 0.32
-    rect metal4 [expr {$cgcap_x + 15.0}] 6.35 [expr {$lane_a + 0.35}] 7.0
-    rect via3 [expr {$lane_a - 0.16}] 6.5 [expr {$lane_a + 0.16}] 6.82
-    via metal2 metal3 $lane_a $ch_vbcg 0.5 0.32
+    # ----------------------------------------------------------------
+    #  Cascode gate lines, dump rail and output buses
+    # ----------------------------------------------------------------
+    set cg_west [expr {$cg_x - 20.0}]
+    hwire metal3 $vbcas_y  0.6 [expr {$lane_vbcas - 0.3}] [expr {$width - 0.5}]
+    hwire metal3 $vbsw_y   0.6 [expr {$lane_vbsw - 0.3}]  [expr {$width - 0.5}]
+    hwire metal3 $vbdump_y 0.6 $cg_west [expr {$width - 0.5}]
+    foreach y [list $vbcas_y $vbsw_y $vbdump_y] {
+        via metal2 metal3 [expr {$width - 1.0}] $y 0.5 0.32
+        hwire metal2 $y 0.5 [expr {$width - 1.25}] $width
+    }
+    hwire metal3 $dump_y 1.0 $cg_west 162.5
+    tag dump metal3 [expr {$cs_x - 0.5}] [expr {$dump_y - 0.5}] [expr {$cs_x + 0.5}] [expr {$dump_y + 0.5}]
+    hwire metal3 $out_y 1.2 $cg_west [expr {$cg_x + 20.0}]
+    hwire metal3 $out_y 1.2 [expr {$cs_x - 21.0}] [expr {$out_cs_x + 0.5}]
 
-    # vbcas lane to the CG cascode gate and C2 top plate
-    vwire metal3 $lane_b 0.5 [expr {$cg_y2 - 0.3}] [expr {$ch_vbcas + 0.3}]
-    rect metal2 [expr {$lane_b - 0.3}] [expr {$cg_y2 - 0.3}] $cg_gate_west [expr {$cg_y2 + 0.3}]
-    via metal2 metal3 $lane_b $cg_y2 0.5 0.32
-    via metal1 metal2 [expr {$cg_gate_west + 0.15}] $cg_y2 0.32
-    rect metal4 [expr {$cgcap_x + 10.0}] 45.0 [expr {$lane_b + 0.3}] 46.0
-    via metal3 metal4 $lane_b 45.5 0.5 0.32
-    via metal2 metal3 $lane_b $ch_vbcas 0.5 0.32
+    # CG caps for vbcas and vbsw on the west lanes
+    foreach {lane line_y cap_y} [list $lane_vbcas $vbcas_y [lindex $cgcap_y 1] \
+            $lane_vbsw $vbsw_y [lindex $cgcap_y 2]] {
+        via metal3 metal4 $lane $line_y 0.5 0.32
+        vwire metal4 $lane 0.5 [expr {$line_y - 0.25}] [expr {$cap_y + 0.3}]
+        hwire metal4 $cap_y 0.6 [expr {$cgcap_x + 8.0}] [expr {$lane + 0.25}]
+    }
 
-    # CG caps bottom plates to vss
-    rect metal3 [expr {$cgcap_x - 9.0}] 34.3 [expr {$cgcap_x + 9.0}] 36.1
-    rect metal3 [expr {$cgcap_x - 15.0}] 0.3 [expr {$cgcap_x + 13.0}] 4.1
-    rect via2 [expr {$cgcap_x - 14.7}] 0.6 [expr {$cgcap_x + 12.7}] 2.4
+    # outputs up to the north edge
+    foreach {x bus} [list $out_cg_x $bus_cg $out_cs_x $bus_cs] {
+        vwire metal3 $x 1.0 [expr {$out_y - 0.6}] $height
+        via metal2 metal3 $x $bus 0.5 0.32
+    }
 
     # ----------------------------------------------------------------
     #  CG replica
     # ----------------------------------------------------------------
-    set n8_x    [expr {$cgr_x - 0.85}]
-    set nbcg_x  [expr {$cgr_x + 0.7}]
-    set nbcas_x [expr {$cgr_x + 2.55}]
+    set nbcg_x  [expr {$cgr_x - 2.065}]
+    set nbcas_x [expr {$cgr_x - 0.5}]
 
     # n7 between the replica devices
-    vwire metal2 [expr {$cgr_x - 0.65}] 0.6 [expr {$cg_y1 + 0.5}] [expr {$cg_y2 - 0.5}]
+    vwire metal2 [expr {$cgr_x - 0.65}] 0.6 [expr {$y1 + 0.5}] [expr {$y2 - 0.5}]
 
-    # n8 from the XMN8 source to XRR
-    vwire metal3 $n8_x 0.6 [expr {$cg_y1 - 1.1}] 16.8
-    via metal2 metal3 $n8_x [expr {$cg_y1 - 0.75}] 0.5 0.32
-    via metal2 metal3 $n8_x 16.4 0.5 0.32
-    via metal1 metal2 $n8_x 15.65 0.32
-    vwire metal2 $n8_x 0.5 15.4 16.5
+    # n8 from the XMN8 source to XRR, whose far end drops to the rail
+    hwire metal2 [expr {$y1 - 0.9}] 0.6 [expr {$cgr_x + 0.8}] [expr {$rr_x - 1.2}]
+    vwire metal2 [expr {$rr_x - 1.5}] 0.6 [expr {$y1 - 1.2}] 10.0
+    via metal1 metal2 [expr {$rr_x - 1.5}] 9.7 0.5
+    via metal1 metal2 [expr {$rr_x + 1.5}] 14.4 0.5
+    vwire metal2 [expr {$rr_x + 1.5}] 0.6 0 14.7
 
-    # nbcg from the channel to the XMN7 drain and the XMN8 gate
-    vwire metal3 $nbcg_x 0.5 7.9 [expr {$ch_nbcg + 0.3}]
-    via metal2 metal3 $nbcg_x [expr {$cg_y2 + 0.75}] 0.5 0.32
-    via metal2 metal3 $nbcg_x 8.6 0.5 0.32
-    via metal1 metal2 $nbcg_x [expr {$cg_y1 + 1.82}] 0.32
-    vwire metal2 $nbcg_x 0.4 7.8 8.7
-    via metal2 metal3 $nbcg_x $ch_nbcg 0.5 0.32
+    # nbcg from the XMN8 gate strap to the XMN7 drain and the east run
+    via metal1 metal2 $nbcg_x [expr {$y1 + 1.0}] 0.32
+    vwire metal2 $nbcg_x 0.4 [expr {$y1 + 0.8}] [expr {$nbcg_y + 0.3}]
+    hwire metal2 [expr {$y2 + 0.75}] 1.2 $nbcg_x [expr {$cgr_x - 1.0}]
+    hwire metal2 $nbcg_y 0.6 [expr {$nbcg_x - 0.2}] $width
 
-    # nbcas from the channel to the XMN7 gate
-    rect metal1 [expr {$cgr_x + 0.9}] [expr {$cg_y2 + 1.66}] [expr {$cgr_x + 2.85}] [expr {$cg_y2 + 1.98}]
-    vwire metal3 $nbcas_x 0.5 13.4 [expr {$ch_nbcas + 0.3}]
-    via metal1 metal2 $nbcas_x [expr {$cg_y2 + 1.82}] 0.32
-    via metal2 metal3 $nbcas_x 13.66 0.5 0.32
-    vwire metal2 $nbcas_x 0.32 13.0 13.9
-    via metal2 metal3 $nbcas_x $ch_nbcas 0.5 0.32
-
-    # XRR low end to the vss lane
-    rect metal1 [expr {$cgr_x + 1.9}] 20.3 [expr {$vss_lane - 0.25}] 21.3
-    via metal1 metal2 [expr {$vss_lane - 0.55}] 20.8 0.32
+    # nbcas from the XMN7 gate bar to the east run
+    via metal1 metal2 $nbcas_x [expr {$y2 + 1.82}] 0.32
+    vwire metal2 $nbcas_x 0.32 [expr {$y2 + 1.7}] [expr {$nbcas_y + 0.3}]
+    hwire metal2 $nbcas_y 0.6 [expr {$nbcas_x - 0.16}] $width
 
     # ----------------------------------------------------------------
-    #  CS stage
+    #  CS device, gate resistors and coupling caps
     # ----------------------------------------------------------------
-    set cs_gate_west [expr {$cs_x - 6.955}]
-
-    # source to the vss rail
-    foreach dx {-4.5 -1.5 1.5 4.5} {
-        vwire metal2 [expr {$cs_x + $dx}] 0.8 0 [expr {$cs_y1 - 0.5}]
+    # sources down to the rail, ncs up to the cascode row
+    foreach {letter x} $cs_slots {
+        if {$letter eq "X"} continue
+        vwire metal2 $x 0.8 0 [expr {$y1 - 0.5}]
+        vwire metal2 $x 0.8 [expr {$y1 + 0.5}] [expr {$y2 - 0.5}]
     }
 
-    # ncs between the two devices
-    foreach dx {-5.0 -2.0 2.0 5.0} {
-        vwire metal2 [expr {$cs_x + $dx}] 0.8 [expr {$cs_y1 + 0.5}] [expr {$cs_y2 - 0.5}]
+    # gate lines from the units to R14 and R15
+    hwire metal3 $nga_y 0.6 [expr {$cs_x - 5.0}] [expr {$r14_x + 0.5}]
+    hwire metal3 $ngb_y 0.6 [expr {$cs_x - 8.5}] [expr {$r15_x + 0.5}]
+    tag nga metal3 $r14_x $nga_y $r14_x $nga_y
+    tag ngb metal3 $r15_x $ngb_y $r15_x $ngb_y
+
+    # R14 (biasa to nga) and R15 (biasb to ngb), both ends on metal2
+    set r14_low [expr {$biasa_y - 28.08}]
+    set r15_low [expr {$biasb_y - 20.08}]
+    device xcs_R14 res_high_po_0p35 [expr {$r14_x - 0.175}] $r14_low {w 0.35 l 25 guard 0} -corner
+    device xcs_R15 res_high_po_0p35 [expr {$r15_x - 0.175}] $r15_low {w 0.35 l 17 guard 0} -corner
+    foreach {x low line_y top_y} [list $r14_x $r14_low $nga_y $biasa_y \
+            $r15_x $r15_low $ngb_y $biasb_y] {
+        set low_y [expr {$low + 1.08}]
+        via metal1 metal2 $x $low_y {0.32 0.5}
+        vwire metal2 $x 0.4 [expr {$low_y - 0.25}] [expr {$line_y + 0.25}]
+        via metal2 metal3 $x $line_y 0.5 0.32
+        via metal1 metal2 $x $top_y {0.32 0.5}
+        hwire metal2 $top_y 0.6 [expr {$x - 0.2}] $width
     }
 
-    # outcs straight up to the north edge
-    vwire metal3 $cs_x 1.0 [expr {$cs_y2 + 0.3}] $height
-    rect via2 [expr {$cs_x - 0.35}] [expr {$cs_y2 + 0.4}] [expr {$cs_x + 0.35}] [expr {$cs_y2 + 1.6}]
-    via metal2 metal3 $cs_x $bus_cs 0.5 0.32
-
-    # aux from the C1 bottom plate to the south edge
+    # C1 (nga) and C2 (ngb) share their aux bottom plate, which drops
+    # to the south pin on metal4
+    set c2_x [expr {$cs_x - 22.0 + 20.86}]
+    device xcs_C1 cap_mim_m3_1 [expr {$cs_x - 22.0}] $cap_a {w 19 l 19} -flip -corner
+    device xcs_C2 cap_mim_m3_1 $c2_x $cap_a {w 27 l 20} -flip -corner
+    foreach {x line_y} [list [expr {$cs_x - 9.5}] $nga_y [expr {$c2_x + 7.0}] $ngb_y] {
+        vwire metal4 $x 0.6 [expr {$line_y - 0.3}] [expr {$cap_a + 1.0}]
+        via metal3 metal4 $x $line_y 0.5 0.32
+    }
+    hwire metal4 [expr {$cap_a + 3.0}] 0.8 [expr {$aux_x - 0.3}] [expr {$cs_x - 21.7}]
+    vwire metal4 $aux_x 0.6 3.4 [expr {$cap_a + 3.4}]
+    via metal2 metal4 $aux_x 3.7 0.6 0.32
     vwire metal2 $aux_x 1.0 0 4.0
-    vwire metal3 $aux_x 1.0 3.3 4.1
-    rect via2 [expr {$aux_x - 0.16}] 3.45 [expr {$aux_x + 0.16}] 3.85
-
-    # ng from the C1 top plate to R1 and the CS gate
-    rect metal4 89.5 4.9 92.3 5.9
-    rect metal3 91.6 4.9 93.1 5.9
-    rect via3 91.75 5.24 92.07 5.56
-    rect via2 92.6 5.24 92.92 5.56
-    rect metal2 92.45 5.1 93.6 5.7
-    rect metal1 92.2 5.0 $cs_gate_west 5.8
-    rect via1 93.2 5.27 93.46 5.53
-
-    # vbcas lane to the CS cascode gate and C3 top plate
-    vwire metal3 $lane_cs 0.5 [expr {$cs_y2 - 0.3}] [expr {$ch_vbcas + 0.3}]
-    rect metal2 [expr {$lane_cs - 0.3}] [expr {$cs_y2 - 0.3}] $cs_gate_west [expr {$cs_y2 + 0.3}]
-    via metal2 metal3 $lane_cs $cs_y2 0.5 0.32
-    via metal1 metal2 [expr {$cs_gate_west - 0.15}] $cs_y2 0.32
-    rect metal4 79.5 40.0 [expr {$lane_cs + 0.3}] 41.0
-    via metal3 metal4 $lane_cs 40.5 0.5 0.32
-    via metal2 metal3 $lane_cs $ch_vbcas 0.5 0.32
-
-    # vbcs from R1 to its pad
-    via metal1 metal2 $r1_x $vbcs_y 0.32
-    rect metal2 [expr {$r1_x - 0.2}] [expr {$vbcs_y - 0.3}] $width [expr {$vbcs_y + 0.3}]
-
-    # C2 top plate onto outcs
-    rect metal4 [expr {$pad_x + 1.0}] [expr {$pad_y - 0.5}] [expr {$cs_x + 0.3}] [expr {$pad_y + 0.5}]
-    via metal3 metal4 $cs_x $pad_y 0.5 0.32
-
-    # C3 and C2 bottom plates to vss through the lane
-    vwire metal2 $vss_lane 1.5 0 55.0
-    rect metal3 [expr {$vss_lane - 0.75}] 37.0 58.7 55.0
-    vwire via2 $vss_lane 0.9 37.5 54.5
-    rect metal3 80.2 50.5 [expr {$pad_x + 0.5}] 54.9
 
     # ----------------------------------------------------------------
     #  CS replica
     # ----------------------------------------------------------------
-    set nbcas_x [expr {$csr_x + 0.75}]
-    set nbcs_x  [expr {$csr_x + 3.2}]
+    set nbcas_x [expr {$csr_x - 2.065}]
+    set nbcs_x  [expr {$csr_x + 2.065}]
 
-    # source to the vss rail
-    rect metal2 [expr {$csr_x + 0.3}] 0 [expr {$csr_x + 1.0}] [expr {$cs_y1 - 0.5}]
+    # source to the rail, n1 between the replica devices
+    vwire metal2 [expr {$csr_x + 0.65}] 0.6 0 [expr {$y1 - 0.5}]
+    vwire metal2 [expr {$csr_x - 0.65}] 0.6 [expr {$y1 + 0.5}] [expr {$y2 - 0.5}]
 
-    # n1 between the replica devices
-    rect metal2 [expr {$csr_x - 0.9}] [expr {$cs_y1 + 0.5}] [expr {$csr_x - 0.4}] [expr {$cs_y2 - 0.5}]
+    # nbcs from the XMN1 gate strap to the XMN2 drain and the east run
+    via metal1 metal2 $nbcs_x [expr {$y1 + 1.0}] 0.32
+    vwire metal2 $nbcs_x 0.4 [expr {$y1 + 0.8}] [expr {$nbcs_y + 0.3}]
+    hwire metal2 [expr {$y2 + 1.0}] 1.7 [expr {$csr_x + 1.0}] $nbcs_x
+    hwire metal2 $nbcs_y 0.6 [expr {$nbcs_x - 0.2}] $width
 
-    # nbcs from the XMN2 drain to its pad and the XMN1 gate
-    rect metal2 [expr {$csr_x + 1.0}] [expr {$cs_y2 + 0.15}] $width [expr {$cs_y2 + 1.85}]
-    vwire metal2 $nbcs_x 0.6 8.4 [expr {$cs_y2 + 0.5}]
-    rect metal1 [expr {$csr_x + 1.9}] 8.5 [expr {$nbcs_x + 0.3}] 9.1
-    via metal1 metal2 $nbcs_x 8.8 0.32
-
-    # nbcas from the channel to the XMN2 gate
-    vwire metal3 $nbcas_x 0.5 15.6 [expr {$ch_nbcas + 0.3}]
-    via metal1 metal2 $nbcas_x [expr {$cs_y2 + 2.32}] 0.32
-    vwire metal2 $nbcas_x 0.32 15.4 16.4
-    via metal2 metal3 $nbcas_x 16.2 0.5 0.32
-    via metal2 metal3 $nbcas_x $ch_nbcas 0.5 0.32
+    # nbcas from the XMN2 gate strap to its east run
+    via metal1 metal2 $nbcas_x [expr {$y2 + 1.0}] 0.32
+    vwire metal2 $nbcas_x 0.4 [expr {$y2 + 0.8}] [expr {$nbcas_y + 0.3}]
 
     # ----------------------------------------------------------------
-    #  Bias channel
+    #  Gate line caps
     # ----------------------------------------------------------------
-    foreach {y x1} [list $ch_vbcg [expr {$lane_a - 0.3}] $ch_vbcas [expr {$lane_b - 0.3}] \
-            $ch_nbcg [expr {$cgr_x + 0.4}] $ch_nbcas [expr {$cgr_x + 2.25}]] {
-        hwire metal2 $y 0.6 $x1 $width
+    # CG C1 to C3 stand in the west column, the CG vbdump cap C4 above
+    # the CG cascode row, and the CS line caps C4 to C6 with the output
+    # padding C3 in the second cap row. Their drops reach the lines
+    # through the gap between the rows of caps.
+    set cgcap_w {30 20 20}
+    foreach name {xcg_C1 xcg_C2 xcg_C3} size $cgcap_w y $cgcap_y {
+        device $name cap_mim_m3_1 $cgcap_x $y [list w $size l $size] -flip
     }
+    device xcg_C4 cap_mim_m3_1 60.0 $cap_a {w 20 l 20} -flip -corner
+    vwire metal4 70.0 0.6 [expr {$vbdump_y - 0.3}] [expr {$cap_a + 1.0}]
+    via metal3 metal4 70.0 $vbdump_y 0.5 0.32
+
+    # C6 (vbdump) hangs from the CG C4 plate below it, C4 (vbcas) drops
+    # straight down and C5 (vbsw) through a tab under the second row.
+    device xcs_C6 cap_mim_m3_1 60.0   $cap_b {w 20 l 20} -flip -corner
+    device xcs_C4 cap_mim_m3_1 81.86  $cap_b {w 20 l 20} -flip -corner
+    device xcs_C5 cap_mim_m3_1 103.72 $cap_b {w 20 l 20} -flip -corner
+    vwire metal4 70.0 0.6 [expr {$cap_a + 19.5}] [expr {$cap_b + 1.0}]
+    vwire metal4 91.0 0.5 [expr {$vbcas_y - 0.25}] [expr {$cap_b + 1.0}]
+    via metal3 metal4 91.0 $vbcas_y 0.5 0.32
+    set tab_y [expr {$cap_b - 0.8}]
+    vwire metal4 110.0 0.6 [expr {$tab_y - 0.3}] [expr {$cap_b + 1.0}]
+    hwire metal4 $tab_y 0.6 94.2 110.3
+    vwire metal4 94.5 0.5 [expr {$vbsw_y - 0.25}] $tab_y
+    via metal3 metal4 94.5 $vbsw_y 0.5 0.32
+
+    # output padding, grown west from its fixed east edge
+    set pad_x [expr {$pad_east - $pad_w - 1.86}]
+    device xcs_C3 cap_mim_m3_1 $pad_x $cap_b [list w $pad_w l $pad_l] -flip -corner
+    set pad_mid [expr {$cap_b + ($pad_l + 0.4) / 2.0}]
+    hwire metal4 $pad_mid 1.0 [expr {$pad_east - 2.0}] [expr {$out_cs_x + 0.3}]
+    via metal3 metal4 $out_cs_x $pad_mid 0.5 0.32
+
+    # ----------------------------------------------------------------
+    #  vss of the cap bottom plates
+    # ----------------------------------------------------------------
+    rect metal3 [expr {$cgcap_x - 9.0}] 34.3 [expr {$cgcap_x + 9.0}] 36.1
+    rect metal3 [expr {$cgcap_x - 9.0}] 56.3 [expr {$cgcap_x + 9.0}] 58.0
+    rect metal3 [expr {$cgcap_x - 15.0}] 0.3 [expr {$cgcap_x + 13.0}] 4.1
+    rect via2 [expr {$cgcap_x - 14.7}] 0.6 [expr {$cgcap_x + 12.7}] 2.4
+
+    # A metal2 strap under the first cap row carries vss from the west
+    # column to every vss plate there, and the second row's plates hang
+    # from the CG C4 plate.
+    vwire metal2 $vss_x 1.0 0 [expr {$strap_y + 0.5}]
+    hwire metal2 $strap_y 1.0 [expr {$vss_x - 0.5}] $width
+    foreach {x1 x2} {61.0 80.0  152.0 180.0} {
+        rect metal3 $x1 [expr {$strap_y - 0.5}] $x2 [expr {$cap_a + 0.5}]
+        rect via2 [expr {$x1 + 0.3}] [expr {$strap_y - 0.3}] [expr {$x2 - 0.3}] [expr {$strap_y + 0.3}]
+    }
+    rect metal3 62.0 [expr {$cap_a + 20.0}] 74.0 [expr {$cap_b + 0.5}]
+
+    # ----------------------------------------------------------------
+    #  Dump rail
+    # ----------------------------------------------------------------
+    # The dumped current closes through xcdump and the MOS capacitor
+    # xmdump beside the cascode rows, and xrdump feeds the DC from vdd.
+    set mos_x 150.0
+    set mos_y [expr {$cap_a + 31.2}]
+    device xcdump cap_mim_m3_1 $mos_x $cap_a {w 30 l 30} -flip -corner
+    device xmdump nfet_01v8 $mos_x $mos_y {w 30 l 4 nf 5} -corner
+    device xrdump res_generic_po 178.5 96.0 {w 5 l 3.1}
+
+    # xcdump top plate down to the dump bus and up to the xmdump gate
+    vwire metal4 161.5 0.8 [expr {$dump_y - 0.4}] [expr {$cap_a + 1.0}]
+    via metal3 metal4 161.5 $dump_y 0.6 0.32
+    set gate_low [expr {$mos_y + 0.775}]
+    set gate_high [expr {$mos_y + 31.325}]
+    foreach gy [list $gate_low $gate_high] {
+        rect metal1 [expr {$mos_x + 1.0}] [expr {$gy - 0.115}] [expr {$mos_x + 22.12}] [expr {$gy + 0.115}]
+    }
+    vwire metal4 161.5 0.8 [expr {$cap_a + 29.0}] [expr {$gate_low + 0.3}]
+    via metal1 metal4 161.5 $gate_low 0.7
+
+    # xmdump channel to vss through the xcdump bottom plate
+    set strip_y [expr {$mos_y + 2.5}]
+    hwire metal2 $strip_y 0.6 [expr {$mos_x + 0.6}] [expr {$mos_x + 22.5}]
+    for {set i 0} {$i <= 5} {incr i} {
+        via metal1 metal2 [expr {$mos_x + 0.835 + 4.29 * $i}] $strip_y {0.26 0.5} 0.26
+    }
+    rect metal3 154.0 [expr {$cap_a + 30.0}] 156.0 [expr {$strip_y + 0.3}]
+    via metal2 metal3 155.0 $strip_y 0.6 0.32
+
+    # xrdump from the vdd rail to the xmdump gate
+    rect metal1 176.0 97.9 181.0 [expr {$height - 1.0}]
+    via metal1 metal2 178.5 93.4 0.6
+    vwire metal2 178.5 0.6 [expr {$gate_high - 0.3}] 93.7
+    hwire metal2 $gate_high 0.6 170.0 178.8
+    via metal1 metal2 170.0 $gate_high {0.5 0.26} 0.26
 
     # ----------------------------------------------------------------
     #  Load row
     # ----------------------------------------------------------------
+    device xload res_high_po_2p85 $row_x $row_y {l 11 nx 20 viagl 100 viagr 100}
     set low_top [expr {$row_y - 5.475}]
     set high_bottom [expr {$row_y + 5.475}]
     rect metal2 [expr {$row_x - 7.5 * $unit - 0.5}] [expr {$bus_cg - 0.4}] \
         [expr {$row_x + 7.5 * $unit + 0.5}] [expr {$bus_cg + 0.4}]
     rect metal2 [expr {$row_x - 8.5 * $unit - 0.5}] [expr {$bus_cs - 0.4}] \
-        [expr {$cs_x + 0.5}] [expr {$bus_cs + 0.4}]
+        [expr {$out_cs_x + 0.5}] [expr {$bus_cs + 0.4}]
     for {set i 1} {$i <= 18} {incr i} {
         set x [expr {$row_x + ($i - 9.5) * $unit}]
         vwire metal1 $x 1.0 [expr {$high_bottom + 0.5}] [expr {$height - 1.0}]
@@ -498,17 +681,16 @@ proc draw_gain_core {} {
     # ----------------------------------------------------------------
     pin rfin  metal2 [expr {$cg_x - 0.5}] 0 [expr {$cg_x + 0.5}] 1.0
     pin aux   metal2 [expr {$aux_x - 0.5}] 0 [expr {$aux_x + 0.5}] 1.0
-    pin outcg metal3 [expr {$cg_x - 0.5}] [expr {$height - 1.0}] [expr {$cg_x + 0.5}] $height
-    pin outcs metal3 [expr {$cs_x - 0.5}] [expr {$height - 1.0}] [expr {$cs_x + 0.5}] $height
-    foreach {name y} [list vbcg $ch_vbcg vbcas $ch_vbcas nbcg $ch_nbcg nbcas $ch_nbcas \
-            vbcs $vbcs_y nbcs $nbcs_y] {
-        pin $name metal2 [expr {$width - 1.2}] [expr {$y - 0.6}] $width [expr {$y + 0.6}]
+    pin outcg metal3 [expr {$out_cg_x - 0.5}] [expr {$height - 1.0}] [expr {$out_cg_x + 0.5}] $height
+    pin outcs metal3 [expr {$out_cs_x - 0.5}] [expr {$height - 1.0}] [expr {$out_cs_x + 0.5}] $height
+    foreach name {vbcas vbsw vbdump nbcs nbcas nbcg vbcg biasa biasb} {
+        set y [set ${name}_y]
+        pin $name metal2 [expr {$width - 1.0}] [expr {$y - 0.25}] $width [expr {$y + 0.25}]
     }
     pin vdd metal1 0 [expr {$height - $rail}] $width $height
     pin vss metal1 0 0 $width $rail
     select clear
 }
-
 # ======================================================================
 #  Decoupling section
 # ======================================================================
@@ -837,21 +1019,23 @@ proc draw_follower_pair {} {
 # by the lower left corner of its box. Filter k has its vb pad at
 # filter_y + k * step and its nb track at track_y + k * step.
 set floorplan(bias_core) {
-    width     137.5    height    71.5
-    row_x     2.5      row_y     64.5     pitch     1.29
+    width     169.0    height    77.0
+    row_x     2.5      row_y     70.0     pitch     1.29
     cap_x     1.0      cap_y     4.5      cap_step  33.0
-    filter_x  3.0      filter_y  37.5     track_y   50.0     step      3.0
-    drop_x    118.5    drop_step 1.5
-    rc_x      125.0    rc_length 4.0      mirror_y  37.8
-    mn6_x     126.5    ref_x     129.8    mn3_y     48.9     iref_y    48.4
+    filter_x  3.0      filter_y  37.5     track_y   52.5     step      3.0
+    drop_x    148.0    drop_step 1.5
+    rc_x      156.5    rc_length 4.0      mirror_y  37.8
+    mn6_x     158.0    ref_x     161.3    mn3_y     48.9     iref_y    48.4
 }
 
-# Filter order, which sets each filter's pad and track
+# Filter order, which sets each filter's pad and track, and the length
+# of each filter resistor
 set bias_filters {
-    XRF1 nbcg  vbcg
-    XRF2 nbcas vbcas
-    XRF3 nbcs  vbcs
-    XRF4 nbsf  vbsf
+    XRF1 nbcg   vbcg    110
+    XRF2 nbcas  vbcas   110
+    XRF3 nbcs   vbcs    20
+    XRF4 nbsf   vbsf    110
+    XRF5 nbcslg vbcslg  20
 }
 
 # y of the west pad of bias net NET in the bias cell
@@ -859,7 +1043,7 @@ proc bias_pad_y {net} {
     global bias_filters
     use_floorplan bias_core
     set k 0
-    foreach {name nb_net vb_net} $bias_filters {
+    foreach {name nb_net vb_net length} $bias_filters {
         if {$net eq $vb_net} {return [expr {$filter_y + $step * $k}]}
         if {$net eq $nb_net} {return [expr {$track_y + $step * $k}]}
         incr k
@@ -868,7 +1052,7 @@ proc bias_pad_y {net} {
 }
 
 proc draw_bias_core {} {
-    global bias_filters
+    global bias_filters bias_np_x
     use_floorplan bias_core
     load bias_core
     drc off
@@ -902,8 +1086,10 @@ proc draw_bias_core {} {
         XMP1_W   14  nbcg
         XMP3_W   4   nbsf
         XMP2_W   4   nbcas
+        XMP5_W   11  nbcslg
         XMP0_W   4   np
         XMP0_E   4   np
+        XMP5_E   10  nbcslg
         XMP2_E   4   nbcas
         XMP3_E   4   nbsf
         XMP1_E   14  nbcg
@@ -939,7 +1125,10 @@ proc draw_bias_core {} {
             continue
         }
 
-        if {$gate_first eq ""} {set gate_first $gate_left}
+        if {$gate_first eq ""} {
+            set gate_first $gate_left
+            set np_riser [strip_x $center $fingers $pitch 1]
+        }
         set gate_last $gate_right
 
         # sources up to vdd, drains onto a local bus
@@ -989,6 +1178,12 @@ proc draw_bias_core {} {
     rect metal1 $gate_first [expr {$row_y + 2.705}] $gate_last [expr {$row_y + 3.4}]
     rect metal1 $gate_first [expr {$row_y - 3.4}] $gate_last [expr {$row_y - 2.705}]
 
+    # np rises on metal4 over a drain strip to the gain switch above
+    set bias_np_x $np_riser
+    via metal1 metal4 $np_riser [expr {$row_y + 3.05}] 0.7
+    vwire metal4 $np_riser 0.6 [expr {$row_y + 3.05}] $height
+    tag np metal4 [expr {$np_riser - 0.3}] [expr {$height - 1.0}] [expr {$np_riser + 0.3}] $height
+
     # n-well and tap to vdd
     rect nwell        [expr {$row_x - 1.0}] [expr {$row_y - 3.0}] [expr {$x + 1.0}] [expr {$row_y + 5.4}]
     rect nsubdiff     [expr {$row_x - 0.5}] [expr {$row_y + 4.3}] [expr {$x + 0.5}] [expr {$row_y + 5.0}]
@@ -999,7 +1194,7 @@ proc draw_bias_core {} {
     # ----------------------------------------------------------------
     #  Filter capacitors
     # ----------------------------------------------------------------
-    for {set k 0} {$k < 4} {incr k} {
+    for {set k 0} {$k < [llength $bias_filters] / 4} {incr k} {
         set left [expr {$cap_x + $cap_step * $k}]
         device XCF[expr {$k + 1}] cap_mim_m3_1 $left $cap_y {w 30 l 30} -corner
         set center [expr {$left + 15.93}]
@@ -1013,10 +1208,10 @@ proc draw_bias_core {} {
     #  Filter resistors
     # ----------------------------------------------------------------
     set k 0
-    foreach {name east_net west_net} $bias_filters {
+    foreach {name east_net west_net length} $bias_filters {
         set y [bias_pad_y $west_net]
         device $name res_high_po_0p35 $filter_x [expr {$y - 0.175}] \
-            {w 0.35 l 110 guard 0} -rotate 90 -corner
+            [list w 0.35 l $length guard 0] -rotate 90 -corner
 
         # west end, vb pad and capacitor top plate
         hwire metal1 $y 0.6 [expr {$filter_x + 0.1}] [expr {$filter_x + 2.1}]
@@ -1035,7 +1230,7 @@ proc draw_bias_core {} {
         # east end, drop from the nb track
         set net_drop_x  [expr {$drop_x + $drop_step * $k}]
         set net_track_y [bias_pad_y $east_net]
-        hwire metal1 $y 0.5 115.1 [expr {$net_drop_x + 0.2}]
+        hwire metal1 $y 0.5 [expr {$filter_x + $length + 2.1}] [expr {$net_drop_x + 0.2}]
         via metal1 metal2 $net_drop_x $y $pad
         rect metal2 [expr {$net_drop_x - 0.3}] [expr {$y - 0.3}] \
             [expr {$net_drop_x + 0.3}] [expr {$net_track_y + 0.3}]
@@ -1159,6 +1354,242 @@ proc draw_bias_core {} {
     pin vss metal2 0 0 $width 3
 
     select top cell
+}
+
+# ======================================================================
+#  Gain switch
+# ======================================================================
+
+# One row of small devices over a bank of metal3 tracks, one track a
+# net. Every terminal drops to its own net's track on metal2: each gate
+# from the west side of its device, the even strips from their bar and
+# the odd strips from a bar that leaves on the east side. The block also
+# holds the LG replica of the bias network (xbias_MN10, xbias_MN11).
+set floorplan(gain_switch) {
+    width     169.0    height    30.7
+    track_y   1.0      track_step 1.0     row_y     21.5
+    first_x   10.0     gap       2.4      well_gap  3.0
+}
+
+# Tracks from the south edge. The first group enters from the west edge.
+set switch_tracks {
+    vss vdd np gain_low gl glb nsw ndp ndsw nddp n10
+    vbsw vbdump biasa biasb vbcs vbcslg nbcslg nbcas
+}
+set switch_pins {vbsw vbdump biasa biasb vbcs vbcslg nbcslg nbcas}
+
+# name, kind, w, l, nf, even strips, odd strips, gate (for a resistor:
+# name, res, -, l, -, low end, high end, -)
+set switch_pmos {
+    XMP2  pfet 1    0.15 1  vdd     glb     gain_low
+    XMP3  pfet 1    0.15 1  vdd     gl      glb
+    XMP4  pfet 5    1    8  vdd     nsw     np
+    XMP5  pfet 5    0.15 4  nsw     vbsw    gl
+    XMP6  pfet 5    1    8  vdd     ndp     np
+    XMP7  pfet 5    0.15 4  ndp     vbdump  glb
+    XMP8  pfet 2    0.15 1  vbcs    biasa   gl
+    XMP9  pfet 2    0.15 1  vbcslg  biasa   glb
+    XMP10 pfet 2    0.15 1  vbcs    biasb   gl
+}
+set switch_nmos {
+    XMN1  nfet 0.42 8    1  vss     gain_low vdd
+    XMN2  nfet 0.5  0.15 1  vss     glb     gain_low
+    XMN3  nfet 0.5  0.15 1  vss     gl      glb
+    XMN4  nfet 4    0.15 2  vss     ndsw    ndsw
+    XR1   res  -    4    -  ndsw    vbsw    -
+    XMN5  nfet 0.42 2    1  vss     vbsw    gl
+    XMN6  nfet 4    0.15 2  vss     nddp    nddp
+    XR2   res  -    4    -  nddp    vbdump  -
+    XMN7  nfet 0.42 2    1  vss     vbdump  glb
+    XMN8  nfet 1    0.15 1  vbcs    biasa   glb
+    XMN9  nfet 1    0.15 1  vbcslg  biasa   gl
+    XMN10 nfet 1    0.15 1  vbcs    biasb   glb
+    XMN11 nfet 1    0.15 1  vss     biasb   gl
+    xbias_MN10 nfet 4 0.15 2 n10   nbcslg  nbcas
+    xbias_MN11 nfet 1 0.15 1 vss   n10     nbcslg
+}
+
+proc switch_track_y {net} {
+    global switch_tracks
+    use_floorplan gain_switch
+    set k [lsearch $switch_tracks $net]
+    if {$k < 0} {error "no switch track for $net"}
+    return [expr {$track_y + $track_step * $k}]
+}
+
+# Metal2 drop from (x, y) to the track of NET
+proc track_drop {net x y {width 0.26}} {
+    set track [switch_track_y $net]
+    vwire metal2 $x $width [expr {$track - 0.25}] $y
+    via metal2 metal3 $x $track 0.5 0.32
+}
+
+# One guard-less MOS device with its lower left corner at (x0, y0) and
+# its drops; returns the x of its east edge. Strip, pad and box offsets
+# are those of the kit generator without a guard ring.
+proc switch_mos {name kind w l nf even odd gate x0 y0} {
+    if {$kind eq "nfet"} {
+        set strip0 0.145
+        set diff_y 0.44
+        set pad_low 0.165
+        set pad_high [expr {0.44 + $w + 0.275}]
+        set box_w_extra 0.29
+    } else {
+        set strip0 0.325
+        set diff_y 0.5
+        set pad_low 0.18
+        set pad_high [expr {0.5 + $w + 0.32}]
+        set box_w_extra 0.65
+    }
+    set pitch [expr {$l + 0.29}]
+    if {$nf > 1 && $pitch < 0.48} {set pitch 0.48}
+    set x1 [expr {$x0 + $nf * $pitch + $box_w_extra}]
+    device $name ${kind}_01v8 $x0 $y0 [list w $w l $l nf $nf guard 0] -corner
+
+    # gate bars, joined on the west side when the pads alternate
+    set alternate [expr {$nf > 1 && $l < 0.5}]
+    set low {}
+    set high {}
+    for {set k 1} {$k <= $nf} {incr k} {
+        set pad_x [expr {$x0 + $strip0 + $pitch * ($k - 0.5)}]
+        if {!$alternate || $k % 2 == 1} {lappend low $pad_x} else {lappend high $pad_x}
+    }
+    set low_y [expr {$y0 + $pad_low}]
+    hwire metal1 $low_y 0.23 [expr {$x0 - 0.75}] [lindex $low end]
+    if {$alternate} {
+        set high_y [expr {$y0 + $pad_high}]
+        hwire metal1 $high_y 0.23 [expr {$x0 - 0.75}] [lindex $high end]
+        vwire metal1 [expr {$x0 - 0.6}] 0.3 [expr {$low_y - 0.115}] [expr {$high_y + 0.115}]
+    } elseif {$l < 0.5} {
+        # the idle top pad alone is under the metal1 minimum area
+        centred_rect metal1 [lindex $low 0] [expr {$y0 + $pad_high}] {0.4 0.23}
+    }
+    via metal1 metal2 [expr {$x0 - 0.6}] $low_y {0.3 0.32} 0.26
+    track_drop $gate [expr {$x0 - 0.6}] $low_y
+
+    # strips
+    if {$nf == 1} {
+        set even_y [expr {$y0 + $diff_y + $w / 2.0}]
+        set odd_y  $even_y
+    } else {
+        set even_y [expr {$y0 + $diff_y + $w / 4.0}]
+        set odd_y  [expr {$y0 + $diff_y + 3.0 * $w / 4.0}]
+    }
+    set pad_h [expr {min(0.4, $w)}]
+    set evens {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$x0 + $strip0 + $pitch * $i}]
+        if {$i % 2 == 0} {
+            via metal1 metal2 $x $even_y [list 0.26 $pad_h] 0.26
+            lappend evens $x
+        } else {
+            via metal1 metal2 $x $odd_y [list 0.26 $pad_h] 0.26
+            if {$i == 1} {set odd_first $x}
+        }
+    }
+    if {[llength $evens] > 1} {
+        hwire metal2 $even_y 0.4 [expr {[lindex $evens 0] - 0.13}] [expr {[lindex $evens end] + 0.13}]
+    }
+    track_drop $even [lindex $evens 0] $even_y
+    set odd_x [expr {$x1 + 0.8}]
+    hwire metal2 $odd_y [expr {min(0.4, $w)}] [expr {$odd_first - 0.13}] [expr {$odd_x + 0.13}]
+    track_drop $odd $odd_x $odd_y
+    return $x1
+}
+
+# Guard-less res_high_po of 0.35 um at (x0, y0); returns its east edge
+proc switch_res {name l low high x0 y0} {
+    set length [expr {$l + 4.16}]
+    device $name res_high_po_0p35 $x0 $y0 [list w 0.35 l $l guard 0] -corner
+    set centre [expr {$x0 + 0.175}]
+    set low_y  [expr {$y0 + 1.08}]
+    set high_y [expr {$y0 + $length - 1.08}]
+    via metal1 metal2 $centre $low_y {0.32 0.5} 0.26
+    track_drop $low $centre $low_y 0.32
+    hwire metal1 $high_y 0.4 [expr {$x0 + 0.05}] [expr {$x0 + 1.06}]
+    via metal1 metal2 [expr {$x0 + 0.9}] $high_y {0.32 0.4} 0.26
+    track_drop $high [expr {$x0 + 0.9}] $high_y 0.32
+    return [expr {$x0 + 0.35}]
+}
+
+proc draw_gain_switch {} {
+    global switch_tracks switch_pins switch_pmos switch_nmos bias_np_x
+    use_floorplan gain_switch
+    load gain_switch
+    box 0 0 0 0
+
+    # ----------------------------------------------------------------
+    #  Devices
+    # ----------------------------------------------------------------
+    set x $first_x
+    set pmos_west [expr {$x - 1.2}]
+    foreach {name kind w l nf even odd gate} $switch_pmos {
+        set x [expr {[switch_mos $name $kind $w $l $nf $even $odd $gate $x $row_y] + $gap}]
+    }
+    set pmos_east [expr {$x - $gap + 1.2}]
+    set x [expr {$x + $well_gap}]
+    set nmos_west [expr {$x - 1.2}]
+    foreach {name kind w l nf even odd gate} $switch_nmos {
+        if {$kind eq "res"} {
+            set x [expr {[switch_res $name $l $even $odd $x $row_y] + $gap}]
+        } else {
+            set x [expr {[switch_mos $name $kind $w $l $nf $even $odd $gate $x $row_y] + $gap}]
+        }
+    }
+    set nmos_east [expr {$x - $gap + 1.2}]
+
+    # ----------------------------------------------------------------
+    #  Wells and taps
+    # ----------------------------------------------------------------
+    set tap_y [expr {$row_y - 1.3}]
+    rect nwell $pmos_west [expr {$tap_y - 0.6}] $pmos_east [expr {$row_y + 6.8}]
+    foreach {diff cont west east net} [list nsubdiff nsubdiffcont $pmos_west $pmos_east vdd \
+            psubdiff psubdiffcont $nmos_west $nmos_east vss] {
+        set x1 [expr {$west + 0.4}]
+        set x2 [expr {$east - 0.4}]
+        rect $diff   $x1 [expr {$tap_y - 0.25}] $x2 [expr {$tap_y + 0.25}]
+        rect locali  $x1 [expr {$tap_y - 0.25}] $x2 [expr {$tap_y + 0.25}]
+        rect $cont   [expr {$x1 + 0.15}] [expr {$tap_y - 0.085}] [expr {$x2 - 0.15}] [expr {$tap_y + 0.085}]
+        set tie_x [expr {$x1 + 0.3}]
+        rect viali [expr {$tie_x - 0.085}] [expr {$tap_y - 0.085}] [expr {$tie_x + 0.085}] [expr {$tap_y + 0.085}]
+        rect metal1 [expr {$tie_x - 0.2}] [expr {$tap_y - 0.2}] [expr {$tie_x + 0.2}] [expr {$tap_y + 0.2}]
+        via metal1 metal2 $tie_x $tap_y 0.4 0.26
+        track_drop $net $tie_x $tap_y 0.4
+    }
+
+    # ----------------------------------------------------------------
+    #  Tracks
+    # ----------------------------------------------------------------
+    foreach net $switch_tracks {
+        set y [switch_track_y $net]
+        set west 8.5
+        if {$net in $switch_pins || $net eq "vss"} {set west 0}
+        if {$net eq "vdd"} {set west 2.5}
+        if {$net eq "np"} {set west 5.5}
+        set east [expr {$width - 1.0}]
+        if {$net eq "gain_low"} {set east $width}
+        hwire metal3 $y 0.5 $west $east
+    }
+    foreach net {gl glb} {
+        set y [switch_track_y $net]
+        tag $net metal3 9.0 [expr {$y - 0.25}] 9.5 [expr {$y + 0.25}]
+    }
+
+    # vdd from the bias rail below, np up from the bias mirror gate
+    vwire metal2 3.0 0.5 -1.5 [switch_track_y vdd]
+    via metal2 metal3 3.0 [switch_track_y vdd] 0.5 0.32
+    vwire metal4 $bias_np_x 0.6 -0.5 [switch_track_y np]
+    via metal3 metal4 $bias_np_x [switch_track_y np] 0.5 0.32
+
+    # ----------------------------------------------------------------
+    #  Ports
+    # ----------------------------------------------------------------
+    foreach net $switch_pins {
+        set y [switch_track_y $net]
+        via metal2 metal3 1.0 $y 0.5 0.32
+        pin $net metal2 0 [expr {$y - 0.25}] 1.25 [expr {$y + 0.25}]
+    }
+    select clear
 }
 
 # ======================================================================
