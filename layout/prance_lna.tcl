@@ -395,9 +395,9 @@ proc draw_gain_core {} {
     }
 
     # ring taps of the guarded devices
-    foreach {x half} [list $cg_x 6.0 $cgr_x 0.8 $csr_x 0.8] {
-        rect metal1 [expr {$x - $half}] 2.9 [expr {$x - $half + 0.6}] 4.9
-        rect metal1 [expr {$x + $half - 0.6}] 2.9 [expr {$x + $half}] 4.9
+    foreach {x half top} [list $cg_x 6.0 4.9 $cgr_x 0.8 4.9 $csr_x 0.8 4.45] {
+        rect metal1 [expr {$x - $half}] 2.9 [expr {$x - $half + 0.6}] $top
+        rect metal1 [expr {$x + $half - 0.6}] 2.9 [expr {$x + $half}] $top
     }
     # The steered rows' rings reach the rail through the CS device ring.
     rect metal1 [expr {$cs_x - 10.0}] 2.9 [expr {$cs_x + 10.0}] 4.3
@@ -500,7 +500,7 @@ proc draw_gain_core {} {
     }
 
     # gate lines from the units to R14 and R15
-    hwire metal3 $nga_y 0.6 [expr {$cs_x - 5.0}] [expr {$r14_x + 0.5}]
+    hwire metal3 $nga_y 0.6 [expr {$cs_x - 10.5}] [expr {$r14_x + 0.5}]
     hwire metal3 $ngb_y 0.6 [expr {$cs_x - 8.5}] [expr {$r15_x + 0.5}]
     tag nga metal3 $r14_x $nga_y $r14_x $nga_y
     tag ngb metal3 $r15_x $ngb_y $r15_x $ngb_y
@@ -641,7 +641,8 @@ proc draw_gain_core {} {
     via metal2 metal3 155.0 $strip_y 0.6 0.32
 
     # xrdump from the vdd rail to the xmdump gate
-    rect metal1 176.0 97.9 181.0 [expr {$height - 1.0}]
+    via metal1 metal2 180.2 98.6 0.6
+    vwire metal2 180.2 0.6 98.3 [expr {$height - 1.0}]
     via metal1 metal2 178.5 93.4 0.6
     vwire metal2 178.5 0.6 [expr {$gate_high - 0.3}] 93.7
     hwire metal2 $gate_high 0.6 170.0 178.8
@@ -1406,7 +1407,7 @@ set switch_nmos {
     XMN10 nfet 1    0.15 1  vbcs    biasb   glb
     XMN11 nfet 1    0.15 1  vss     biasb   gl
     xbias_MN10 nfet 4 0.15 2 n10   nbcslg  nbcas
-    xbias_MN11 nfet 1 0.15 1 vss   n10     nbcslg
+    xbias_MN11 nfet 4 0.15 1 vss   n10     nbcslg
 }
 
 proc switch_track_y {net} {
@@ -1522,13 +1523,13 @@ proc draw_gain_switch {} {
     #  Devices
     # ----------------------------------------------------------------
     set x $first_x
-    set pmos_west [expr {$x - 1.2}]
+    set pmos_west [expr {$x - 2.2}]
     foreach {name kind w l nf even odd gate} $switch_pmos {
         set x [expr {[switch_mos $name $kind $w $l $nf $even $odd $gate $x $row_y] + $gap}]
     }
     set pmos_east [expr {$x - $gap + 1.2}]
     set x [expr {$x + $well_gap}]
-    set nmos_west [expr {$x - 1.2}]
+    set nmos_west [expr {$x - 2.2}]
     foreach {name kind w l nf even odd gate} $switch_nmos {
         if {$kind eq "res"} {
             set x [expr {[switch_res $name $l $even $odd $x $row_y] + $gap}]
@@ -1550,7 +1551,7 @@ proc draw_gain_switch {} {
         rect $diff   $x1 [expr {$tap_y - 0.25}] $x2 [expr {$tap_y + 0.25}]
         rect locali  $x1 [expr {$tap_y - 0.25}] $x2 [expr {$tap_y + 0.25}]
         rect $cont   [expr {$x1 + 0.15}] [expr {$tap_y - 0.085}] [expr {$x2 - 0.15}] [expr {$tap_y + 0.085}]
-        set tie_x [expr {$x1 + 0.3}]
+        set tie_x [expr {$west + 0.6}]
         rect viali [expr {$tie_x - 0.085}] [expr {$tap_y - 0.085}] [expr {$tie_x + 0.085}] [expr {$tap_y + 0.085}]
         rect metal1 [expr {$tie_x - 0.2}] [expr {$tap_y - 0.2}] [expr {$tie_x + 0.2}] [expr {$tap_y + 0.2}]
         via metal1 metal2 $tie_x $tap_y 0.4 0.26
@@ -1576,9 +1577,9 @@ proc draw_gain_switch {} {
     }
 
     # vdd from the bias rail below, np up from the bias mirror gate
-    vwire metal2 3.0 0.5 -1.5 [switch_track_y vdd]
+    vwire metal2 3.0 0.5 0 [switch_track_y vdd]
     via metal2 metal3 3.0 [switch_track_y vdd] 0.5 0.32
-    vwire metal4 $bias_np_x 0.6 -0.5 [switch_track_y np]
+    vwire metal4 $bias_np_x 0.6 0 [switch_track_y np]
     via metal3 metal4 $bias_np_x [switch_track_y np] 0.5 0.32
 
     # ----------------------------------------------------------------
@@ -1597,26 +1598,34 @@ proc draw_gain_switch {} {
 # ======================================================================
 
 # Lower left corners of the blocks and the two supply spines beside the
-# decoupling bank. The bias lines cross the channel between the gain and
-# bias cells on metal3 tracks from track_x, track_step apart.
+# decoupling bank. The follower pair is centred between the two stage
+# outputs. The gain switch sits just clear of the bias cell, because
+# Magic merges vdd into the substrate where the two cells overlap. The bias lines cross
+# the channel between the gain and bias cells on metal3 tracks from
+# track_x, track_step apart.
 set floorplan(prance_lna) {
     gain_x      180.0    gain_y      0.0
-    follower_x  218.55   follower_y  97.0
-    bias_x      316.0    bias_y      21.4
+    follower_y  108.3
+    bias_x      391.5    bias_y      27.2
+    switch_y    105.2
     columns     5
     vdd_spine   {169.0 173.0}
     vss_spine   {174.5 178.5}
-    jog_y       95.0     track_x     298.0    track_step  2.0
+    jog_y       106.25   track_x     365.5    track_step  1.5
 }
 
-# One bias line across the channel: metal2 from the west pad to its
-# track, metal3 up or down the track, metal2 on to the east pad.
+# One bias line across the channel: metal2 from each end to its track
+# and metal3 along the track. An end west of the track is a west pad.
 proc channel_net {name west_x west_y track east_x east_y} {
-    hwire metal2 $west_y 0.6 $west_x [expr {$track + 0.35}]
-    hwire metal2 $east_y 0.6 [expr {$track - 0.35}] $east_x
+    foreach {x y} [list $west_x $west_y $east_x $east_y] {
+        if {$x < $track} {
+            hwire metal2 $y 0.6 $x [expr {$track + 0.35}]
+        } else {
+            hwire metal2 $y 0.6 [expr {$track - 0.35}] $x
+        }
+        via metal2 metal3 $track $y 0.7 0.5
+    }
     vwire metal3 $track 0.6 [expr {min($west_y, $east_y)}] [expr {max($west_y, $east_y)}]
-    via metal2 metal3 $track $west_y 0.7 0.5
-    via metal2 metal3 $track $east_y 0.7 0.5
     set middle [expr {($west_y + $east_y) / 2.0}]
     tag $name metal3 [expr {$track - 0.3}] $middle [expr {$track + 0.3}] $middle
 }
@@ -1626,6 +1635,7 @@ proc draw_prance_lna {} {
     draw_follower_pair
     draw_decap_section
     draw_bias_core
+    draw_gain_switch
 
     use_floorplan prance_lna
     load prance_lna
@@ -1639,6 +1649,9 @@ proc draw_prance_lna {} {
     set follower_w [expr {2 * $half_w + [floorplan_value follower_pair centre_gap]}]
     set follower_h [floorplan_value follower_pair height]
     set bias_w     [floorplan_value bias_core width]
+    set out_cg_x   [expr {$gain_x + [floorplan_value gain_core out_cg_x]}]
+    set out_cs_x   [expr {$gain_x + [floorplan_value gain_core out_cs_x]}]
+    set follower_x [expr {($out_cg_x + $out_cs_x - $follower_w) / 2.0}]
 
     # ---- Blocks ------------------------------------------------------
     # The upper decoupling row is flipped so that both rows share the
@@ -1648,9 +1661,10 @@ proc draw_prance_lna {} {
         place_block decap_section xdecap[expr {$column + 1}] $x 0
         place_block decap_section xdecap[expr {$column + $columns + 1}] $x $decap_h v
     }
-    place_block gain_core     xgain     $gain_x     $gain_y
+    place_block gain_core     xstages   $gain_x     $gain_y
     place_block follower_pair xfollower $follower_x $follower_y
     place_block bias_core     xbias     $bias_x     $bias_y
+    place_block gain_switch   xgain     $bias_x     $switch_y
 
     # ---- vss ---------------------------------------------------------
     set bank_right [expr {$columns * $decap_w}]
@@ -1672,19 +1686,23 @@ proc draw_prance_lna {} {
     # The load row's guard ring has no metal path to the gain cell's
     # rail, so its west side is tied to the spine.
     set ring_y [expr {$gain_y + [floorplan_value gain_core row_y]}]
-    hwire metal1 $ring_y 1.0 $spine_left [expr {$gain_x + 24.45}]
+    set ring_x [expr {$gain_x + [floorplan_value gain_core row_x] - 33.55}]
+    hwire metal1 $ring_y 1.0 $spine_left $ring_x
     via_array metal1 metal3 [expr {$spine_left + 0.2}] [expr {$ring_y - 0.5}] \
         [expr {$spine_right - 0.2}] [expr {$ring_y + 0.5}]
 
     # The bias cell sits higher, so its vss rail drops to the main rail
-    # on a strap at the east side of the channel.
+    # on a strap at the east side of the channel. The strap runs on up
+    # to the gain switch's vss track.
     set strap_left  [expr {$bias_x - 3.0}]
     set strap_right [expr {$bias_x - 1.0}]
+    set switch_vss  [expr {$switch_y + [switch_track_y vss]}]
     foreach layer {metal1 metal2} {
         rect $layer $gain_right 0 $strap_right 3.0
     }
     rect metal2 $strap_left $bias_y $bias_x [expr {$bias_y + 3.0}]
-    rect metal3 $strap_left 0 $strap_right [expr {$bias_y + 3.0}]
+    rect metal3 $strap_left 0 $strap_right [expr {$switch_vss + 0.25}]
+    hwire metal3 $switch_vss 0.5 $strap_left [expr {$bias_x + 0.5}]
     via_array metal2 metal3 $strap_left 0.2 $strap_right 2.8
     via_array metal2 metal3 $strap_left [expr {$bias_y + 0.2}] $strap_right \
         [expr {$bias_y + 2.8}]
@@ -1716,10 +1734,8 @@ proc draw_prance_lna {} {
     # Mirror-image jogs, so both outputs carry the same wiring.
     set input_x [expr {[floorplan_value follower_pair follower_x] - 3.55}]
     foreach {name from to} [list \
-            outcg [expr {$gain_x + [floorplan_value gain_core cg_x]}] \
-                  [expr {$follower_x + $input_x}] \
-            outcs [expr {$gain_x + [floorplan_value gain_core cs_x]}] \
-                  [expr {$follower_x + $follower_w - $input_x}]] {
+            outcg $out_cg_x [expr {$follower_x + $input_x}] \
+            outcs $out_cs_x [expr {$follower_x + $follower_w - $input_x}]] {
         vwire metal3 $from 1.0 [expr {$gain_h - 0.5}] [expr {$jog_y + 0.5}]
         hwire metal3 $jog_y 1.0 [expr {min($from, $to) - 0.5}] [expr {max($from, $to) + 0.5}]
         vwire metal3 $to 1.0 [expr {$jog_y - 0.5}] [expr {$follower_y + 0.5}]
@@ -1728,42 +1744,75 @@ proc draw_prance_lna {} {
     }
 
     # ---- Bias lines across the channel -------------------------------
-    # Tracks run west to east in this order so that no metal2 run of one
-    # line overlaps a run of another at the same height.
+    # Every line has its own track, and every pad its own height on
+    # each side, so no metal2 run meets another.
     set west          [expr {$gain_right - 0.5}]
     set east          [expr {$bias_x + 0.5}]
     set follower_east [expr {$follower_x + $follower_w - 0.5}]
-    set lines [list \
-        vbcg  $west          [floorplan_value gain_core ch_vbcg] \
-        vbcas $west          [floorplan_value gain_core ch_vbcas] \
-        nbcg  $west          [floorplan_value gain_core ch_nbcg] \
-        nbcas $west          [floorplan_value gain_core ch_nbcas] \
-        vbcs  $west          [floorplan_value gain_core vbcs_y] \
-        vbsf  $follower_east [expr {$follower_y + [floorplan_value follower_pair vbsf_y]}] \
-        nbcs  $west          [expr {[floorplan_value gain_core cs_y2] + 1.0}] \
-        nbsf  $follower_east [expr {$follower_y + [floorplan_value follower_pair nbsf_y]}]]
+    set lines {}
+    foreach {name west_x west_y east_y} [list \
+        vbsf   $follower_east [expr {$follower_y + [floorplan_value follower_pair vbsf_y]}] [bias_pad_y vbsf] \
+        nbsf   $follower_east [expr {$follower_y + [floorplan_value follower_pair nbsf_y]}] [bias_pad_y nbsf] \
+        vbcg   $west [floorplan_value gain_core vbcg_y]  [bias_pad_y vbcg] \
+        vbcas  $west [floorplan_value gain_core vbcas_y] [bias_pad_y vbcas] \
+        nbcg   $west [floorplan_value gain_core nbcg_y]  [bias_pad_y nbcg] \
+        nbcas  $west [floorplan_value gain_core nbcas_y] [bias_pad_y nbcas] \
+        nbcs   $west [floorplan_value gain_core nbcs_y]  [bias_pad_y nbcs]] {
+        lappend lines $name $west_x $west_y $east [expr {$bias_y + $east_y}]
+    }
+    foreach name {vbsw vbdump biasa biasb} {
+        lappend lines $name $west [floorplan_value gain_core ${name}_y] \
+            $east [expr {$switch_y + [switch_track_y $name]}]
+    }
+    foreach name {vbcs vbcslg nbcslg nbcas} {
+        lappend lines $name $east [expr {$bias_y + [bias_pad_y $name]}] \
+            $east [expr {$switch_y + [switch_track_y $name]}]
+    }
     set track $track_x
-    foreach {name west_x west_y} $lines {
-        channel_net $name $west_x $west_y $track $east [expr {$bias_y + [bias_pad_y $name]}]
+    foreach {name west_x west_y east_x east_y} $lines {
+        channel_net $name $west_x $west_y $track $east_x $east_y
         set track [expr {$track + $track_step}]
     }
+
+    # ---- Gain switch feeds from the bias cell below ------------------
+    global bias_np_x
+    set bias_top [expr {$bias_y + [floorplan_value bias_core height]}]
+    vwire metal2 [expr {$bias_x + 3.0}] 0.5 [expr {$bias_top - 1.5}] [expr {$switch_y + 0.5}]
+    vwire metal4 [expr {$bias_x + $bias_np_x}] 0.6 [expr {$bias_top - 0.5}] [expr {$switch_y + 0.5}]
+
+    # ---- gain_low down the east edge beside iref ---------------------
+    set core_east [expr {$bias_x + $bias_w}]
+    set iref_y    [expr {$bias_y + [floorplan_value bias_core iref_y]}]
+    set gain_low_y [expr {$iref_y + 2.6}]
+    vwire metal3 [expr {$core_east - 0.3}] 0.6 [expr {$gain_low_y - 0.5}] \
+        [expr {$switch_y + [switch_track_y gain_low] + 0.25}]
 
     # ---- Ports -------------------------------------------------------
     set rfin_x    [expr {$gain_x + [floorplan_value gain_core cg_x]}]
     set aux_x     [expr {$gain_x + [floorplan_value gain_core aux_x]}]
     set outp_x    [expr {$follower_x + [floorplan_value follower_pair follower_x] + 4.2}]
     set outn_x    [expr {2 * $follower_x + $follower_w - $outp_x}]
-    set iref_y    [expr {$bias_y + [floorplan_value bias_core iref_y]}]
     pin rfin metal2 [expr {$rfin_x - 0.5}] 0 [expr {$rfin_x + 0.5}] 1.0
     pin aux  metal2 [expr {$aux_x - 0.5}] 0 [expr {$aux_x + 0.5}] 1.0
     pin outp metal3 [expr {$outp_x - 0.5}] [expr {$follower_top - 1.0}] \
         [expr {$outp_x + 0.5}] $follower_top
     pin outn metal3 [expr {$outn_x - 0.5}] [expr {$follower_top - 1.0}] \
         [expr {$outn_x + 0.5}] $follower_top
-    pin iref metal2 [expr {$bias_x + $bias_w - 1.6}] [expr {$iref_y - 0.5}] \
-        [expr {$bias_x + $bias_w}] [expr {$iref_y + 0.5}]
+    pin iref metal2 [expr {$core_east - 1.6}] [expr {$iref_y - 0.5}] \
+        $core_east [expr {$iref_y + 0.5}]
+    pin gain_low metal3 [expr {$core_east - 0.6}] [expr {$gain_low_y - 0.5}] \
+        $core_east [expr {$gain_low_y + 0.5}]
     pin vdd  metal2 $spine_left $rail_low $gain_x $gain_h
     pin vss  metal2 $bank_right 0 $gain_x 3.0
+
+    # ---- Labels on nets inside the blocks ----------------------------
+    foreach {name layer x y} [list \
+            dump metal3 [expr {$gain_x + [floorplan_value gain_core cs_x]}] \
+                        [expr {$gain_y + [floorplan_value gain_core dump_y]}] \
+            np   metal4 [expr {$bias_x + $bias_np_x}] [expr {$switch_y - 0.25}]] {
+        centred_rect $layer $x $y 0.5
+        tag $name $layer $x $y $x $y
+    }
     select top cell
 }
 
