@@ -338,7 +338,7 @@ set floorplan(gain_core) {
     vss_x     33.5     lane_vbcg 35.0     lane_vbcas 36.0    lane_vbsw 37.0
     row_x     62.0     row_y     92.2     unit      3.33
     bus_cg    81.3     bus_cs    82.7
-    pad_w     7.0      pad_l     7.0      pad_east  134.44
+    pad_w     7.0      pad_l     7.0      pad_west  125.58
 }
 
 proc draw_gain_core {} {
@@ -520,8 +520,9 @@ proc draw_gain_core {} {
         hwire metal2 $top_y 0.6 [expr {$x - 0.2}] $width
     }
 
-    # C1 (nga) and C2 (ngb) share their aux bottom plate, which drops
-    # to the south pin on metal4
+    # Caps are mirrored so that the bottom-plate strap of the kit cell
+    # faces west. C1 (nga) and C2 (ngb) share their aux bottom plate,
+    # which drops to the south pin on metal4.
     set c2_x [expr {$cs_x - 22.0 + 20.86}]
     device xcs_C1 cap_mim_m3_1 [expr {$cs_x - 22.0}] $cap_a {w 19 l 19} -flip -corner
     device xcs_C2 cap_mim_m3_1 $c2_x $cap_a {w 27 l 20} -flip -corner
@@ -583,9 +584,11 @@ proc draw_gain_core {} {
     vwire metal4 94.5 0.5 [expr {$vbsw_y - 0.25}] $tab_y
     via metal3 metal4 94.5 $vbsw_y 0.5 0.32
 
-    # output padding, grown west from its fixed east edge
-    set pad_x [expr {$pad_east - $pad_w - 1.86}]
-    device xcs_C3 cap_mim_m3_1 $pad_x $cap_b [list w $pad_w l $pad_l] -flip -corner
+    # The output padding C3 is retuned on the extracted netlist. It grows
+    # east from a fixed west edge, and up to 19 um still clears the outcs
+    # riser.
+    set pad_east [expr {$pad_west + $pad_w + 1.86}]
+    device xcs_C3 cap_mim_m3_1 $pad_west $cap_b [list w $pad_w l $pad_l] -flip -corner
     set pad_mid [expr {$cap_b + ($pad_l + 0.4) / 2.0}]
     hwire metal4 $pad_mid 1.0 [expr {$pad_east - 2.0}] [expr {$out_cs_x + 0.3}]
     via metal3 metal4 $out_cs_x $pad_mid 0.5 0.32
@@ -624,10 +627,8 @@ proc draw_gain_core {} {
     vwire metal4 161.5 0.8 [expr {$dump_y - 0.4}] [expr {$cap_a + 1.0}]
     via metal3 metal4 161.5 $dump_y 0.6 0.32
     set gate_low [expr {$mos_y + 0.775}]
-    set gate_high [expr {$mos_y + 31.325}]
-    foreach gy [list $gate_low $gate_high] {
-        rect metal1 [expr {$mos_x + 1.0}] [expr {$gy - 0.115}] [expr {$mos_x + 22.12}] [expr {$gy + 0.115}]
-    }
+    rect metal1 [expr {$mos_x + 1.0}] [expr {$gate_low - 0.115}] [expr {$mos_x + 22.12}] \
+        [expr {$gate_low + 0.115}]
     vwire metal4 161.5 0.8 [expr {$cap_a + 29.0}] [expr {$gate_low + 0.3}]
     via metal1 metal4 161.5 $gate_low 0.7
 
@@ -640,13 +641,14 @@ proc draw_gain_core {} {
     rect metal3 154.0 [expr {$cap_a + 30.0}] 156.0 [expr {$strip_y + 0.3}]
     via metal2 metal3 155.0 $strip_y 0.6 0.32
 
-    # xrdump from the vdd rail to the xmdump gate
+    # xrdump from the vdd rail down to the xmdump gate bar, which the
+    # via stack above joins to the xcdump plate and the dump bus
     via metal1 metal2 180.2 98.6 0.6
     vwire metal2 180.2 0.6 98.3 [expr {$height - 1.0}]
     via metal1 metal2 178.5 93.4 0.6
-    vwire metal2 178.5 0.6 [expr {$gate_high - 0.3}] 93.7
-    hwire metal2 $gate_high 0.6 170.0 178.8
-    via metal1 metal2 170.0 $gate_high {0.5 0.26} 0.26
+    vwire metal2 178.5 0.6 [expr {$gate_low - 0.3}] 93.7
+    hwire metal2 $gate_low 0.6 171.8 178.8
+    via metal1 metal2 171.8 $gate_low {0.5 0.26} 0.26
 
     # ----------------------------------------------------------------
     #  Load row

@@ -92,14 +92,23 @@ checked against the transistors over the whole band and for IIP3
 ## 3. Layout
 
 The core is drawn by layout/prance_lna.tcl with the kit's device
-generators, in 453.5 um by 131.8 um. The decoupling bank fills the west
+generators, in 560.5 um by 143.1 um. The decoupling bank fills the west
 side. The gain stages sit on the south edge with rfin and aux, the
 follower pair above them with outp and outn on the north edge, and the
-bias network on the east with iref. The RCG and RCS units form one
-interleaved row with a dummy at each end, each replica stands beside the
-device that it copies, and the two followers are mirror images with
-equal output wiring. signoff/prance_core.toml runs DRC, LVS and the ac
-bench on the drawn core. The picture below is made by `make layout-png`
+bias network on the east with iref. The gain switch stands on the bias
+network, and gain_low enters on the east edge beside iref. The RCG and
+RCS units form one interleaved row with a dummy at each end, each
+replica stands beside the device that it copies, and the two followers
+are mirror images with equal output wiring.
+
+Each cascode is one row of half units with a dummy at each end, placed
+symmetrically about the row centre so that the always-on, switched and
+dump groups share one centroid. The CS device units alternate between
+its two gate groups in the same way. The dump drains of both stages meet
+on a wide metal3 rail, which xcdump and xmdump close to vss beside the
+cascode rows. The MIMs of the switched gate lines stand above the gates
+of each stage. signoff/prance_core.toml runs DRC, LVS and the ac bench
+on the drawn core. The picture below is made by `make layout-png`
 (layout/plot_layout.py) and shows the wells, diffusion, poly, metals and
 MIM top plates.
 
