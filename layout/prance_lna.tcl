@@ -1036,7 +1036,7 @@ set floorplan(bias_core) {
 set bias_filters {
     XRF1 nbcg   vbcg    110
     XRF2 nbcas  vbcas   110
-    XRF3 nbcs   vbcs    20
+    XRF3 nbcs   vbcs    3.5
     XRF4 nbsf   vbsf    110
     XRF5 nbcslg vbcslg  20
 }
