@@ -34,69 +34,68 @@ and the input compression point rises by about 5 dB. The high-gain state
 
 ## 1. Status
 
-The whole amplifier is drawn by one Magic script and signed off on its
-extraction. DRC is clean, LVS matches, and every binding row of the
-specification is met on the extracted core at every corner, with
-mismatch where the specification asks for it. The model agrees with the
-transistors' noise figure within 0.03 dB at every corner. Both
-configurations end SIGNOFF PASS, and `signoff/pending` lists what is not
-built or not met. The datasheet is doc/datasheet.rst.
-
-The stretch noise figure of 4.0 dB is missed at ff_hot (4.10 dB), and it
-gates nothing. doc/notes/stretch_noise_figure.rst gives the analysis and
-the attempt to recover it within the power row.
+The whole amplifier, with the gain step, is drawn by one Magic script and
+signed off on its extraction. DRC is clean, LVS matches, and every binding
+row of the specification is met in HG on the extracted core at every
+corner, with mismatch where the specification asks for it. Every LG row is
+met at every corner as well. `signoff/pending` lists what is not built or
+not met: the stretch noise figure (4.28 dB at ff_hot), the HG compression
+point's stretch row, the gain step's HG noise cost of 0.17 dB to 0.18 dB
+against the plan's 0.15 dB, the LG model and the LG datasheet, and the
+antenna rules that the sign-off does not run (Magic's own check stands
+in and finds no violation). The datasheet is doc/datasheet.rst.
 
 The amplifier has no feedback loop and the bias network is fed forward
 from iref with no self-biased loop, so there is no loop stability or
 start-up state to show. The stability factor K covers the whole
-amplifier from 0.1 to 10 GHz.
+amplifier from 0.1 to 10 GHz in both states, and the mode-change bench
+shows each change of state settling.
 
 ## 2. Results
 
-The table gives each row at typical on the schematic, on the extracted
-core and from the model, and the worst corner on the extracted core.
-The extracted and model figures are from `signoff run
-signoff/prance.toml` on this revision. The schematic figures are from
-`signoff sim signoff/prance.toml BENCH --corner tt --schematic` on the
-same revision, where the schematic carries no wiring capacitance.
-Imbalance and the supply gain under mismatch are the worst of 10
-fixed-seed samples.
+The table gives each row on the extracted core at tt and at its worst
+corner, in HG and in LG, from `signoff run signoff/prance.toml` on this
+revision. Mismatch rows are the worst of their samples, or the mean plus
+3 sigma where the row says so. The model figures are HG only.
 
-| Row | Schematic, tt | Extracted, tt | Model, tt | Extracted or model, worst | Limit |
+| Row | HG, tt | HG, worst | LG, tt | LG, worst | Limit |
 |---|---|---|---|---|---|
-| S11, worst from 2.0 to 2.8 GHz | -12.9 dB | -11.3 dB | | -11.1 dB (ss_cold) | at most -8 dB |
-| Gain, rfin to differential output, 2.4 GHz | 19.4 dB | 19.2 dB | 19.2 dB | 17.5 dB (ff_hot) | at least 15 dB |
-| Noise figure at 2.4 GHz, source at 290 K | 3.18 dB | 3.22 dB | 3.20 dB | 4.10 dB (ff_hot) | at most 5.0 dB |
-| CG transistor share of output noise | 0.56 % | 0.37 % | | tt only | at most 10 % |
-| Output imbalance, 10 mismatch samples | 0.77 dB | 0.46 dB | 0.23 dB, nominal | 0.81 dB (ff_hot) | at most 1.5 dB |
-| Supply to differential output, 1 MHz to 1 GHz | -30.7 dB | -32.3 dB | | -25.6 dB (ss_hot) | at most -20 dB |
-| The same, 10 mismatch samples (own row) | -30.4 dB | -31.0 dB | | -22.1 dB (ss_hot) | at most -20 dB |
-| Power from 1.8 V, no signal | 20.0 mW | 20.0 mW | | tt only | at most 22 mW |
-| Rollett K, least from 0.1 to 10 GHz | 252 | 288 | | 260 (ff_cold) | at least 1 |
-| Transient tone gain, -30 dBm at 2.4 GHz | 19.4 dB | 19.2 dB | | 17.5 dB (ff_hot) | at least 15 dB |
-| Model against transistors, noise figure | | | 0.020 dB | 0.025 dB (ff_hot) | at most 0.5 dB |
-| CS path against canceling, magnitude (own row) | | | 0.06 dB | tt only | at most 0.5 dB |
-| Least vds - vdsat, biased transistors (own row) | 179 mV | 185 mV | | 100 mV (ss_hot) | at least 50 mV |
-| Noise figure, stretch | 3.18 dB | 3.22 dB | 3.20 dB | 4.10 dB (ff_hot), missed | at most 4.0 dB |
-| IIP3, stretch | | | 2.3 dBm | 1.6 dBm (ss_hot) | at least -10 dBm |
-| Core area | | 59 771 um2 | | | reported only |
+| S11, worst from 2.0 to 2.8 GHz | -9.5 dB | -9.4 dB (ss_cold) | -11.6 dB | -11.3 dB (ss_cold) | at most -8 dB |
+| Gain, rfin to differential output, 2.4 GHz | 18.8 dB | 17.2 dB (ff_hot) | | | at least 15 dB |
+| Gain step, HG less LG | 11.98 dB | 11.81 dB (ff_cold) | | | 10.5 dB to 13.5 dB |
+| Noise figure at 2.4 GHz, source at 290 K | 3.39 dB | 4.28 dB (ff_hot) | 12.46 dB | 13.91 dB (ff_hot) | at most 5.0 dB (HG), 15 dB (LG) |
+| CG transistor share of output noise | 0.59 % | tt only | | | at most 10 % |
+| Output imbalance, 10 mismatch samples | 0.36 dB | 0.95 dB (ss_hot) | 0.76 dB | 1.07 dB (ff_cold) | at most 1.5 dB |
+| Output imbalance, mean + 3 sigma of 30 samples | 0.52 dB | 1.13 dB (ss_hot) | | | at most 1.5 dB |
+| Supply to differential output, 1 MHz to 1 GHz | -33.8 dB | -25.8 dB (ss_hot) | -31.9 dB | -26.4 dB (ss_cold) | at most -20 dB |
+| The same, 10 mismatch samples | -32.6 dB | -24.7 dB (ss_hot) | | | at most -20 dB |
+| The same, mean + 3 sigma of 30 samples | -30.0 dB | -20.7 dB (ss_hot) | | | at most -20 dB |
+| Power from 1.8 V, no signal | 20.6 mW | tt only | 20.2 mW | tt only | at most 22 mW |
+| Rollett K, least from 0.1 to 10 GHz | 252 | 242 (ff_cold) | 932 | 890 (ss_cold) | at least 1 |
+| Transient tone gain, -30 dBm at 2.4 GHz | 18.8 dB | 17.2 dB (ff_hot) | | | at least 15 dB |
+| Input 1 dB compression, available power | -10.6 dBm | -13.1 dBm (ss_hot) | -5.5 dBm | -6.7 dBm (ff_hot) | LG at least -8 dBm, HG stretch -10 dBm |
+| Mode change, amplitude within 0.5 dB | 114 ns into HG | 179 ns (ss_cold) | 52 ns into LG | 59 ns (ss_hot) | at most 200 ns |
+| Mode change, mixer gates within 10 mV | 879 ns into HG | 952 ns (ss_cold) | 867 ns into LG | 914 ns (ss_hot) | at most 1500 ns |
+| Least vds - vdsat, conducting biased transistors | 142 mV | 87 mV (ff_hot) | 142 mV | 87 mV (ff_hot) | at least 50 mV |
+| CG bias current | 2.07 mA | 2.01 to 2.12 mA | | | 1.7 to 2.3 mA |
+| Model against transistors, noise figure | 0.009 dB | 0.015 dB (ff_hot) | | | at most 0.5 dB |
+| CS path against canceling, model | 0.005 dB | tt only | | | at most 0.5 dB |
+| Noise figure, stretch | 3.39 dB | 4.28 dB (ff_hot), missed | | | at most 4.0 dB |
+| IIP3, model, stretch | 2.4 dBm | 1.8 dBm (ss_hot) | | | at least -10 dBm |
+| Core area | 80 208 um2 | | | | reported only |
 
-The outputs are not exactly in antiphase. The phase error and the
-nominal imbalance at each corner are given below, from the same run on
-the extracted core, without mismatch.
+The mode-change rows run each state change at every corner, and the
+HG column gives the change into HG. The outputs are not exactly in
+antiphase: the nominal phase error in HG is 4.0 to 5.8 degrees over the
+corners (worst at ss_hot) and the nominal imbalance 0.08 dB to 0.74 dB.
+Before the gain step the same rows read 3.22 dB of noise figure and
+19.2 dB of gain at tt. Design note "Noise Cost of the Gain Step" gives the
+cause.
 
-| Corner | Phase error | Imbalance | CG / CS output time constant |
-|---|---|---|---|
-| tt | 2.6 degrees | 0.23 dB | 37.9 / 31.7 ps |
-| ss_cold | 2.2 degrees | 0.28 dB | 43.2 / 37.4 ps |
-| ss_hot | 4.1 degrees | 0.29 dB | 48.8 / 40.2 ps |
-| ff_cold | 2.7 degrees | 0.30 dB | 29.6 / 24.4 ps |
-| ff_hot | 3.0 degrees | 0.56 dB | 32.5 / 26.3 ps |
-
-The corner crossings that the specification's ranges allow were run on
-the extracted core (doc/crossings.rst), so was an off-die transformer
-with 1 nH in each tap (doc/off_die_transformer.rst), and the model was
-checked against the transistors over the whole band and for IIP3
+The corner crossings were run on the extracted core (doc/crossings.rst),
+so was an off-die transformer with 1 nH in each tap before the gain step
+(doc/off_die_transformer.rst), and the model was checked against the
+transistors over the whole band and for IIP3 before the gain step
 (doc/model_check.rst).
 
 ## 3. Layout
@@ -134,9 +133,10 @@ extracted core.
 |---|---|---|
 | rfin | input | Antenna input, CG source and autotransformer tap, at ground in DC through LP |
 | aux | input | Autotransformer secondary, into the CS coupling capacitor |
-| outp | output | Non-inverting output (CG path), rests at 0.32 V to 0.78 V |
-| outn | output | Inverting output (CS path), rests at 0.59 V to 0.97 V |
+| outp | output | Non-inverting output (CG path), rests at 0.32 V to 0.78 V in HG and 0.78 V to 1.13 V in LG |
+| outn | output | Inverting output (CS path), rests at 0.59 V to 0.97 V in HG and 0.78 V to 1.13 V in LG |
 | iref | input | Reference current of 100 µA, sunk by the bias network |
+| gain_low | input | Gain state, 1.8 V CMOS, high for LG, held low (HG) inside when undriven |
 | vdd | supply | 1.8 V (1.71 V to 1.89 V) |
 | vss | ground | Substrate and ground |
 
