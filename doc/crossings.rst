@@ -126,3 +126,49 @@ extracted core, before and after the load row's guard ring was tied to
 the vss spine in metal, and every figure above came out the same in
 both runs. The first run of the crossings, on the schematic with
 estimated wire loads, met every binding row as well.
+
+3. Gain Step at the Crossings
+=============================
+
+The gain step was run at the same four crossings on the extracted core
+of the revision that carries it, with `signoff sim runs/crossings.toml
+BENCH --corner CROSSING --samples 0` for the step, ac and compression
+benches (the ac bench in HG only, since its LG row carries mismatch
+samples). The mode-change bench was not run at the crossings because of
+its length. Every figure below meets its row, except the HG compression
+point, whose row is a stretch row and is missed at every signed-off
+corner but ff_cold as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Step
+     - HG gain
+     - HG imbalance
+     - LG 1 dB point
+     - HG 1 dB point
+   * - ff_hot_low_vdd
+     - 11.85 dB
+     - 16.95 dB
+     - 0.33 dB
+     - -6.58 dBm
+     - -9.89 dBm
+   * - ss_cold_low_rc
+     - 12.03 dB
+     - 18.11 dB
+     - 0.37 dB
+     - -6.67 dBm
+     - -11.19 dBm
+   * - ss_hot_low_rc
+     - 12.24 dB
+     - 16.49 dB
+     - 0.08 dB
+     - -5.80 dBm
+     - -11.82 dBm
+   * - ff_cold_high_rc
+     - 11.84 dB
+     - 20.60 dB
+     - 0.24 dB
+     - -4.05 dBm
+     - -9.75 dBm
