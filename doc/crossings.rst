@@ -136,8 +136,8 @@ BENCH --corner CROSSING --samples 0` for the step, ac and compression
 benches (the ac bench in HG only, since its LG row carries mismatch
 samples). The mode-change bench was not run at the crossings because of
 its length. Every figure below meets its row, except the HG compression
-point, whose row is a stretch row and is missed at every signed-off
-corner but ff_cold as well.
+point, whose row is a stretch row and is missed at tt, ss_cold and
+ss_hot as well.
 
 .. list-table::
    :header-rows: 1

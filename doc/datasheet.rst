@@ -120,93 +120,93 @@ simulations of the extracted layout at the same corner. Figures at
      - Source
      - Limit
    * - S11, worst from 2.0 to 2.8 GHz
-     - -11.5
-     - -11.3
-     - -11.1
+     - -9.7
+     - -9.5
+     - -9.4
      - dB
      - extracted
      - at most -8
    * - Voltage gain, rfin to outp - outn
-     - 17.5
-     - 19.2
-     - 20.7
+     - 17.2
+     - 18.8
+     - 20.2
      - dB
      - extracted
      - at least 15
    * - Transient tone gain, -30 dBm
-     - 17.5
-     - 19.2
-     - 20.7
+     - 17.2
+     - 18.8
+     - 20.2
      - dB
      - extracted
      - at least 15
    * - Noise figure
-     - 2.42
-     - 3.22
-     - 4.10
+     - 2.56
+     - 3.39
+     - 4.28
      - dB
      - extracted
      - at most 5.0 (stretch 4.0)
    * - CG transistor share of output noise
      -
-     - 0.37
+     - 0.59
      -
      - %
      - extracted
      - at most 10, at tt
    * - Output imbalance, nominal
-     - 0.23
-     - 0.23
-     - 0.56
+     - 0.08
+     - 0.10
+     - 0.74
      - dB
      - extracted
      -
    * - Output imbalance, worst of 10 mismatch samples
-     - 0.39
-     - 0.46
-     - 0.81
+     - 0.28
+     - 0.36
+     - 0.95
      - dB
      - extracted
      - at most 1.5
    * - Phase error from antiphase
-     - 2.2
-     - 2.6
-     - 4.1
+     - 4.0
+     - 4.4
+     - 5.8
      - degrees
      - extracted
      -
    * - Supply to outp - outn, worst from 1 MHz to 1 GHz
-     - -36.8
-     - -32.3
-     - -25.6
+     - -37.9
+     - -33.8
+     - -25.8
      - dB
      - extracted
      - at most -20
    * - The same, worst of 10 mismatch samples
-     - -35.2
-     - -31.0
-     - -22.1
+     - -36.2
+     - -32.6
+     - -24.7
      - dB
      - extracted
      - at most -20
    * - Power from vdd, no signal
-     - 18.1
-     - 20.0
-     - 21.8
+     - 18.7
+     - 20.6
+     - 22.4
      - mW
      - extracted
      - at most 22, at tt
    * - Rollett K, least from 0.1 to 10 GHz
-     - 260
-     - 288
-     - 310
+     - 242
+     - 252
+     - 270
      -
      - extracted
      - at least 1
    * - Edwards-Sinsky mu, least from 0.1 to 10 GHz
      - 1.71
-     - 1.95
-     - 2.25
+     - 1.94
+     - 2.19
      -
      - extracted
      -
@@ -218,58 +218,152 @@ simulations of the extracted layout at the same corner. Figures at
      - extracted
      -
    * - Loaded step-up to aux
-     - 2.27
-     - 2.27
-     - 2.27
+     - 2.31
+     - 2.31
+     - 2.31
      -
      - extracted
      -
    * - Least vds - vdsat, biased transistors
-     - 100
-     - 185
-     - 185
+     - 87
+     - 142
+     - 148
      - mV
      - extracted
      -
    * - IIP3, per tone of available power
-     - 1.6
-     - 2.3
-     - 3.3
+     - 1.8
+     - 2.4
+     - 3.4
      - dBm
      - model
      - at least -10 (stretch)
    * - Model noise figure against the transistors
-     - 0.014
-     - 0.020
-     - 0.025
+     - 0.004
+     - 0.009
+     - 0.015
      - dB
      - model
      - at most 0.5
    * - CS path over the canceling gain
-     - -0.68
-     - +0.06
-     - +1.27
+     - -0.76
+     - +0.01
+     - +1.17
      - dB
      - model
      - magnitude at most 0.5, at tt
    * - Core area
      -
-     - 59 771
+     - 80 208
      -
      - um2
      - extracted
      - reported only
 
-The stretch noise figure of 4.0 dB is met at every corner except ff_hot,
-where it is 4.10 dB. Design note "Stretch Noise Figure at ff_hot" gives
-the analysis and the attempt to recover it. The phase error is nominal,
-without mismatch. Power is bounded at tt only, and the 21.8 mW at ff_hot
-is recorded only.
+These figures are for HG. The stretch noise figure of 4.0 dB is met at
+every corner except ff_hot, where it is 4.28 dB. Design note "Stretch
+Noise Figure at ff_hot" gives the analysis and the attempt to recover it,
+and design note "Noise Cost of the Gain Step" the 0.17 dB that the gain
+step's layout added. The phase error is nominal, without mismatch. Power
+is bounded at tt only, and the 22.4 mW at ff_hot is recorded only.
+
+4.1 Low-Gain State
+------------------
+
+The table gives the LG figures on the extracted core from the same run,
+with the gain step and the mode-change figures. The LG figures are the
+project's own rows, with the plan's budgets as limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+   * - Gain step, HG less LG, from rfin
+     - 11.81
+     - 11.98
+     - 11.98
+     - dB
+     - 10.5 to 13.5
+   * - LG S11, worst from 2.0 to 2.8 GHz
+     - -11.7
+     - -11.6
+     - -11.3
+     - dB
+     - at most -8
+   * - LG noise figure
+     - 10.87
+     - 12.46
+     - 13.91
+     - dB
+     - at most 15
+   * - LG imbalance, worst of 10 mismatch samples
+     - 0.56
+     - 0.76
+     - 1.06
+     - dB
+     - at most 1.5
+   * - LG supply to outp - outn, worst from 1 MHz to 1 GHz
+     - -31.9
+     - -31.9
+     - -26.4
+     - dB
+     - at most -20
+   * - LG Rollett K, least from 0.1 to 10 GHz
+     - 890
+     - 932
+     - 1020
+     -
+     - at least 1
+   * - LG power from vdd, no signal
+     -
+     - 20.2
+     -
+     - mW
+     - at most 22, at tt
+   * - LG input 1 dB compression, available power
+     - -6.71
+     - -5.46
+     - -4.15
+     - dBm
+     - at least -8
+   * - HG input 1 dB compression, available power
+     - -13.10
+     - -10.57
+     - -8.88
+     - dBm
+     - stretch, at least -10
+   * - Change into LG, amplitude within 0.5 dB
+     - 41.6
+     - 51.8
+     - 59.4
+     - ns
+     - at most 200
+   * - Change into HG, amplitude within 0.5 dB
+     - 80.3
+     - 113.9
+     - 179.2
+     - ns
+     - at most 200
+   * - Mixer gates within 10 mV of their final DC
+     - 807
+     - 867
+     - 952
+     - ns
+     - at most 1500
+
+The HG compression point is printed against the -10 dBm maximum input of
+common 2.4 GHz standards. In HG the output side clips first, and LG is
+the state for such signals.
 
 5. Model
 ========
 
-prance/model.py computes the amplifier from block parameters that its
+The model covers HG only. prance/model.py computes the amplifier from block parameters that its
 own block simulations give at each corner: the signal transfers of the
 CG and CS paths and of the followers, the node impedances, the
 transfers into the output from every noise source's node, the drain
@@ -291,35 +385,35 @@ same run.
      - tt
      - ff_hot
    * - CS channel
-     - 29.9 %
-     - 25.3 %
+     - 28.0 %
+     - 23.7 %
    * - RCG
-     - 18.8 %
-     - 19.3 %
+     - 17.5 %
+     - 18.2 %
    * - Followers
-     - 14.6 %
-     - 18.5 %
+     - 15.4 %
+     - 19.2 %
    * - Follower current sinks
-     - 11.0 %
-     - 13.4 %
+     - 11.6 %
+     - 14.0 %
    * - RCS
-     - 7.3 %
-     - 7.5 %
+     - 7.2 %
+     - 7.4 %
    * - Secondary winding loss
-     - 7.0 %
-     - 5.6 %
+     - 6.8 %
+     - 5.4 %
    * - Primary winding loss
-     - 5.2 %
-     - 4.2 %
+     - 4.6 %
+     - 3.8 %
    * - Cascodes
-     - 3.2 %
-     - 2.6 %
+     - 5.6 %
+     - 4.6 %
    * - CS gate bias resistor
-     - 2.1 %
+     - 2.0 %
      - 1.9 %
    * - CG channel, after canceling
-     - 0.7 %
-     - 1.3 %
+     - 1.1 %
+     - 1.6 %
    * - Mixer load and bias lines
      - 0.3 %
      - 0.3 %
@@ -337,30 +431,30 @@ each corner, from the same run.
      - Imbalance, -10%
      - Imbalance, +10%
    * - tt
-     - 3.39 dB
-     - 3.04 dB
-     - 1.14 dB
-     - 0.60 dB
+     - 3.59 dB
+     - 3.21 dB
+     - 0.81 dB
+     - 0.93 dB
    * - ss_cold
-     - 2.55 dB
-     - 2.30 dB
-     - 1.20 dB
-     - 0.55 dB
+     - 2.71 dB
+     - 2.43 dB
+     - 0.80 dB
+     - 0.95 dB
    * - ss_hot
-     - 3.99 dB
-     - 3.57 dB
-     - 0.63 dB
-     - 1.12 dB
+     - 4.26 dB
+     - 3.81 dB
+     - 0.18 dB
+     - 1.57 dB
    * - ff_cold
-     - 2.75 dB
-     - 2.47 dB
-     - 1.21 dB
-     - 0.53 dB
+     - 2.87 dB
+     - 2.58 dB
+     - 0.99 dB
+     - 0.75 dB
    * - ff_hot
-     - 4.31 dB
-     - 3.87 dB
-     - 1.48 dB
-     - 0.27 dB
+     - 4.52 dB
+     - 4.05 dB
+     - 1.23 dB
+     - 0.51 dB
 
 A stronger CS path lowers the noise figure in the model, because it adds
 signal gain ahead of the followers and RCG. The balance sets the CS
@@ -432,7 +526,19 @@ and at aux (the transformer terminal and its wire). The outputs rest
 The reference current must be 100 uA from a supply above the iref
 level, sunk by the IP.
 
-7.3 What the Core Does Not Contain
+7.3 Gain State
+--------------
+
+gain_low is a static 1.8 V CMOS input, high for LG. An NMOS of about
+8 uA holds it low (HG) when undriven. A change of state moves the
+outputs' DC: in LG outp rests 0.33 V to 0.48 V higher and outn 0.15 V to
+0.20 V higher than in HG over the corners (ac bench, LG from its first
+mismatch sample), and the AC-coupled mixer of the benches (10 pF
+into 20 kohm with its 2 pF hold capacitor) sees that step decay within
+10 mV in under 1 us. The amplitude settles within 0.5 dB of its final
+value within 180 ns of the edge at every corner.
+
+7.4 What the Core Does Not Contain
 ----------------------------------
 
 The core contains no autotransformer, no ESD devices and no pads. It
@@ -445,7 +551,7 @@ extract them as devices.
 =========
 
 The core is drawn by layout/prance_lna.tcl with the kit's device
-generators and measures 453.5 um by 131.8 um. The decoupling bank fills
+generators and measures 560.5 um by 143.1 um. The decoupling bank fills
 the west side. The gain stages sit on the south edge with rfin and aux,
 the follower pair above them with outp and outn on the north edge, and
 the bias network on the east side with iref. RCG and RCS are one
@@ -455,6 +561,12 @@ followers are mirror images with equal output wiring. The kit's
 generator contacts each gate finger at one end, alternating top and
 bottom, so the wide CG, CS and follower devices carry a gate strap along
 each end, joined at both sides, and each poly finger is fed from one
-end. DRC is clean and LVS matches (signoff/prance_core.toml).
+end. Each cascode row holds its always-on, switched and dump units as
+halves placed symmetrically about the row's centre, with a dummy at each
+end, and the CS device row holds its two groups as B A B A B. The dump
+rail runs beside the cascode rows with its 30 ohm feed and 6.8 pF of
+decoupling, and the gain switch stands above the bias network with
+gain_low on the east edge beside iref. DRC is clean and LVS matches
+(signoff/prance_core.toml).
 
 .. image:: img/prance_lna_layout.png
