@@ -5,8 +5,9 @@ CS Gate Bias Slow After a Gain Step
 1. Seen
 =======
 
-A change from LG to HG under a -20 dBm tone took 190 ns at tt on the
-schematic to bring the differential amplitude within 0.5 dB of its final
+In a scratch transient of the schematic at tt (the deck of the function
+bench with a -20 dBm tone and the state changed at 30 ns, not kept), a
+change from LG to HG under the tone took 190 ns to bring the differential amplitude within 0.5 dB of its final
 value, against a limit of 200 ns. The change from HG to LG took 44 ns.
 
 2. Cause
@@ -23,8 +24,10 @@ took some 90 ns to recover, and the CS gain with it.
 
 The vbcs filter resistor is about 4 kohm, a corner near 20 MHz with its
 1.8 pF. The CS gate resistors and coupling capacitors filter the line
-again at about 8 MHz, so the supply gain at ss_hot did not move
-(-24.7 dB before and after, on the schematic). The change from LG to HG
-then took 104 ns at tt on the schematic. The first cut of the vbcs
+again at about 8 MHz, so the worst supply gain of the ss_hot psrr deck did not move in a
+scratch run (-24.7 dB with either filter, on the schematic). The same
+scratch transient then gave 104 ns. On the extracted core the
+mode-change bench gives 114 ns at tt and 179 ns at ss_cold
+(`signoff run signoff/prance.toml`). The first cut of the vbcs
 filter, 100 kohm as on the other bias lines, would have taken several
 hundred nanoseconds.

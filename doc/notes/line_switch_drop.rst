@@ -23,7 +23,7 @@ and the always-on unit took more than a quarter of the CG current in LG.
 3. Fix
 ======
 
-The switches are 20 um wide (four fingers). The lines now sit within a
-millivolt of vbcas, the step is 11.92 dB at tt, and the mirror PMOS
+The switches are 20 um wide (four fingers). The step is 11.92 dB at tt
+(the same ac bench), and the mirror PMOS
 keeps 90 mV of saturation margin at ss_hot (headroom bench on the
 schematic), the least of any conducting transistor there.

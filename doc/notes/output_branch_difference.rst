@@ -1,6 +1,6 @@
-=====================================
+======================================
 Difference Between the Output Branches
-=====================================
+======================================
 
 1. Seen
 =======
@@ -14,7 +14,8 @@ schematic of the gain-step design (`signoff sim signoff/prance.toml psrr
 ========
 
 The systematic part sits at the bond-wire resonance (355 MHz at ss_hot).
-There both load nodes follow the supply almost one to one (outcg 1.60 V
+A scratch .ac run of the ss_hot psrr deck at that frequency (not kept)
+showed both load nodes follow the supply almost one to one (outcg 1.60 V
 and outcs 1.62 V for 1.64 V at vdd), but the followers pass them on
 differently: 0.912 on the outp side and 0.935 on the outn side. The
 outp follower works from outcg at 1.03 V and its sink has 0.31 V across
@@ -28,9 +29,10 @@ Sinks of twice the length (L = 1 um, W = 400 um, with the sink replica
 scaled alike) raise their output resistance. On the schematic at ss_hot
 the nominal supply gain went from -24.7 dB to -25.7 dB and the mean +
 3 sigma from -20.40 dB to -20.77 dB, while the outp sink lost 15 mV of
-saturation margin and the sinks doubled in area. More damping in the
-decoupling sections (36 ohm each) lowered the resonance peak, but the
-worst point then moved to about 4 MHz, where the bias lines set it.
+saturation margin and the sinks doubled in area. In a scratch run of
+the same deck, more damping in the decoupling sections (36 ohm each)
+lowered the resonance peak, but the worst point then moved to about
+4 MHz, where the bias lines set it.
 
 The longer sinks were not taken in this revision, because they change
 the follower pair's layout for 0.4 dB at the 3 sigma point. The own
