@@ -61,14 +61,34 @@ off-die: netlist layout
 	done
 
 # ---- Model check, outside CI, after signoff run signoff/prance.toml ----
-# The model's band sweeps against the transistors' from that run, and a
-# two-tone transient at tt for the transistors' IIP3.
-TWOTONE_RUN = build/signoff/model_check.sim.twotone/spec/twotone/tt
+# The model's band sweeps in both states against the transistors' from
+# that run, and two-tone transients at tt and ss_hot in both states for
+# the transistors' IIP3. HG runs at -30 dBm per tone and LG at -20 dBm,
+# where IM3 still rises 3 dB per dB and stands over 20 dB clear of the
+# numerical floor. The four transients run side by side.
+MODEL_CHECK = build/signoff/model_check
+TONE_HG     = 20.0m
+TONE_LG     = 63.25m
 
 model-check: netlist layout
-	signoff sim runs/model_check.toml twotone --corner tt --samples 0
+	mkdir -p build/signoff; status=0; pids=""; \
+	for corner in tt ss_hot; do \
+	    signoff sim runs/model_check.toml twotone --corner $$corner \
+	        --samples 0 --at tone_emf=$(TONE_HG) \
+	        --out $(MODEL_CHECK)/hg_$$corner > $(MODEL_CHECK)_hg_$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	    signoff sim runs/model_check.toml twotone --corner $$corner \
+	        --samples 0 --at gain_low=1 --at tone_emf=$(TONE_LG) \
+	        --out $(MODEL_CHECK)/lg_$$corner > $(MODEL_CHECK)_lg_$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	test $$status = 0 || { tail -n 3 $(MODEL_CHECK)_*.log; exit 1; }
 	python3 -m prance.model_check --run build/signoff/prance \
-	    --twotone $(TWOTONE_RUN)
+	    --twotone hg tt $(MODEL_CHECK)/hg_tt/spec/twotone/tt_tone_emf_$(TONE_HG) \
+	    --twotone hg ss_hot $(MODEL_CHECK)/hg_ss_hot/spec/twotone/ss_hot_tone_emf_$(TONE_HG) \
+	    --twotone lg tt $(MODEL_CHECK)/lg_tt/spec/twotone/tt_gain_low_1.0_tone_emf_$(TONE_LG) \
+	    --twotone lg ss_hot $(MODEL_CHECK)/lg_ss_hot/spec/twotone/ss_hot_gain_low_1.0_tone_emf_$(TONE_LG)
 
 # ---- Datasheet, after signoff run signoff/prance.toml -----------------
 # The committed plots doc/img/*.png come from here, all from one run.

@@ -67,12 +67,14 @@ class Blocks:
 
     # CG stage
     gm_cg:        float           # gm + gmb of the CG device
+    gm_cg_stage:  np.ndarray      # drain current per volt at rfin, at RF
     gm_cg_gate:   float           # gm alone, for its gate line
     y_cg_in:      np.ndarray      # core admittance at rfin
     r_cg:         float
     g_cg_out:     float           # output conductance beside RCG
     c_cg:         float           # output capacitance Cp
     steer_cg:     np.ndarray      # load current per current into ncg
+    reverse_cg:   np.ndarray      # current into a held rfin, per amp into ncg
 
     # CS stage with its coupling capacitor and gate resistors
     gm_cs:        list            # gm of each gate group
@@ -82,6 +84,7 @@ class Blocks:
     g_cs_out:     float
     c_cs:         float           # output capacitance Cn
     steer_cs:     np.ndarray
+    reverse_cs:   np.ndarray      # current into a held aux, per amp into ncs
 
     # followers into the mixer load
     a_sfp:        np.ndarray      # v(outp) / v(outcg)
@@ -100,7 +103,7 @@ class Blocks:
     s_sinkp:      np.ndarray
     s_sinkn:      np.ndarray
     cascodes:     list            # (path, to_load, density) per gate line
-    gate_resistors: list          # (resistance, z_gate) per CS gate group
+    gate_resistors: list          # (resistance, z_gate, into aux) per group
     bias_lines:   list            # (name, resistance, z_line, gm)
 
     # weakly nonlinear stages, coefficients of the DC sweeps
@@ -154,7 +157,7 @@ def check_blocks(blocks):
                  "c_cs"):
         if getattr(blocks, name) <= 0:
             raise MeasureError(f"block figure {name} must be positive")
-    for resistance, _ in blocks.gate_resistors:
+    for resistance, *_ in blocks.gate_resistors:
         if resistance <= 0:
             raise MeasureError("a CS gate resistor is not positive")
     if len(blocks.gm_cs) != len(blocks.a_gate) or \
@@ -184,7 +187,7 @@ def z_cs(blocks):
 
 def a_cg(blocks):
     """A_CG = (gm + gmb) sigma_CG Z_CG, rfin to outcg."""
-    return blocks.gm_cg * blocks.steer_cg * z_cg(blocks)
+    return blocks.gm_cg_stage * blocks.steer_cg * z_cg(blocks)
 
 
 def gm_cs_effective(blocks, cs_scale=1.0):
@@ -282,20 +285,21 @@ def rfin_impedance(blocks):
     return port_voltages(blocks, injected=(1, 0))[:, 0]
 
 
-def source_side_impedance(blocks):
-    """ZS at rfin without the CG device's own gm + gmb."""
-    return 1.0 / (1.0 / rfin_impedance(blocks) - blocks.gm_cg)
-
-
 def cancel_ratio(blocks, cs_scale=1.0):
-    """CS path over the path that cancels the CG channel noise.
+    """CS path over the CS path that cancels the CG channel noise.
 
-    The CG noise cancels when the CS path equals the CG path over
-    (gm + gmb) ZS, so the ratio is 1 (0 dB) at perfect canceling. With
-    the input matched (gm + gmb) ZS = 1, and canceling is balance.
+    A CG channel current i gives i (ZIN A - sigma Z_CG ASF,p) at the
+    output, with ZIN the impedance at rfin and A the gain from rfin, so
+    it cancels when the CS path is sigma Z_CG ASF,p / ZIN less the CG
+    path, corrected for the CG device's output conductance. The ratio is 1 (0 dB) at perfect canceling. With the input
+    matched that CS path equals the CG path, and canceling is balance.
     """
-    return (cs_path(blocks, cs_scale) * blocks.gm_cg
-            * source_side_impedance(blocks) / cg_path(blocks))
+    # (1 - r) ZIN A = sigma Z_CG ASF,p with r the CG device's reverse
+    # current, so the canceling CS path follows from that
+    canceling = (blocks.steer_cg * _outcg_to_output(blocks)
+                 / ((1 - blocks.reverse_cg) * rfin_impedance(blocks))
+                 - cg_path(blocks))
+    return cs_path(blocks, cs_scale) / canceling
 
 
 # ======================================================================
@@ -320,25 +324,45 @@ def rfin_to_output(blocks, cs_scale=1.0):
         blocks, port_voltages(blocks, injected=(1, 0)), cs_scale)
 
 
+def aux_to_output(blocks, cs_scale=1.0):
+    """Differential output per amp into aux."""
+    return differential_from_ports(
+        blocks, port_voltages(blocks, injected=(0, 1)), cs_scale)
+
+
+def ncg_to_output(blocks, cs_scale=1.0):
+    """Output per amp into ncg: the share sigma through the cascodes,
+    and the CG device's output conductance into rfin."""
+    return (blocks.steer_cg * _outcg_to_output(blocks)
+            + blocks.reverse_cg * rfin_to_output(blocks, cs_scale))
+
+
+def ncs_to_output(blocks, cs_scale=1.0):
+    return (blocks.steer_cs * _outcs_to_output(blocks)
+            + blocks.reverse_cs * aux_to_output(blocks, cs_scale))
+
+
 def cg_channel_transfer(blocks, cs_scale=1.0):
     """A CG channel current runs from ncg into rfin. Its two paths
     cancel when the CS gain is right."""
-    return (rfin_to_output(blocks, cs_scale)
-            - blocks.steer_cg * _outcg_to_output(blocks))
+    return rfin_to_output(blocks, cs_scale) - ncg_to_output(blocks, cs_scale)
 
 
-def cascode_transfer(blocks, path, to_load):
+def cascode_transfer(blocks, path, to_load, cs_scale=1.0):
     """Output per amp of a cascode unit's channel current.
 
-    A load unit takes its current from the output and returns the
-    share sigma of it through ncg, so (sigma - 1). A dump unit's
-    current returns the share sigma from the dump rail. With k of N
-    units to the load this leaves k(N - k)/N of one unit's noise.
+    A load unit takes its current from the output and returns it into
+    the cascode source node, whose share sigma reaches the output, so
+    (sigma - 1). A dump unit's current comes from the dump rail. With k
+    of N units to the load this leaves k(N - k)/N of one unit's noise.
     """
-    steer, output = ((blocks.steer_cg, _outcg_to_output(blocks))
-                     if path == "cg" else
-                     (blocks.steer_cs, _outcs_to_output(blocks)))
-    return (steer - 1 if to_load else steer) * output
+    if path == "cg":
+        inner, output = ncg_to_output(blocks, cs_scale), \
+            _outcg_to_output(blocks)
+    else:
+        inner, output = ncs_to_output(blocks, cs_scale), \
+            _outcs_to_output(blocks)
+    return inner - output if to_load else inner
 
 
 def source_noise(blocks, cs_scale=1.0):
@@ -352,7 +376,7 @@ def noise_terms(blocks, cs_scale=1.0):
     kt4 = 4 * BOLTZMANN * blocks.temp_k
     outcg = _outcg_to_output(blocks)
     outcs = _outcs_to_output(blocks)
-    cs_drain = blocks.steer_cs * outcs * cs_scale
+    cs_drain = ncs_to_output(blocks, cs_scale)
     cg_channel = cg_channel_transfer(blocks, cs_scale)
 
     def winding(open_circuit):
@@ -360,9 +384,11 @@ def noise_terms(blocks, cs_scale=1.0):
             blocks, port_voltages(blocks, open_circuit=open_circuit),
             cs_scale)
 
+    aux = aux_to_output(blocks, cs_scale)
     gate_resistors = sum(
-        kt4 / resistance * _power(gm * cs_scale * z_gate * cs_drain)
-        for (resistance, z_gate), gm
+        kt4 / resistance * _power(gm * cs_scale * z_gate * cs_drain
+                                  + into_aux * aux)
+        for (resistance, z_gate, into_aux), gm
         in zip(blocks.gate_resistors, blocks.gm_cs))
 
     bias = np.zeros(blocks.freq.size)
@@ -370,8 +396,10 @@ def noise_terms(blocks, cs_scale=1.0):
         if name == "vbcg":
             transfer = gm * cg_channel
         elif name == "vbcas":
-            transfer = (gm[0] * cascode_transfer(blocks, "cg", True)
-                        + gm[1] * cascode_transfer(blocks, "cs", True))
+            transfer = (gm[0] * cascode_transfer(blocks, "cg", True,
+                                                 cs_scale)
+                        + gm[1] * cascode_transfer(blocks, "cs", True,
+                                                   cs_scale))
         else:
             transfer = -gm[0] * blocks.z_op + gm[1] * blocks.z_on
         bias = bias + kt4 / resistance * _power(z_line * transfer)
@@ -379,7 +407,7 @@ def noise_terms(blocks, cs_scale=1.0):
     return {
         "cg_channel":    blocks.s_cg * _power(cg_channel),
         "cs_channel":    sum(density * cs_scale for density in blocks.s_cs)
-                         * _power(blocks.steer_cs * outcs),
+                         * _power(ncs_to_output(blocks, cs_scale)),
         "rcg":           kt4 / blocks.r_cg * _power(outcg),
         "rcs":           kt4 / blocks.r_cs * _power(outcs),
         "primary":       kt4 * blocks.r_primary
@@ -391,7 +419,7 @@ def noise_terms(blocks, cs_scale=1.0):
         "sinks":         blocks.s_sinkp * _power(blocks.z_op)
                          + blocks.s_sinkn * _power(blocks.z_on),
         "cascodes":      sum(density * _power(cascode_transfer(
-                             blocks, path, to_load))
+                             blocks, path, to_load, cs_scale))
                              for path, to_load, density
                              in blocks.cascodes),
         "gate_resistor": gate_resistors,
@@ -880,6 +908,8 @@ def amplifier_deck(header, cells, groups, nets, resistors):
     lines += ["vsupply vext 0 dc {vdd}",
               "vsrc    emf  0 dc 0 ac 1",
               "xsrc    emf  ant source50",
+              "iwhole_rfin 0 rfin dc 0 ac 0",
+              f"iwhole_ncg 0 {_node(nets['cg_drain'])} dc 0 ac 0",
               ".control", "set wr_singlescale", "set wr_vecnames", "op"]
 
     echoes = []
@@ -903,6 +933,12 @@ def amplifier_deck(header, cells, groups, nets, resistors):
 
     lines += [f"ac {SWEEP}",
               f"wrdata whole.txt v(rfin) v(aux) v(outp) v(outn)",
+              "alter @vsrc[acmag] = 0"]
+    for name in ("rfin", "ncg"):
+        lines += [f"alter @iwhole_{name}[acmag] = 1", f"ac {SWEEP}",
+                  f"wrdata whole_{name}.txt v(rfin) v(outp) v(outn)",
+                  f"alter @iwhole_{name}[acmag] = 0"]
+    lines += ["alter @vsrc[acmag] = 1",
               "noise v(outp,outn) vsrc lin 1 2.4g 2.4g 1",
               "setplot noise1", "wrdata transistor_noise.txt all",
               ".endc", ".end"]
@@ -950,7 +986,8 @@ def blocks_deck(header, cells, nets, op):
         probe = "" if node in ("outcg", "outcs", "outp", "outn") \
             else f" v({_node(node)})"
         lines += [f"alter @iinj_{name}[acmag] = 1"]
-        lines += _ac_runs(f"inject_{name}", outputs + probe)
+        lines += _ac_runs(f"inject_{name}",
+                          f"{outputs}{probe} i(vrfin) i(vaux)")
         lines += [f"alter @iinj_{name}[acmag] = 0"]
     for side in ("p", "n"):
         lines += [f"alter @v.xmix{side}.vload[acmag] = 1"]
@@ -1322,8 +1359,10 @@ def read_blocks(folder, op, groups, nets, temp_k):
         gm_cs.append(op[f"{key}_gm"] * groups[key].scale)
         a_gate.append(aux_drive.complex(f"v({_node(gate)})"))
         s_cs.append(density(folder, groups, key, freq))
+        gate_injection = injected(f"gate{number}")
         gate_resistors.append((op[f"r_gate{number}"],
-                               probe(injected(f"gate{number}"), gate)))
+                               probe(gate_injection, gate),
+                               gate_injection.complex("i(vaux)")))
 
     # cascodes of each line
     cascodes = []
@@ -1361,8 +1400,10 @@ def read_blocks(folder, op, groups, nets, temp_k):
 
     z_net = np.stack([ports("rfin"), ports("aux")], axis=2)
 
-    ncg = injected("ncg").complex(f"v({outcg})")
-    ncs = injected("ncs").complex(f"v({outcs})")
+    ncg_injection, ncs_injection = injected("ncg"), injected("ncs")
+    ncg = ncg_injection.complex(f"v({outcg})")
+    steer_cg = _ratio(ncg, z_outcg, "CG steering")
+    ncs = ncs_injection.complex(f"v({outcs})")
     outcg_drive = rfin_drive.complex(f"v({outcg})")
     outcs_drive = aux_drive.complex(f"v({outcs})")
     blocks = Blocks(
@@ -1371,16 +1412,19 @@ def read_blocks(folder, op, groups, nets, temp_k):
         e_primary=ports("primary"), e_secondary=ports("secondary"),
         r_primary=op["r_primary"], r_secondary=op["r_secondary"],
         gm_cg=(op["cg_gm"] + op["cg_gmbs"]) * groups["cg"].scale,
+        gm_cg_stage=_ratio(outcg_drive, steer_cg * z_outcg, "CG stage"),
         gm_cg_gate=op["cg_gm"] * groups["cg"].scale,
         y_cg_in=-rfin_drive.complex("i(vrfin)"),
         r_cg=r_cg, g_cg_out=y_outcg.real - 1 / r_cg,
         c_cg=y_outcg.imag / omega,
-        steer_cg=_ratio(ncg, z_outcg, "CG steering"),
+        steer_cg=steer_cg,
+        reverse_cg=ncg_injection.complex("i(vrfin)"),
         gm_cs=gm_cs, a_gate=a_gate,
         y_cs_in=-aux_drive.complex("i(vaux)"),
         r_cs=r_cs, g_cs_out=y_outcs.real - 1 / r_cs,
         c_cs=y_outcs.imag / omega,
         steer_cs=_ratio(ncs, z_outcs, "CS steering"),
+        reverse_cs=ncs_injection.complex("i(vaux)"),
         a_sfp=_ratio(rfin_drive.complex("v(outp)"), outcg_drive,
                      "outp follower"),
         a_sfn=_ratio(aux_drive.complex("v(outn)"), outcs_drive,
@@ -1440,8 +1484,22 @@ def whole_amplifier(folder):
         raise MeasureError("whole.txt: v(rfin) is zero")
     gain = (data.complex("v(outp)")[index]
             - data.complex("v(outn)")[index]) / rfin
+    # A CG channel current enters rfin and leaves ncg. The CS path that
+    # nulls it scales the present one by s, so the ratio is 1/s.
+    cg_path = data.complex("v(outp)")[index] / rfin
+    path = gain - cg_path
+    differential = {}
+    for name in ("rfin", "ncg"):
+        injected = read_wrdata(os.path.join(folder, f"whole_{name}.txt"),
+                               scale="frequency")
+        differential[name] = (injected.complex("v(outp)")[index]
+                              - injected.complex("v(outn)")[index])
+        if name == "rfin":
+            z_rfin = injected.complex("v(rfin)")[index]
+    null = (differential["ncg"] / z_rfin - cg_path) / path
     return {"gain_db": 20 * math.log10(abs(gain)),
-            "aux_gain": abs(data.complex("v(aux)")[index] / rfin)}
+            "aux_gain": abs(data.complex("v(aux)")[index] / rfin),
+            "cancel_ratio_db": -20 * math.log10(abs(null))}
 
 
 # ======================================================================
@@ -1504,6 +1562,7 @@ def figures(blocks, nf_transistor_db, whole):
     # block parameters
     result += [
         ("gm_cg_ms", 1e3 * blocks.gm_cg),
+        ("gm_cg_stage_ms", 1e3 * float(abs(blocks.gm_cg_stage[index]))),
         ("r_cg_ohm", blocks.r_cg),
         ("c_cg_ff", 1e15 * blocks.c_cg),
         ("g_cg_out_us", 1e6 * blocks.g_cg_out),
@@ -1524,6 +1583,7 @@ def figures(blocks, nf_transistor_db, whole):
     # whole amplifier beside the model
     result += [("whole_gain_db", whole["gain_db"]),
                ("whole_aux_gain", whole["aux_gain"]),
+               ("whole_cancel_ratio_db", whole["cancel_ratio_db"]),
                ("gain_error_db", gain_db - whole["gain_db"])]
 
     for scale, tag in zip(CS_STEPS, ("low", "high")):

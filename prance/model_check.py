@@ -82,14 +82,33 @@ def figure(figures, name, path):
     return figures[name]
 
 
+STATES  = {"hg": "", "lg": "_gain_low_1"}
+IIP3_AGREEMENT_DB = 1.0
+
+
+def state_folder(state, corner):
+    """A row's run folder name for a gain state at a corner."""
+    if state not in STATES:
+        raise MeasureError(f"gain state {state}, expected hg or lg")
+    return corner + STATES[state]
+
+
+def agreement(model, transistors, limit=IIP3_AGREEMENT_DB):
+    """Difference in dB and whether it lies within the limit."""
+    difference = model - transistors
+    return difference, abs(difference) <= limit
+
+
 def _parser():
     parser = CommandParser(prog=PROG, description="Compare the model with "
                            "the transistors.")
     parser.add_argument("--run", required=True,
                         help="signoff run folder, such as "
                              "build/signoff/prance")
-    parser.add_argument("--twotone", required=True,
-                        help="run folder of the two-tone bench at tt")
+    parser.add_argument("--twotone", nargs=3, action="append", default=[],
+                        metavar=("STATE", "CORNER", "FOLDER"),
+                        help="run folder of a two-tone bench, for hg or lg "
+                             "at a corner; give each that is run")
     return parser
 
 
@@ -97,24 +116,59 @@ def main(argv=None):
     args = _parser().parse_args(argv)
     spec = os.path.join(args.run, "spec")
 
+    def log_figures(*parts):
+        path = os.path.join(*parts)
+        return read_figures(path), path
+
     def work():
-        lines = ["corner    0.1-1 GHz  1-4 GHz  4-10 GHz  (largest "
+        if not args.twotone:
+            raise MeasureError("no two-tone run given")
+        lines = ["state corner    0.1-1 GHz  1-4 GHz  4-10 GHz  (largest "
                  "|model - transistors|, dB)"]
-        for corner in CORNERS:
-            errors = band_errors(
-                read_sweep(os.path.join(spec, "noise", corner,
-                                        "nf_sweep.csv")),
-                read_sweep(os.path.join(spec, "model", corner,
-                                        "model_sweep.csv")))
-            lines.append(f"{corner:<9} " + " ".join(f"{value:9.2f}"
-                                                   for value in errors))
-        model_log = os.path.join(spec, "model", "tt", "command.log")
-        tone_log = os.path.join(args.twotone, "post.log")
-        model_iip3 = figure(read_figures(model_log), "iip3_dbm", model_log)
-        tone_iip3 = figure(read_figures(tone_log), "iip3_dbm", tone_log)
-        lines.append(f"IIP3 at tt: model {model_iip3:.2f} dBm, two-tone "
-                     f"transient {tone_iip3:.2f} dBm, difference "
-                     f"{model_iip3 - tone_iip3:+.2f} dB")
+        for state in STATES:
+            for corner in CORNERS:
+                folder = state_folder(state, corner)
+                errors = band_errors(
+                    read_sweep(os.path.join(spec, "noise", folder,
+                                            "nf_sweep.csv")),
+                    read_sweep(os.path.join(spec, "model", folder,
+                                            "model_sweep.csv")))
+                lines.append(f"{state:<5} {corner:<9} "
+                             + " ".join(f"{value:9.2f}" for value in errors))
+
+        lines.append("state corner    IIP3 model  transistors  difference"
+                     "   IIP2 diff model/tr   IIP2 sum model/tr   "
+                     "P1dB model/bench")
+        misses = 0
+        for state, corner, folder in args.twotone:
+            model, model_path = log_figures(
+                spec, "model", state_folder(state, corner), "command.log")
+            tone, tone_path = log_figures(folder, "post.log")
+            bench, bench_path = log_figures(
+                spec, "compression",
+                f"{corner}_gain_low_{0 if state == 'hg' else 1}",
+                "post.log")
+
+            def pair(name):
+                return (figure(model, name, model_path),
+                        figure(tone, name, tone_path))
+
+            iip3, iip2_diff, iip2_sum = (pair(name) for name in
+                                         ("iip3_dbm", "iip2_diff_dbm",
+                                          "iip2_sum_dbm"))
+            difference, within = agreement(*iip3)
+            misses += not within
+            p1db = figure(model, "p1db_dbm", model_path) \
+                if "p1db_dbm" in model else math.nan
+            lines.append(
+                f"{state:<5} {corner:<9} {iip3[0]:8.2f} {iip3[1]:12.2f} "
+                f"{difference:+10.2f} {'within' if within else 'MISS':>7}"
+                f"   {iip2_diff[0]:7.2f} {iip2_diff[1]:7.2f}"
+                f"     {iip2_sum[0]:7.2f} {iip2_sum[1]:7.2f}"
+                f"     {p1db:7.2f} "
+                f"{figure(bench, 'p1db_dbm', bench_path):7.2f}")
+        lines.append(f"IIP3 within {IIP3_AGREEMENT_DB:g} dB: "
+                     f"{len(args.twotone) - misses} of {len(args.twotone)}")
         return lines
 
     return run_command(PROG, work)

@@ -132,8 +132,8 @@ def function(folder, args):
 
 
 def two_tone(folder, args):
-    """IIP3 per tone from the 50 ohm source, with the tones' gain and
-    both IM3 levels."""
+    """IIP3 per tone from the 50 ohm source, with the tones' gain, both
+    IM3 levels and the second-order intercepts."""
     # A sweep with --at tone_emf=... reaches the deck as a parameter, so
     # its value stands in for the one on the command line.
     emf = args.emf
@@ -146,7 +146,7 @@ def two_tone(folder, args):
         data.real("v(outn)"), emf, *args.tones, *args.window)
     return [(name, figures[name]) for name in
             ("iip3_dbm", "pin_dbm", "gain_db", "im3_low_dbc",
-             "im3_high_dbc", "floor_dbc")]
+             "im3_high_dbc", "floor_dbc", "iip2_diff_dbm", "iip2_sum_dbm")]
 
 
 def compression_bench(folder, args):

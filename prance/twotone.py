@@ -143,7 +143,8 @@ def intercept(time, vin, outp, outn, emf, f1, f2, start, stop):
            for line in lines):
         raise MeasureError(f"two-tone fit: a floor probe beside {f1:g} and "
                            f"{f2:g} Hz falls on a product")
-    named = {"f1": f1, "f2": f2, "low": 2 * f1 - f2, "high": 2 * f2 - f1}
+    named = {"f1": f1, "f2": f2, "low": 2 * f1 - f2, "high": 2 * f2 - f1,
+             "difference": f2 - f1, "sum": f1 + f2}
     index = {name: int(np.argmin(np.abs(np.array(lines) - frequency)))
              for name, frequency in named.items()}
     frequencies = lines + probes
@@ -164,6 +165,12 @@ def intercept(time, vin, outp, outn, emf, f1, f2, start, stop):
         raise MeasureError(
             f"two-tone fit: IM3 at {worst_dbc:.1f} dBc is within "
             f"{MIN_MARGIN_DB:g} dB of the floor at {floor_dbc:.1f} dBc")
+    # second order, printed beside the intercept
+    difference_dbc = _db(out[index["difference"]] / fundamental,
+                         "IM2 at f2-f1")
+    sum_dbc = _db(out[index["sum"]] / fundamental, "IM2 at f1+f2")
     return {"iip3_dbm": pin_dbm - worst_dbc / 2, "pin_dbm": pin_dbm,
             "gain_db": gain_db, "im3_low_dbc": low_dbc,
-            "im3_high_dbc": high_dbc, "floor_dbc": floor_dbc}
+            "im3_high_dbc": high_dbc, "floor_dbc": floor_dbc,
+            "iip2_diff_dbm": pin_dbm - difference_dbc,
+            "iip2_sum_dbm": pin_dbm - sum_dbc}

@@ -37,17 +37,20 @@ def toy(**changes):
         e_primary=np.zeros((FREQ.size, 2), dtype=complex),
         e_secondary=np.zeros((FREQ.size, 2), dtype=complex),
         r_primary=1.0, r_secondary=1.0,
-        gm_cg=1 / RS, gm_cg_gate=1 / RS, y_cg_in=ones / RS,
+        gm_cg=1 / RS, gm_cg_stage=ones / RS, gm_cg_gate=1 / RS,
+        y_cg_in=ones / RS,
         r_cg=RCG, g_cg_out=0.0, c_cg=1e-21, steer_cg=ones,
+        reverse_cg=zero,
         gm_cs=[GM_CS], a_gate=[ones], y_cs_in=zero,
         r_cs=RCS, g_cs_out=0.0, c_cs=1e-21, steer_cs=ones,
+        reverse_cs=zero,
         a_sfp=FOLLOWER * ones, a_sfn=FOLLOWER * ones,
         z_op=30.0 * ones, z_on=30.0 * ones,
         r_load=1.0, t_loadp=zero, t_loadn=zero,
         s_cg=1e-22 * ones, s_cs=[0 * ones],
         s_sfp=0 * ones, s_sfn=0 * ones, s_sinkp=0 * ones, s_sinkn=0 * ones,
         cascodes=[("cg", True, 0 * ones)],
-        gate_resistors=[(1e30, zero)],
+        gate_resistors=[(1e30, zero, zero)],
         bias_lines=[("vbcg", 1e30, zero, 0.0)],
         stages=[model.Stage("cs", ("gate", "outcs"),
                             [("ncs", {(3, 0): 0.0})])])
@@ -123,8 +126,8 @@ def test_partition_noise_of_a_split_cascode(units, to_load):
 
 
 def test_gate_resistor_noise_adds_in_either_order():
-    first = (1e3, 2.0 * np.ones(5))
-    second = (4e3, 1.0 * np.ones(5))
+    first = (1e3, 2.0 * np.ones(5), np.zeros(5))
+    second = (4e3, 1.0 * np.ones(5), np.zeros(5))
     gms = [GM_CS, 0.01]
     both = model.noise_terms(toy(gm_cs=gms, a_gate=[np.ones(5)] * 2,
                                  s_cs=[0 * np.ones(5)] * 2,

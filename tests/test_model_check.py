@@ -60,3 +60,17 @@ def test_a_missing_figure_fails(tmp_path):
     figures = model_check.read_figures(str(log))
     with pytest.raises(MeasureError, match="iip3_dbm"):
         model_check.figure(figures, "iip3_dbm", str(log))
+
+
+def test_state_folders_and_the_agreement_limit():
+    assert model_check.state_folder("hg", "ss_hot") == "ss_hot"
+    assert model_check.state_folder("lg", "tt") == "tt_gain_low_1"
+    with pytest.raises(MeasureError, match="gain state"):
+        model_check.state_folder("mid", "tt")
+    assert model_check.agreement(-0.5, -1.0) == (pytest.approx(0.5), True)
+    assert model_check.agreement(-1.0, 0.2) == (pytest.approx(-1.2), False)
+    assert model_check.agreement(0.2, -1.0) == (pytest.approx(1.2), False)
+
+
+def test_no_two_tone_run_fails(tmp_path):
+    assert model_check.main(["--run", str(tmp_path)]) == 1

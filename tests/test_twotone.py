@@ -228,3 +228,16 @@ def test_post_fails_on_a_garbled_swept_emf(tmp_path):
     write_twotone(tmp_path)
     assert_fails(post(tmp_path, env={"SIGNOFF_TONE_EMF": "lots"}),
                  "'lots' is not a number")
+
+
+# A square term a2 x^2 puts a2 A^2 at f2 - f1 and at f1 + f2 for tones of
+# A each, so the second-order intercept EMF is a1 / a2.
+@pytest.mark.parametrize("a2", [4.0, -40.0])
+def test_second_order_intercepts_in_closed_form(a2):
+    t = uneven_time()
+    x = two_tones(t)
+    y = A1 * x + a2 * x ** 2 + a3_for(A_IIP3) * x ** 3
+    got = measure(t, x / 2, 0.6 + y / 2, 0.9 - y / 2)
+    assert got["iip2_diff_dbm"] == pytest.approx(dbm(A1 / abs(a2)), abs=0.1)
+    assert got["iip2_sum_dbm"] == pytest.approx(dbm(A1 / abs(a2)), abs=0.1)
+    assert got["iip3_dbm"] == pytest.approx(dbm(A_IIP3), abs=0.1)
