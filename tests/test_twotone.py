@@ -194,7 +194,8 @@ def test_post_prints_the_intercept(tmp_path, monkeypatch):
     assert result.returncode == 0, result.stderr
     got = figures(result.stdout)
     assert list(got) == ["iip3_dbm", "pin_dbm", "gain_db", "im3_low_dbc",
-                         "im3_high_dbc", "floor_dbc"]
+                         "im3_high_dbc", "floor_dbc", "iip2_diff_dbm",
+                         "iip2_sum_dbm"]
     assert got["iip3_dbm"] == pytest.approx(dbm(A_IIP3), abs=0.1)
 
     # A swept EMF replaces the stated one, so the intercept moves with it.
