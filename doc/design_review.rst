@@ -206,8 +206,8 @@ The drawn core, its extraction and the model were reviewed by reading
 the layout script, the extracted netlist, the benches and the data of one
 sign-off run, and by short runs on the extracted netlist (a compression
 sweep at tt and two-tone transients at tt and ss_hot). F10 to F13 are
-repaired with the gain step. F8 and F9 concern the model and are not
-repaired yet.
+repaired with the gain step, and F8 and F9 with the model of both
+states.
 
 .. list-table::
    :header-rows: 1
@@ -223,20 +223,28 @@ repaired yet.
        was 3.4 dB optimistic. At ss_hot it gave +1.6 dBm against
        -4.4 dBm from a two-tone transient on the extracted core.
      - high
-     - Not repaired. The model's distortion still leaves out the
-       drain-voltage and junction terms, and the pending row model_iip3
-       says so.
-     - make model-check (two-tone transient at tt), recorded in the
-       model check record; pending row model_iip3
+     - Each stage's current is taken against both its input and its
+       output voltage from DC sweeps of the core alone, the CG and CS
+       output nodes' charge against their voltage, and the square terms
+       of every stage are carried to third order through the composed
+       amplifier. The model's IIP3 agrees with two-tone transients
+       within 1 dB at tt and ss_hot in both states (record "Prance LNA:
+       Model Check").
+     - make model-check (two-tone transients at tt and ss_hot in both
+       states)
    * - F9
      - The model forms the noise figure from the whole amplifier's
        injection transfers, which is what .noise itself does, so its
        agreement shows bookkeeping rather than block parameters.
      - medium
-     - Not repaired. The model still takes those transfers. It now reads
-       the split CS device and the steered cascodes in HG, and the
-       pending row model_lg lists the LG model.
-     - model_nf at every corner, extracted; pending row model_lg
+     - The model is composed from block simulations: the input network
+       alone as a two-port, and the core alone with rfin and aux held,
+       which gives each stage's transconductance, steering, output
+       impedance and input admittance. The whole amplifier's gain,
+       loaded step-up and canceling ratio are printed beside the
+       model's as a cross-check and never enter it.
+     - model_nf at every corner and lg_model_nf at every corner,
+       extracted
    * - F10
      - No figure gave the compression point. At tt the input 1 dB point
        was about -11 dBm of available power, below the -10 dBm maximum
@@ -336,5 +344,7 @@ requirement was eased.
        noise (3/4 of one unit's channel noise in the load current).
      - medium
      - The LG noise row is judged on .noise, which carries the partition
-       noise. The model does not carry it yet (pending row model_lg).
-     - own row lg_nf at every corner, extracted
+       noise. The model carries it as each cascode line's noise through
+       (sigma - 1) for load units and sigma for dump units, with sigma
+       the measured steering, which gives k(N - k)/N.
+     - own rows lg_nf and lg_model_nf at every corner, extracted
