@@ -72,12 +72,18 @@ model-check: netlist layout
 
 # ---- Datasheet, after signoff run signoff/prance.toml -----------------
 # The committed plots doc/img/*.png come from here, all from one run.
+# SIGNOFF_RUN can point at the run of another checkout.
+SIGNOFF_RUN ?= build/signoff/prance
+
 datasheet: layout-png
-	python3 -m prance.datasheet --run build/signoff/prance --out doc/img
+	python3 -m prance.datasheet --run $(SIGNOFF_RUN) --out doc/img
 
 touchstone:
-	python3 -m prance.touchstone --run build/signoff/prance --corner tt \
-	    --out build/touchstone/prance_lna_tt.s3p
+	for state in hg lg; do \
+	    python3 -m prance.touchstone --run $(SIGNOFF_RUN) --corner tt \
+	        --state $$state --out build/touchstone/prance_lna_tt_$$state.s3p \
+	        || exit 1; \
+	done
 
 # ---- Schematic netlists ----------------------------------------------
 # Runs started together (make -j) fail unless ~/.xschem exists and undo

@@ -16,6 +16,31 @@ PROG       = "prance.touchstone"
 Z0_PORT    = 50.0
 PORT_NODES = ("v(ant)", "v(outp)", "v(outn)")
 PORT_NAMES = ("ant", "outp", "outn")
+STATES     = ("hg", "lg")
+GAIN_LOW   = {"hg": 0, "lg": 1}
+
+# ---- Run folders -----------------------------------------------------
+# A row with at = {gain_low = ...} adds the state to its folder name, so
+# a bench whose rows name gain_low = 0 has no bare HG folder.
+STATE_SUFFIXES = {
+    "sparams":     {"hg": "", "lg": "_gain_low_1"},
+    "noise":       {"hg": "", "lg": "_gain_low_1"},
+    "psrr":        {"hg": "", "lg": "_gain_low_1"},
+    "model":       {"hg": ""},
+    "compression": {"hg": "_gain_low_0", "lg": "_gain_low_1"},
+    "modechange":  {"hg": "_gain_low_0", "lg": "_gain_low_1"},
+}
+
+
+def run_folder(run, bench, corner, state="hg"):
+    """Folder of one bench run at a corner and gain state."""
+    suffix = STATE_SUFFIXES.get(bench, {}).get(state)
+    if suffix is None:
+        raise MeasureError(f"bench {bench} has no run in state {state}")
+    folder = os.path.join(run, "spec", bench, corner + suffix)
+    if not os.path.isdir(folder):
+        raise MeasureError(f"{folder}: run folder not found")
+    return folder
 
 
 # ---- Z matrix --------------------------------------------------------
@@ -102,6 +127,9 @@ def _parser():
                         help="signoff run folder, such as "
                              "build/signoff/prance")
     parser.add_argument("--corner", required=True, help="corner name")
+    parser.add_argument("--state", required=True, choices=STATES,
+                        help="gain state, hg (gain_low = 0) or lg "
+                             "(gain_low = 1)")
     parser.add_argument("--out", required=True, help="output .s3p file")
     return parser
 
@@ -116,17 +144,16 @@ def main(argv=None):
 
     command = " ".join(["python3 -m", PROG] + [shlex.quote(a) for a in argv])
     comment = "\n".join([
-        f" Prance LNA, corner {args.corner}, generated from the extracted "
-        f"core in its sparams bench by",
+        f" Prance LNA, corner {args.corner}, {args.state.upper()} "
+        f"(gain_low = {GAIN_LOW[args.state]}), generated from the "
+        f"extracted core in its sparams bench by",
         f" {command}",
         " Ports: " + ", ".join(f"{k} {name}" for k, name in
                                enumerate(PORT_NAMES, start=1))
         + f", each referred to {Z0_PORT:g} ohm"])
-    folder = os.path.join(args.run, "spec", "sparams", args.corner)
 
     def work():
-        if not os.path.isdir(folder):
-            raise MeasureError(f"{folder}: run folder not found")
+        folder = run_folder(args.run, "sparams", args.corner, args.state)
         write_touchstone(folder, args.out, comment)
         return []
 

@@ -41,17 +41,21 @@ def known_s():
     return np.stack([base * scale for scale in (1.0, 0.8, 0.5j)])
 
 
-def run_export(run, corner, out):
+def run_export(run, corner, out, state="hg"):
     env = dict(os.environ)
     env["PYTHONPATH"] = REPO + os.pathsep + env.get("PYTHONPATH", "")
     return subprocess.run(
         [sys.executable, "-m", "prance.touchstone", "--run", str(run),
-         "--corner", corner, "--out", str(out)],
+         "--corner", corner, "--state", state, "--out", str(out)],
         cwd=REPO, env=env, capture_output=True, text=True, timeout=60)
 
 
 def sparams_folder(run, corner="tt"):
     return os.path.join(run, "spec", "sparams", corner)
+
+
+def lg_folder(run, corner="tt"):
+    return sparams_folder(run, corner + "_gain_low_1")
 
 
 # ---- Known networks --------------------------------------------------
@@ -99,8 +103,8 @@ def test_header_names_the_command_and_the_units(tmp_path):
     assert "generated from the extracted core in its sparams bench by" \
         in comments
     assert (f"python3 -m prance.touchstone --run {tmp_path} --corner "
-            f"ss_hot --out {out}") in comments
-    assert "corner ss_hot" in comments
+            f"ss_hot --state hg --out {out}") in comments
+    assert "corner ss_hot, HG (gain_low = 0)" in comments
     option = [line for line in lines if line.startswith("#")]
     assert [line.split() for line in option] == [
         ["#", "Hz", "S", "RI", "R", "50.0"]]
@@ -125,6 +129,59 @@ def test_swapped_output_files_give_a_different_file(tmp_path):
     # is no relabeling of the ports.
     swapped = skrf.network.z2s(z[:, :, [0, 2, 1]], 50.0)
     np.testing.assert_allclose(second, swapped, atol=1e-9, rtol=0)
+
+
+# ---- Gain states -----------------------------------------------------
+
+def test_each_state_reads_its_own_folder(tmp_path):
+    # HG and LG hold different networks, so a state read from the other
+    # folder shows.
+    hg, lg = known_s(), 0.25 * known_s()
+    write_zports(sparams_folder(tmp_path), FREQ, z_of_s(hg))
+    write_zports(lg_folder(tmp_path), FREQ, z_of_s(lg))
+    for state, expected in (("lg", lg), ("hg", hg)):
+        out = tmp_path / f"prance_lna_tt_{state}.s3p"
+        result = run_export(tmp_path, "tt", out, state)
+        assert result.returncode == 0, result.stderr
+        np.testing.assert_allclose(skrf.Network(str(out)).s, expected,
+                                   atol=1e-9, rtol=0)
+    comments = (tmp_path / "prance_lna_tt_lg.s3p").read_text()
+    assert "corner tt, LG (gain_low = 1)" in comments
+    assert "--state lg" in comments
+
+
+def test_lg_without_its_folder_fails(tmp_path):
+    # The HG folder is there, and must not stand in for LG.
+    write_zports(sparams_folder(tmp_path), FREQ, z_of_s(known_s()))
+    out = tmp_path / "prance_lna_tt_lg.s3p"
+    result = run_export(tmp_path, "tt", out, "lg")
+    assert result.returncode == 1
+    assert "sparams/tt_gain_low_1: run folder not found" in result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("state", ["LG", "gain_low_1", ""])
+def test_unknown_state_is_a_usage_error(tmp_path, state):
+    write_zports(lg_folder(tmp_path), FREQ, z_of_s(known_s()))
+    out = tmp_path / "out.s3p"
+    result = run_export(tmp_path, "tt", out, state)
+    assert result.returncode == 2
+    assert result.stderr.startswith("prance.touchstone: ")
+    assert not out.exists()
+
+
+def test_run_folder_by_bench_and_state(tmp_path):
+    for name in ("tt_gain_low_0", "tt_gain_low_1"):
+        os.makedirs(tmp_path / "spec" / "compression" / name)
+    assert touchstone.run_folder(str(tmp_path), "compression", "tt",
+                                 "hg").endswith("compression/tt_gain_low_0")
+    assert touchstone.run_folder(str(tmp_path), "compression", "tt",
+                                 "lg").endswith("compression/tt_gain_low_1")
+    with pytest.raises(MeasureError, match="no run in state lg"):
+        touchstone.run_folder(str(tmp_path), "model", "tt", "lg")
+    with pytest.raises(MeasureError, match="modechange/tt_gain_low_0: run "
+                                           "folder not found"):
+        touchstone.run_folder(str(tmp_path), "modechange", "tt", "hg")
 
 
 # ---- Faults ----------------------------------------------------------
