@@ -1,6 +1,6 @@
-=================================================
+==================================================
 Prance: 2.4 GHz Noise-Canceling LNA, SKY130, 1.8 V
-=================================================
+==================================================
 
 1. Description
 ==============
@@ -24,13 +24,24 @@ p-wells, with their bodies tied to their sources, drive the mixer. A
 mirror network biases every stage from a 100 uA reference, with an RC
 filter on every bias line.
 
+A static input, gain_low, selects between two gain states. The
+high-gain state (HG, gain_low low) is the amplifier described above.
+Each cascode is split into identical units, and in the low-gain state
+(LG, gain_low high) three of every four CG units and half of the CS
+cascode's current are steered to a dump rail of their own instead of
+the loads. Two of the five CS device units then carry all of the CS
+current at a higher overdrive. The gain falls by a ratio of units
+(12 dB), the input stays matched, the outputs stay balanced and the
+input compression point rises by about 5 dB.
+
 .. code-block:: text
 
     antenna -- 50 ohm -- 100 pF --+-- rfin ---- CG stage -- outcg -- follower -- outp --+
                                   |   LP to vss                                          +-- mixer
                                   +-- LS -- aux -- CS stage -- outcs -- follower -- outn -+
                                     (autotransformer, outside the core)
-              iref -- bias -- vbcg, vbcas, vbcs, vbsf (RC-filtered)
+              iref -- bias -- vbcg, vbcas, vbcs, vbsf (RC-filtered), vbcslg
+          gain_low -- gain switch -- switched cascode lines, CS gate bias
 
 2. Ports
 ========
@@ -53,13 +64,19 @@ over the five sign-off corners, on the extracted core.
      - Autotransformer secondary, into the CS coupling capacitor
    * - outp
      - output
-     - Non-inverting output (CG path), rests at 0.32 V to 0.78 V
+     - Non-inverting output (CG path), rests at 0.32 V to 0.78 V in HG
+       and 0.77 V to 1.12 V in LG
    * - outn
      - output
-     - Inverting output (CS path), rests at 0.59 V to 0.97 V
+     - Inverting output (CS path), rests at 0.59 V to 0.97 V in HG and
+       0.78 V to 1.12 V in LG
    * - iref
      - input
      - Reference current of 100 uA, sunk by the bias network
+   * - gain_low
+     - input
+     - Gain state, static 1.8 V CMOS, high for LG, held low (HG) inside
+       when undriven
    * - vdd
      - supply
      - 1.8 V nominal
@@ -70,8 +87,8 @@ over the five sign-off corners, on the extracted core.
 3. Operating Conditions
 =======================
 
-The IP is specified over the conditions below. Every figure of section 4
-is taken at the five corners that the table's ranges span.
+The IP is specified over the conditions below. Every figure of sections
+4 and 5 is taken at the five corners that the table's ranges span.
 
 .. list-table::
    :header-rows: 1
@@ -87,10 +104,12 @@ is taken at the five corners that the table's ranges span.
        and low at ff
    * - Reference current into iref
      - 100 uA
+   * - gain_low
+     - 0 V (HG) or vdd (LG), held between changes of state
    * - Source
      - 50 ohm, AC-coupled by 100 pF
    * - Load at each output
-     - The mixer input: 10 pF of coupling with its own bias, 150 fF,
+     - The mixer input: 10 pF of coupling into 20 kohm of bias, 150 fF,
        and 1 kohm in series with 2 pF
    * - Supply feed
      - 1.5 nH and 0.2 ohm of bond wire, 0.5 pF at the pad
@@ -101,13 +120,317 @@ The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
 4. Electrical Characteristics
 =============================
 
-The table gives each figure at the five corners as its least (min), its
-typical value at tt (typ) and its greatest (max). Every figure is from
-``signoff run signoff/prance.toml`` on the revision that carries this
-datasheet. "Extracted" figures are the transistors of the extracted
-layout, and "model" figures are the model of section 5, built from block
-simulations of the extracted layout at the same corner. Figures at
-2.4 GHz unless stated. The noise figure always takes the source at 290 K.
+Every figure and curve of sections 4 to 7 is from one run,
+``signoff run signoff/prance.toml`` on the gain-step revision (run
+folder build/signoff/prance). "Extracted" figures are the transistors
+of the extracted layout, and "model" figures are the model of section 6,
+built from block simulations of the extracted layout at the same corner.
+The source column names the sign-off row of each figure, or its bench
+where no row judges it. Figures are at 2.4 GHz unless stated, and the
+noise figure always takes the source at 290 K.
+
+The table gives each figure in HG and in LG as its least value over the
+five corners (min), its value at tt (typ) and its greatest value (max).
+A blank LG cell is a figure that the run does not hold in LG.
+
+.. list-table::
+   :header-rows: 2
+
+   * - Parameter
+     - HG
+     -
+     -
+     - LG
+     -
+     -
+     - Unit
+     - Source
+     - Limit
+   * -
+     - Min
+     - Typ
+     - Max
+     - Min
+     - Typ
+     - Max
+     -
+     -
+     -
+   * - S11, worst from 2.0 to 2.8 GHz
+     - -9.7
+     - -9.5
+     - -9.4
+     - -11.7
+     - -11.6
+     - -11.3
+     - dB
+     - extracted (s11, lg_s11)
+     - at most -8
+   * - Voltage gain, rfin to outp - outn
+     - 17.2
+     - 18.8
+     - 20.2
+     - 5.3
+     - 6.9
+     - 8.3
+     - dB
+     - extracted (gain, LG as gain less gain_step)
+     - HG at least 15
+   * - Transient tone gain, -30 dBm
+     - 17.2
+     - 18.8
+     - 20.2
+     -
+     - 6.6
+     -
+     - dB
+     - extracted (function, LG at tt only)
+     - HG at least 15
+   * - Noise figure
+     - 2.56
+     - 3.39
+     - 4.28
+     - 10.87
+     - 12.46
+     - 13.91
+     - dB
+     - extracted (nf, lg_nf)
+     - HG at most 5.0 (stretch 4.0), LG at most 15
+   * - Noise figure, worst from 2.0 to 2.8 GHz
+     - 2.61
+     - 3.45
+     - 4.34
+     - 10.95
+     - 12.53
+     - 13.98
+     - dB
+     - extracted (noise bench)
+     -
+   * - CG transistor share of output noise
+     - 0.26
+     - 0.59
+     - 0.91
+     - 0.02
+     - 0.02
+     - 0.06
+     - %
+     - extracted (cg_share, noise bench)
+     - HG at most 10, at tt
+   * - Output imbalance, nominal
+     - 0.08
+     - 0.10
+     - 0.74
+     -
+     -
+     -
+     - dB
+     - extracted (ac bench)
+     -
+   * - Output imbalance, worst of 10 mismatch samples
+     - 0.28
+     - 0.36
+     - 0.95
+     - 0.56
+     - 0.76
+     - 1.06
+     - dB
+     - extracted (imbalance, lg_imbalance)
+     - at most 1.5
+   * - Output imbalance, mean + 3 sigma of 30 samples
+     - 0.52
+     - 0.52
+     - 1.13
+     -
+     -
+     -
+     - dB
+     - extracted (imbalance_3sigma)
+     - at most 1.5
+   * - Phase error from antiphase, nominal
+     - 4.0
+     - 4.4
+     - 5.8
+     -
+     -
+     -
+     - degrees
+     - extracted (ac bench)
+     -
+   * - Supply to outp - outn, worst from 1 MHz to 1 GHz
+     - -37.9
+     - -33.8
+     - -25.8
+     - -31.9
+     - -31.9
+     - -26.4
+     - dB
+     - extracted (supply_gain, lg_supply_gain)
+     - at most -20
+   * - The same, worst of 10 mismatch samples
+     - -36.2
+     - -32.6
+     - -24.7
+     -
+     -
+     -
+     - dB
+     - extracted (supply_gain_mismatch)
+     - at most -20
+   * - The same, mean + 3 sigma of 30 samples
+     - -32.8
+     - -30.0
+     - -20.7
+     -
+     -
+     -
+     - dB
+     - extracted (supply_gain_3sigma)
+     - at most -20
+   * - Power from vdd, no signal
+     - 18.7
+     - 20.6
+     - 22.4
+     -
+     - 20.2
+     -
+     - mW
+     - extracted (power, lg_power, function bench)
+     - at most 22, at tt
+   * - Rollett K, least from 0.1 to 10 GHz
+     - 242
+     - 252
+     - 270
+     - 890
+     - 932
+     - 1020
+     -
+     - extracted (stability, lg_stability)
+     - at least 1
+   * - Edwards-Sinsky mu, least from 0.1 to 10 GHz
+     - 1.71
+     - 1.94
+     - 2.19
+     - 1.76
+     - 1.96
+     - 2.21
+     -
+     - extracted (sparams bench)
+     -
+   * - Input 1 dB compression point, available power
+     - -13.10
+     - -10.57
+     - -8.88
+     - -6.71
+     - -5.46
+     - -4.15
+     - dBm
+     - extracted (hg_compression, lg_compression)
+     - LG at least -8, HG stretch at least -10
+   * - CG bias current
+     - 2.01
+     - 2.07
+     - 2.12
+     -
+     -
+     -
+     - mA
+     - extracted (cg_current)
+     - 1.7 to 2.3
+   * - Loaded step-up to aux
+     - 2.31
+     - 2.31
+     - 2.31
+     -
+     -
+     -
+     -
+     - extracted (aux_step_up)
+     - 2.0 to 2.5
+   * - Least vds - vdsat, conducting biased transistors
+     - 87
+     - 142
+     - 148
+     - 87
+     - 142
+     - 148
+     - mV
+     - extracted (saturation, lg_saturation)
+     - at least 50
+   * - IIP3, per tone of available power
+     - 1.8
+     - 2.4
+     - 3.4
+     -
+     -
+     -
+     - dBm
+     - model (iip3)
+     - at least -10 (stretch)
+   * - Model noise figure against the transistors
+     - 0.004
+     - 0.009
+     - 0.015
+     -
+     -
+     -
+     - dB
+     - model (model_nf)
+     - at most 0.5
+   * - CS path over the canceling gain
+     - -0.76
+     - +0.01
+     - +1.17
+     -
+     -
+     -
+     - dB
+     - model (cancel_error)
+     - magnitude at most 0.5, at tt
+   * - Core area
+     -
+     - 80 208
+     -
+     -
+     -
+     -
+     - um2
+     - extracted (area)
+     - reported only
+
+The stretch noise figure of 4.0 dB is met in HG at every corner except
+ff_hot, where it is 4.28 dB. Design note "Stretch Noise Figure at
+ff_hot" gives the analysis and the attempt to recover it, and design
+note "Noise Cost of the Gain Step" the 0.17 dB that the gain step's
+layout added. The phase error is nominal, without mismatch. Power is
+bounded at tt only, and the 22.4 mW at ff_hot is recorded only.
+
+The LG gain has no row of its own. It is the gain row less the gain
+step at each corner, and the LG sparams runs, read from the antenna
+side, agree within 0.02 dB. The LG transient tone gain is from the one
+LG run of the function bench, at tt, which is there for the power row.
+It reads 0.27 dB below the LG gain of the ac analysis, where HG agrees
+within 0.01 dB, and the cause has not been analysed.
+
+The run holds no nominal ac run in LG, so the LG nominal imbalance,
+phase error, CG bias current and step-up are not given. The CG device
+and its current are the same in both states by design. The supply gain
+under mismatch is run in HG only, and the model covers HG only.
+
+5. Gain Step
+============
+
+5.1 Compression
+---------------
+
+The compression bench runs one transient at each corner and state, in
+which the tone's available power steps from -24 dBm to -2 dBm in 2 dB
+steps. The gain is fitted at the end of each step, and the 1 dB point is
+interpolated between the two steps around it, with the first step's gain
+as the small-signal reference. The gain here is taken from the source
+EMF to outp - outn, so it lies about 6.8 dB below the gain from rfin.
+The input compression points of both states are in section 4. The
+table gives the gain step and the other compression figures over the
+five corners, in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -119,160 +442,76 @@ simulations of the extracted layout at the same corner. Figures at
      - Unit
      - Source
      - Limit
-   * - S11, worst from 2.0 to 2.8 GHz
-     - -9.7
-     - -9.5
-     - -9.4
+   * - Gain step, HG less LG, rfin to outp - outn
+     - 11.81
+     - 11.98
+     - 11.98
      - dB
-     - extracted
-     - at most -8
-   * - Voltage gain, rfin to outp - outn
-     - 17.2
-     - 18.8
-     - 20.2
-     - dB
-     - extracted
-     - at least 15
-   * - Transient tone gain, -30 dBm
-     - 17.2
-     - 18.8
-     - 20.2
-     - dB
-     - extracted
-     - at least 15
-   * - Noise figure
-     - 2.56
-     - 3.39
-     - 4.28
-     - dB
-     - extracted
-     - at most 5.0 (stretch 4.0)
-   * - CG transistor share of output noise
-     -
-     - 0.59
-     -
-     - %
-     - extracted
-     - at most 10, at tt
-   * - Output imbalance, nominal
-     - 0.08
-     - 0.10
+     - extracted (gain_step)
+     - 10.5 to 13.5
+   * - HG differential output at the 1 dB point
+     - 0.51
+     - 0.66
      - 0.74
+     - V peak
+     - extracted (compression bench)
+     -
+   * - LG differential output at the 1 dB point
+     - 0.23
+     - 0.30
+     - 0.35
+     - V peak
+     - extracted (compression bench)
+     -
+   * - HG gain from the EMF at -24 dBm
+     - 10.55
+     - 11.98
+     - 12.97
      - dB
-     - extracted
+     - extracted (compression bench)
      -
-   * - Output imbalance, worst of 10 mismatch samples
-     - 0.28
-     - 0.36
-     - 0.95
+   * - LG gain from the EMF at -24 dBm
+     - -1.06
+     - 0.06
+     - 1.11
      - dB
-     - extracted
-     - at most 1.5
-   * - Phase error from antiphase
-     - 4.0
-     - 4.4
-     - 5.8
-     - degrees
-     - extracted
+     - extracted (compression bench)
      -
-   * - Supply to outp - outn, worst from 1 MHz to 1 GHz
-     - -37.9
-     - -33.8
-     - -25.8
+   * - HG gain drop at -2 dBm, from the first step
+     - 5.0
+     - 6.6
+     - 8.6
      - dB
-     - extracted
-     - at most -20
-   * - The same, worst of 10 mismatch samples
-     - -36.2
-     - -32.6
-     - -24.7
+     - extracted (compression bench)
+     -
+   * - LG gain drop at -2 dBm, from the first step
+     - 1.5
+     - 2.0
+     - 2.2
      - dB
-     - extracted
-     - at most -20
-   * - Power from vdd, no signal
-     - 18.7
-     - 20.6
-     - 22.4
-     - mW
-     - extracted
-     - at most 22, at tt
-   * - Rollett K, least from 0.1 to 10 GHz
-     - 242
-     - 252
-     - 270
+     - extracted (compression bench)
      -
-     - extracted
-     - at least 1
-   * - Edwards-Sinsky mu, least from 0.1 to 10 GHz
-     - 1.71
-     - 1.94
-     - 2.19
-     -
-     - extracted
-     -
-   * - CG bias current
-     - 2.01
-     - 2.07
-     - 2.12
-     - mA
-     - extracted
-     -
-   * - Loaded step-up to aux
-     - 2.31
-     - 2.31
-     - 2.31
-     -
-     - extracted
-     -
-   * - Least vds - vdsat, biased transistors
-     - 87
-     - 142
-     - 148
-     - mV
-     - extracted
-     -
-   * - IIP3, per tone of available power
-     - 1.8
-     - 2.4
-     - 3.4
-     - dBm
-     - model
-     - at least -10 (stretch)
-   * - Model noise figure against the transistors
-     - 0.004
-     - 0.009
-     - 0.015
-     - dB
-     - model
-     - at most 0.5
-   * - CS path over the canceling gain
-     - -0.76
-     - +0.01
-     - +1.17
-     - dB
-     - model
-     - magnitude at most 0.5, at tt
-   * - Core area
-     -
-     - 80 208
-     -
-     - um2
-     - extracted
-     - reported only
 
-These figures are for HG. The stretch noise figure of 4.0 dB is met at
-every corner except ff_hot, where it is 4.28 dB. Design note "Stretch
-Noise Figure at ff_hot" gives the analysis and the attempt to recover it,
-and design note "Noise Cost of the Gain Step" the 0.17 dB that the gain
-step's layout added. The phase error is nominal, without mismatch. Power
-is bounded at tt only, and the 22.4 mW at ff_hot is recorded only.
+The HG compression point is printed against the -10 dBm maximum input
+of common 2.4 GHz standards and misses it at tt and at both ss corners.
+In HG the output side clips first, and LG is the state for such
+signals. The curves
+below are the gain at every step, solid for HG and dashed for LG, with
+each curve's 1 dB point circled.
 
-4.1 Low-Gain State
-------------------
+.. image:: img/compression.png
 
-The table gives the LG figures on the extracted core from the same run,
-with the gain step and the mode-change figures. The LG figures are the
-project's own rows, with the plan's budgets as limits.
+5.2 Mode Change
+---------------
+
+The mode-change bench drives gain_low through 1 kohm with a 200 ps edge
+and changes the state once per run, 20 ns into the record, at every
+corner and in both directions. A first transient carries a -20 dBm tone
+and runs 300 ns past the edge, and the differential amplitude is fitted
+over four periods at every period. A second transient without the tone
+runs for 2 us and records each mixer gate (the node behind the mixer's
+10 pF coupling capacitor). The table gives the settling figures over
+the five corners, by the state that is entered.
 
 .. list-table::
    :header-rows: 1
@@ -282,93 +521,156 @@ project's own rows, with the plan's budgets as limits.
      - Typ
      - Max
      - Unit
+     - Source
      - Limit
-   * - Gain step, HG less LG, from rfin
-     - 11.81
-     - 11.98
-     - 11.98
-     - dB
-     - 10.5 to 13.5
-   * - LG S11, worst from 2.0 to 2.8 GHz
-     - -11.7
-     - -11.6
-     - -11.3
-     - dB
-     - at most -8
-   * - LG noise figure
-     - 10.87
-     - 12.46
-     - 13.91
-     - dB
-     - at most 15
-   * - LG imbalance, worst of 10 mismatch samples
-     - 0.56
-     - 0.76
-     - 1.06
-     - dB
-     - at most 1.5
-   * - LG supply to outp - outn, worst from 1 MHz to 1 GHz
-     - -31.9
-     - -31.9
-     - -26.4
-     - dB
-     - at most -20
-   * - LG Rollett K, least from 0.1 to 10 GHz
-     - 890
-     - 932
-     - 1020
-     -
-     - at least 1
-   * - LG power from vdd, no signal
-     -
-     - 20.2
-     -
-     - mW
-     - at most 22, at tt
-   * - LG input 1 dB compression, available power
-     - -6.71
-     - -5.46
-     - -4.15
-     - dBm
-     - at least -8
-   * - HG input 1 dB compression, available power
-     - -13.10
-     - -10.57
-     - -8.88
-     - dBm
-     - stretch, at least -10
-   * - Change into LG, amplitude within 0.5 dB
-     - 41.6
-     - 51.8
-     - 59.4
-     - ns
-     - at most 200
-   * - Change into HG, amplitude within 0.5 dB
+   * - Into HG, amplitude within 0.5 dB of its value at the end of the
+       record
      - 80.3
      - 113.9
      - 179.2
      - ns
+     - extracted (mode_amplitude)
      - at most 200
-   * - Mixer gates within 10 mV of their final DC
+   * - Into LG, the same
+     - 41.6
+     - 51.8
+     - 59.4
+     - ns
+     - extracted (mode_amplitude)
+     - at most 200
+   * - Into HG, both mixer gates within 10 mV of their DC at 2 us
      - 807
-     - 867
+     - 879
      - 952
      - ns
+     - extracted (mode_dc)
      - at most 1500
+   * - Into LG, the same
+     - 813
+     - 867
+     - 914
+     - ns
+     - extracted (mode_dc)
+     - at most 1500
+   * - Into HG, largest departure of the xmixp gate
+     - 227
+     - 277
+     - 321
+     - mV
+     - extracted (modechange bench)
+     -
+   * - Into HG, largest departure of the xmixn gate
+     - 86
+     - 92
+     - 100
+     - mV
+     - extracted (modechange bench)
+     -
+   * - Into LG, largest departure of the xmixp gate
+     - 229
+     - 277
+     - 319
+     - mV
+     - extracted (modechange bench)
+     -
+   * - Into LG, largest departure of the xmixn gate
+     - 112
+     - 129
+     - 161
+     - mV
+     - extracted (modechange bench)
+     -
 
-The HG compression point is printed against the -10 dBm maximum input of
-common 2.4 GHz standards. In HG the output side clips first, and LG is
-the state for such signals.
+Both rows judge the settling against the last point of their own
+record, and at ss_cold the change into HG is not complete by then. The
+amplitude at the end of the 300 ns record is 1.05 dB below the HG
+amplitude that the compression bench gives for the same -20 dBm tone,
+so the amplitude is still settling 300 ns after the edge and its
+settling time at ss_cold is longer than the 179 ns of the row. Every
+other run, in either direction, ends within 0.15 dB of the compression
+bench's amplitude. In the same change the xmixn gate is still 4.1 mV
+from its level before the edge at the end of its 2 us record. The mixer
+is AC-coupled, so that level is the gate's final DC, and against it the
+xmixn gate settles within 10 mV in 1341 ns rather than 952 ns. In every
+other run the two references give settling times within 30 ns of each
+other.
 
-5. Model
+The step that the mixer sees comes from the outputs' DC levels, which
+differ between the states. The table gives them at the operating point
+of the compression bench in each state, with the step from HG to LG.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - outp, HG
+     - outn, HG
+     - outp, LG
+     - outn, LG
+     - Step at outp
+     - Step at outn
+   * - tt
+     - 0.542 V
+     - 0.775 V
+     - 0.942 V
+     - 0.947 V
+     - +0.401 V
+     - +0.171 V
+   * - ss_cold
+     - 0.338 V
+     - 0.595 V
+     - 0.773 V
+     - 0.779 V
+     - +0.435 V
+     - +0.184 V
+   * - ss_hot
+     - 0.316 V
+     - 0.598 V
+     - 0.788 V
+     - 0.796 V
+     - +0.472 V
+     - +0.198 V
+   * - ff_cold
+     - 0.783 V
+     - 0.963 V
+     - 1.107 V
+     - 1.108 V
+     - +0.324 V
+     - +0.144 V
+   * - ff_hot
+     - 0.773 V
+     - 0.971 V
+     - 1.123 V
+     - 1.124 V
+     - +0.350 V
+     - +0.153 V
+
+In LG RCG carries a quarter of its DC current and RCS half of its own,
+so outp rises further than outn. Each step reaches the mixer gate
+through the coupling capacitor and decays there with the coupling's
+time constant of about 243 ns (the 2 pF hold capacitor adds to the
+gate's capacitance). The largest gate departures of the settling table
+are what reaches the gate of this step.
+
+The curves below show both settlings against the time from the edge,
+solid for a change into HG and dashed for a change into LG. The upper
+panel gives the amplitude's departure from its value at the end of the
+record and the lower panel the larger of the two gates' departures
+from their DC at 2 us, both on a log scale, so a curve falls away
+where it meets its reference.
+
+.. image:: img/mode_change.png
+
+6. Model
 ========
 
-The model covers HG only. prance/model.py computes the amplifier from block parameters that its
-own block simulations give at each corner: the signal transfers of the
-CG and CS paths and of the followers, the node impedances, the
-transfers into the output from every noise source's node, the drain
-noise current of each device alone at its operating point, and each
-stage's third-order coefficient from a DC sweep. The noise factor is
+The model covers HG only. prance/model.py computes the amplifier from
+block parameters that its own block simulations give at each corner:
+the signal transfers of the CG and CS paths and of the followers, the
+node impedances, the transfers into the output from every noise
+source's node, the drain noise current of each device alone at its
+operating point, and each stage's third-order coefficient from a DC
+sweep. The noise factor is
 the sum of every source's output noise over the source's own, and IIP3
 combines each stage's cubic current through its path to the output.
 The CG device's cubic current takes the path of its noise, so it
@@ -463,15 +765,18 @@ gain, so the imbalance row bounds how far it can move.
 The model was compared once outside CI with the transistors over the
 whole band and for IIP3 (record "Prance LNA: Model Check").
 
-6. Typical Performance Curves
+7. Typical Performance Curves
 =============================
 
 The curves below are from the same run, at the five corners, made by
-``make datasheet`` (prance/datasheet.py). The gain is taken from the
-antenna side of the 100 pF coupling, so away from the band it includes
-that capacitor's resonance with LP.
+``make datasheet`` (prance/datasheet.py). HG is drawn solid and LG
+dashed. The gain is taken from the antenna side of the 100 pF coupling,
+so away from the band it includes that capacitor's resonance with LP.
 
 .. image:: img/s11_gain.png
+
+The noise figure of HG is drawn with the model's (dotted), and LG has a
+panel of its own because its noise figure lies about 9 dB higher.
 
 .. image:: img/noise_figure.png
 
@@ -479,10 +784,10 @@ that capacitor's resonance with LP.
 
 .. image:: img/supply_gain.png
 
-7. Application Information
+8. Application Information
 ==========================
 
-7.1 Autotransformer
+8.1 Autotransformer
 -------------------
 
 The autotransformer is not part of the core. The benches model it with
@@ -517,37 +822,46 @@ margin and the imbalance under mismatch reaches 1.07 dB at ss_hot
 (record "Prance LNA: Off-Die Transformer Taps"). Such a transformer
 needs LP lowered by the bond-wire inductance and the CS gain set again.
 
-7.2 Interfaces
+8.2 Interfaces
 --------------
 
 A capacitance of 150 fF is assumed at rfin (the antenna pad and its ESD)
-and at aux (the transformer terminal and its wire). The outputs rest
-0.2 V to 0.3 V apart, so the mixer must be AC-coupled at both outputs.
-The reference current must be 100 uA from a supply above the iref
-level, sunk by the IP.
+and at aux (the transformer terminal and its wire). In HG the outputs
+rest 0.18 V to 0.28 V apart and in LG within 10 mV of each other, and
+both move at a change of state, so the mixer must be AC-coupled at both
+outputs. The reference current must be 100 uA from a supply above the
+iref level, sunk by the IP.
 
-7.3 Gain State
---------------
+8.3 Gain Control
+----------------
 
-gain_low is a static 1.8 V CMOS input, high for LG. An NMOS of about
-8 uA holds it low (HG) when undriven. A change of state moves the
-outputs' DC: in LG outp rests 0.33 V to 0.48 V higher and outn 0.15 V to
-0.20 V higher than in HG over the corners (ac bench, LG from its first
-mismatch sample), and the AC-coupled mixer of the benches (10 pF
-into 20 kohm with its 2 pF hold capacitor) sees that step decay within
-10 mV in under 1 us. The amplitude settles within 0.5 dB of its final
-value within 180 ns of the edge at every corner.
+gain_low is a static 1.8 V CMOS input, high for LG, which the SoC's gain
+register drives. The core holds no clock and no logic beyond one
+inverter pair that makes gain_low and its complement. An NMOS of about
+8 uA holds the pin low (HG) when it is undriven, so the driver sources
+that current while it holds LG. The benches drive the pin through
+1 kohm with a 200 ps edge.
 
-7.4 What the Core Does Not Contain
+A change of state disturbs the mixer input for up to 1.5 us, the limit
+of the mode_dc row (section 5.2). The amplitude settles first, and the
+mixer gates then return to their bias as the output DC step decays
+through the coupling. The gain register should therefore be written
+only when the receiver can discard that interval. Note that at ss_cold
+a change into HG settles more slowly than the mode-change rows show
+(section 5.2).
+
+8.4 What the Core Does Not Contain
 ----------------------------------
 
 The core contains no autotransformer, no ESD devices and no pads. It
-contains 113 pF of damped supply decoupling. The worst supply gain falls
-at the bond-wire resonance, 0.36 GHz to 0.39 GHz over the corners. The followers' p-well junctions
-to the deep n-well are modelled in the benches, because Magic does not
-extract them as devices.
+contains 113 pF of damped supply decoupling. In HG the worst supply gain
+falls at the bond-wire resonance, 0.35 GHz to 0.37 GHz over the
+corners. In LG it falls there at tt and at the ff corners, and at the
+low end of the range (1 MHz) at the ss corners. The followers' p-well
+junctions to the deep n-well are modelled in the benches, because Magic
+does not extract them as devices.
 
-8. Layout
+9. Layout
 =========
 
 The core is drawn by layout/prance_lna.tcl with the kit's device
