@@ -84,7 +84,7 @@ model-check: netlist layout
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	test $$status = 0 || { tail -n 3 $(MODEL_CHECK)_*.log; exit 1; }
-	python3 -m prance.model_check --run build/signoff/prance \
+	python3 -m prance.model_check --run $(SIGNOFF_RUN) \
 	    --twotone hg tt $(MODEL_CHECK)/hg_tt/spec/twotone/tt_tone_emf_$(TONE_HG) \
 	    --twotone hg ss_hot $(MODEL_CHECK)/hg_ss_hot/spec/twotone/ss_hot_tone_emf_$(TONE_HG) \
 	    --twotone lg tt $(MODEL_CHECK)/lg_tt/spec/twotone/tt_gain_low_1.0_tone_emf_$(TONE_LG) \

@@ -289,10 +289,12 @@ def load_run(run):
 
     # The model file is looked up directly, so that a run without the
     # model bench is reported with this hint and not as a lost folder.
-    data["model"] = {corner: read_sweep_csv(
-        os.path.join(run, "spec", "model", corner, "model_sweep.csv"),
+    suffixes = {"hg": "", "lg": "_gain_low_1"}
+    data["model"] = {state: {corner: read_sweep_csv(
+        os.path.join(run, "spec", "model", corner + suffixes[state],
+                     "model_sweep.csv"),
         "it is written by the model bench, which must run first")
-        for corner in CORNERS}
+        for corner in CORNERS} for state in STATES}
     return data
 
 
@@ -460,11 +462,11 @@ def s11_gain_figure(sparams):
 
 
 def noise_figure(noise, model):
-    """Noise figure of HG (transistors solid, model dotted) and of LG,
-    one panel each."""
+    """Noise figure of HG and of LG, one panel each, transistors solid
+    and model dashed."""
     curves = _curves(noise, "noise figure")
-    missing = [corner for state, corner, _ in curves
-               if state == "hg" and corner not in model]
+    missing = [f"{corner} ({state.upper()})" for state, corner, _ in curves
+               if corner not in model.get(state, {})]
     if missing:
         raise MeasureError(f"noise figure: no model curve at "
                            f"{', '.join(missing)}")
@@ -473,22 +475,23 @@ def noise_figure(noise, model):
     for state, corner, (freq, nf) in curves:
         panels[state].plot(np.asarray(freq) / 1e9, nf, color=COLORS[corner],
                            label=f"{corner}, {state.upper()}, transistors")
-    for corner in sorted(model, key=CORNERS.index):
-        freq, nf = model[corner]
-        panels["hg"].plot(np.asarray(freq) / 1e9, nf, color=COLORS[corner],
-                          linestyle=MODEL_LINE, linewidth=1.0,
-                          label=f"{corner}, HG, model")
+    for state in STATES:
+        for corner in sorted(model.get(state, {}), key=CORNERS.index):
+            freq, nf = model[state][corner]
+            panels[state].plot(np.asarray(freq) / 1e9, nf,
+                               color=COLORS[corner], linestyle=MODEL_LINE,
+                               linewidth=1.0,
+                               label=f"{corner}, {state.upper()}, model")
 
     # one panel and one limit per state
     corners = sorted({corner for _, corner, _ in curves}, key=CORNERS.index)
     for state, ax in panels.items():
         limit = _band_line(ax, NF_MAX_DB[state], "limit, at 2.4 GHz")
         ax.set_ylabel(f"Noise figure,\n{state.upper()} (dB)")
-        extra = [limit]
+        extra = [Line2D([], [], color="gray", label="transistors"),
+                 Line2D([], [], color="gray", linestyle=MODEL_LINE,
+                        linewidth=1.0, label="model"), limit]
         if state == "hg":
-            extra = [Line2D([], [], color="gray", label="transistors"),
-                     Line2D([], [], color="gray", linestyle=MODEL_LINE,
-                            linewidth=1.0, label="model"), limit]
             ax.legend(handles=_key(corners, (), extra), fontsize="x-small",
                       ncol=4, loc="upper center")
         else:

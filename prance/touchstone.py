@@ -26,7 +26,7 @@ STATE_SUFFIXES = {
     "sparams":     {"hg": "", "lg": "_gain_low_1"},
     "noise":       {"hg": "", "lg": "_gain_low_1"},
     "psrr":        {"hg": "", "lg": "_gain_low_1"},
-    "model":       {"hg": ""},
+    "model":       {"hg": "", "lg": "_gain_low_1"},
     "compression": {"hg": "_gain_low_0", "lg": "_gain_low_1"},
     "modechange":  {"hg": "_gain_low_0", "lg": "_gain_low_1"},
 }

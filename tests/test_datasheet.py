@@ -135,9 +135,11 @@ def write_run(run):
             write_compression(folder("compression"))
             write_mode_change(folder("modechange"))
     for corner in datasheet.CORNERS:
-        folder = os.path.join(run, "spec", "model", corner)
-        os.makedirs(folder)
-        shutil.copy(MODEL_CASE, os.path.join(folder, "model_sweep.csv"))
+        for suffix in ("", "_gain_low_1"):
+            folder = os.path.join(run, "spec", "model", corner + suffix)
+            os.makedirs(folder)
+            shutil.copy(MODEL_CASE, os.path.join(folder,
+                                                 "model_sweep.csv"))
 
 
 @pytest.fixture(scope="module")
@@ -487,7 +489,7 @@ def test_noise_figure_has_a_panel_per_state():
     model = datasheet.read_sweep_csv(MODEL_CASE)
     figure = datasheet.noise_figure(
         both((freq, [8.0, 3.2, 9.0]), (freq, [18.0, 12.5, 19.0])),
-        {"tt": model})
+        {"hg": {"tt": model}, "lg": {"tt": model}})
     top, bottom = figure.axes[:2]
     lines = curves(top)
     assert lines["tt, HG, transistors"].get_linestyle() == "-"
@@ -506,15 +508,19 @@ def test_noise_figure_has_a_panel_per_state():
                                [18.0, 12.5, 19.0])
     np.testing.assert_allclose(lines["limit, at 2.4 GHz"].get_ydata(),
                                [15.0, 15.0])
-    assert not any("model" in label for label in lines)
+    assert lines["tt, LG, model"].get_linestyle() == "--"
     assert "LG" in bottom.get_ylabel()
 
 
-def test_noise_figure_needs_the_model_at_every_hg_corner():
+def test_noise_figure_needs_the_model_at_every_corner_of_both_states():
     sweep = (np.array([1e9, 2.4e9]), [4.0, 3.0])
     noise = {"hg": {"tt": sweep, "ss_hot": sweep}, "lg": {"tt": sweep}}
-    with pytest.raises(MeasureError, match="no model curve at ss_hot"):
-        datasheet.noise_figure(noise, {"tt": sweep})
+    with pytest.raises(MeasureError, match=r"no model curve at ss_hot \(HG\)"):
+        datasheet.noise_figure(noise, {"hg": {"tt": sweep},
+                                       "lg": {"tt": sweep}})
+    with pytest.raises(MeasureError, match=r"no model curve at tt \(LG\)"):
+        datasheet.noise_figure(noise, {"hg": {"tt": sweep,
+                                              "ss_hot": sweep}})
 
 
 def test_stability_figure():

@@ -178,7 +178,7 @@ def test_run_folder_by_bench_and_state(tmp_path):
     assert touchstone.run_folder(str(tmp_path), "compression", "tt",
                                  "lg").endswith("compression/tt_gain_low_1")
     with pytest.raises(MeasureError, match="no run in state lg"):
-        touchstone.run_folder(str(tmp_path), "model", "tt", "lg")
+        touchstone.run_folder(str(tmp_path), "step", "tt", "lg")
     with pytest.raises(MeasureError, match="modechange/tt_gain_low_0: run "
                                            "folder not found"):
         touchstone.run_folder(str(tmp_path), "modechange", "tt", "hg")
