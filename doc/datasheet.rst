@@ -357,35 +357,65 @@ A blank LG cell is a figure that the run does not hold in LG.
      - extracted (saturation, lg_saturation)
      - at least 50
    * - IIP3, per tone of available power
-     - 1.8
-     - 2.4
-     - 3.4
-     -
-     -
-     -
+     - -2.68
+     - -0.50
+     - 1.40
+     - 4.23
+     - 4.78
+     - 5.16
      - dBm
      - model (iip3)
      - at least -10 (stretch)
+   * - IIP2, differential, at f2 - f1
+     - 10.9
+     - 14.5
+     - 17.7
+     - 9.8
+     - 11.9
+     - 16.1
+     - dBm
+     - model
+     -
+   * - IIP2, differential, at f1 + f2
+     - 12.0
+     - 14.1
+     - 15.5
+     - 14.9
+     - 16.4
+     - 17.3
+     - dBm
+     - model
+     -
+   * - Input 1 dB compression point, third order
+     - -12.2
+     - -9.8
+     - -7.9
+     - -5.4
+     - -4.8
+     - -4.4
+     - dBm
+     - model
+     -
    * - Model noise figure against the transistors
-     - 0.004
-     - 0.009
-     - 0.015
-     -
-     -
-     -
+     - 0.018
+     - 0.021
+     - 0.024
+     - 0.203
+     - 0.208
+     - 0.251
      - dB
-     - model (model_nf)
+     - model (model_nf, lg_model_nf)
      - at most 0.5
    * - CS path over the canceling gain
-     - -0.76
-     - +0.01
-     - +1.17
-     -
-     -
-     -
+     - -1.66
+     - -0.88
+     - +0.16
+     - -0.93
+     - +0.11
+     - +1.62
      - dB
      - model (cancel_error)
-     - magnitude at most 0.5, at tt
+     - magnitude at most 0.5, HG at tt, missed
    * - Core area
      -
      - 80 208
@@ -414,7 +444,14 @@ within 0.01 dB, and the cause has not been analysed.
 The run holds no nominal ac run in LG, so the LG nominal imbalance,
 phase error, CG bias current and step-up are not given. The CG device
 and its current are the same in both states by design. The supply gain
-under mismatch is run in HG only, and the model covers HG only.
+under mismatch is run in HG only.
+
+The canceling ratio misses its own row at tt: the CS gain is set for
+balance, which the input match puts about 0.9 dB from canceling. The
+whole amplifier's own transfers, in the same model run, give -0.95 dB
+at tt. Design note "Canceling Ratio Read From the Model" gives the
+cause. The CG channel still takes only 0.59 % of the output noise at
+tt.
 
 5. Gain Step
 ============
@@ -664,106 +701,165 @@ where it meets its reference.
 6. Model
 ========
 
-The model covers HG only. prance/model.py computes the amplifier from
-block parameters that its own block simulations give at each corner:
-the signal transfers of the CG and CS paths and of the followers, the
-node impedances, the transfers into the output from every noise
-source's node, the drain noise current of each device alone at its
-operating point, and each stage's third-order coefficient from a DC
-sweep. The noise factor is
-the sum of every source's output noise over the source's own, and IIP3
-combines each stage's cubic current through its path to the output.
-The CG device's cubic current takes the path of its noise, so it
-cancels with it.
+prance/model.py composes the amplifier in both states from block
+simulations that it makes at each corner. The input network is
+simulated alone as a two-port. The core is simulated alone with rfin
+and aux held by ideal sources, which gives each stage's
+transconductance, its output impedance (RCG or RCS with an output
+conductance and Cp or Cn), the steering fraction of each state, the
+input admittances, the followers' gain into the mixer load and each
+device's drain noise. The gain, loaded step-up, imbalance and
+canceling ratio follow from the equations of the design, and the noise
+figure from every term of the noise budget. DC sweeps of each stage
+with its input and output held give its second- and third-order
+terms, and the charge of outcg and outcs against their voltage is
+taken as well, so IIP3, IIP2 and the compression point come from a
+third-order solution of the composed amplifier. The record "Prance
+LNA: Model Check" holds the model against two-tone transients.
 
-The table gives each source's share of F - 1 at 2.4 GHz at the typical
-corner and at ff_hot, the corner of the highest noise figure, from the
-same run.
+The steering fraction is the share of the cascode source node's
+current that reaches the load. The model reads 0.92 at tt in HG, where
+the cascode source node's capacitance takes the rest, and 0.233 in LG
+for the CG path, against the 1/4 of the unit ratio. The CS path reads
+0.467 in LG, since its step is shared with the CS device.
+
+The table gives each source's share of F - 1 at 2.4 GHz in both states
+at the typical corner and at ff_hot, the corner of the highest noise
+figure, from the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
-     - tt
-     - ff_hot
+     - HG, tt
+     - HG, ff_hot
+     - LG, tt
+     - LG, ff_hot
    * - CS channel
-     - 28.0 %
-     - 23.7 %
+     - 28.5 %
+     - 24.2 %
+     - 4.2 %
+     - 3.6 %
    * - RCG
-     - 17.5 %
-     - 18.2 %
+     - 17.1 %
+     - 17.8 %
+     - 18.6 %
+     - 18.8 %
    * - Followers
-     - 15.4 %
-     - 19.2 %
+     - 15.5 %
+     - 19.4 %
+     - 16.9 %
+     - 20.7 %
    * - Follower current sinks
      - 11.6 %
-     - 14.0 %
+     - 14.1 %
+     - 13.1 %
+     - 15.4 %
    * - RCS
-     - 7.2 %
+     - 7.3 %
      - 7.4 %
+     - 7.9 %
+     - 7.9 %
    * - Secondary winding loss
-     - 6.8 %
-     - 5.4 %
+     - 6.7 %
+     - 5.3 %
+     - 0.5 %
+     - 0.4 %
    * - Primary winding loss
+     - 4.8 %
+     - 3.9 %
+     - 0.4 %
+     - 0.3 %
+   * - Cascodes, with the LG partition noise
+     - 5.5 %
      - 4.6 %
-     - 3.8 %
-   * - Cascodes
-     - 5.6 %
-     - 4.6 %
-   * - CS gate bias resistor
+     - 38.0 %
+     - 32.2 %
+   * - CS gate bias resistors
      - 2.0 %
      - 1.9 %
+     - 0.2 %
+     - 0.2 %
    * - CG channel, after canceling
+     - 0.6 %
      - 1.1 %
-     - 1.6 %
+     - 0.0 %
+     - 0.0 %
    * - Mixer load and bias lines
      - 0.3 %
      - 0.3 %
+     - 0.3 %
+     - 0.4 %
+
+In LG the output-side sources stay while the signal falls by 12 dB,
+and the split cascodes' partition noise becomes the largest term.
 
 The canceling depends on the CS gain. The next table gives the model's
-noise figure and imbalance with the CS gain moved by 10% either way at
-each corner, from the same run.
+noise figure and imbalance with the CS gain moved by 10 % either way,
+in both states, from the same run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - NF, CS gain -10%
-     - NF, CS gain +10%
-     - Imbalance, -10%
-     - Imbalance, +10%
-   * - tt
-     - 3.59 dB
-     - 3.21 dB
-     - 0.81 dB
+   * - State, corner
+     - NF, CS gain -10 %
+     - NF, CS gain +10 %
+     - Imbalance, -10 %
+     - Imbalance, +10 %
+   * - HG, tt
+     - 3.52 dB
+     - 3.25 dB
+     - 0.82 dB
      - 0.93 dB
-   * - ss_cold
-     - 2.71 dB
-     - 2.43 dB
-     - 0.80 dB
+   * - HG, ss_cold
+     - 2.64 dB
+     - 2.47 dB
+     - 0.79 dB
+     - 0.96 dB
+   * - HG, ss_hot
+     - 4.18 dB
+     - 3.84 dB
+     - 0.21 dB
+     - 1.54 dB
+   * - HG, ff_cold
+     - 2.80 dB
+     - 2.61 dB
      - 0.95 dB
-   * - ss_hot
-     - 4.26 dB
-     - 3.81 dB
-     - 0.18 dB
-     - 1.57 dB
-   * - ff_cold
-     - 2.87 dB
-     - 2.58 dB
-     - 0.99 dB
-     - 0.75 dB
-   * - ff_hot
-     - 4.52 dB
-     - 4.05 dB
-     - 1.23 dB
-     - 0.51 dB
+     - 0.79 dB
+   * - HG, ff_hot
+     - 4.45 dB
+     - 4.09 dB
+     - 1.25 dB
+     - 0.50 dB
+   * - LG, tt
+     - 12.7 dB
+     - 11.9 dB
+     - 0.44 dB
+     - 1.30 dB
+   * - LG, ss_cold
+     - 11.0 dB
+     - 10.3 dB
+     - 0.50 dB
+     - 1.24 dB
+   * - LG, ss_hot
+     - 13.7 dB
+     - 12.9 dB
+     - 0.45 dB
+     - 1.29 dB
+   * - LG, ff_cold
+     - 11.5 dB
+     - 10.7 dB
+     - 0.09 dB
+     - 1.66 dB
+   * - LG, ff_hot
+     - 14.1 dB
+     - 13.3 dB
+     - 0.64 dB
+     - 1.10 dB
 
-A stronger CS path lowers the noise figure in the model, because it adds
-signal gain ahead of the followers and RCG. The balance sets the CS
-gain, so the imbalance row bounds how far it can move.
-
-The model was compared once outside CI with the transistors over the
-whole band and for IIP3 (record "Prance LNA: Model Check").
+A stronger CS path lowers the noise figure in the model, because it
+adds signal gain ahead of the followers and RCG. The balance sets the
+CS gain, so the imbalance rows bound how far it can move.
 
 7. Typical Performance Curves
 =============================
@@ -775,8 +871,9 @@ so away from the band it includes that capacitor's resonance with LP.
 
 .. image:: img/s11_gain.png
 
-The noise figure of HG is drawn with the model's (dotted), and LG has a
-panel of its own because its noise figure lies about 9 dB higher.
+The noise figure is drawn with the model's (dashed) in both states, and
+LG has a panel of its own because its noise figure lies about 9 dB
+higher.
 
 .. image:: img/noise_figure.png
 

@@ -31,7 +31,7 @@ right.
 
 The transistors do not contradict the new figure. The CG channel's
 share of the output noise is 0.59 % at tt on the extracted core, and
-the new model, at its ratio of -0.88 dB, reads 0.8 %.
+the new model, at its ratio of -0.88 dB, reads 0.6 %.
 
 3. Status
 =========

@@ -41,9 +41,11 @@ corner, with mismatch where the specification asks for it. Every LG row is
 met at every corner as well. `signoff/pending` lists what is not built or
 not met: the stretch noise figure (4.28 dB at ff_hot), the HG compression
 point's stretch row, the gain step's HG noise cost of 0.17 dB to 0.18 dB
-against the plan's 0.15 dB, the LG model and the LG datasheet, and the
-antenna rules that the sign-off does not run (Magic's own check stands
-in and finds no violation). The datasheet is doc/datasheet.rst.
+against the plan's 0.15 dB, the own row on the model's canceling ratio
+(0.88 dB at tt against 0.5 dB) with the planted fault that it carried,
+and the antenna rules that the sign-off does not run (Magic's own check
+stands in and finds no violation). The datasheet, with both states, is
+doc/datasheet.rst.
 
 The amplifier has no feedback loop and the bias network is fed forward
 from iref with no self-biased loop, so there is no loop stability or
@@ -56,7 +58,7 @@ shows each change of state settling.
 The table gives each row on the extracted core at tt and at its worst
 corner, in HG and in LG, from `signoff run signoff/prance.toml` on this
 revision. Mismatch rows are the worst of their samples, or the mean plus
-3 sigma where the row says so. The model figures are HG only.
+3 sigma where the row says so.
 
 | Row | HG, tt | HG, worst | LG, tt | LG, worst | Limit |
 |---|---|---|---|---|---|
@@ -78,10 +80,10 @@ revision. Mismatch rows are the worst of their samples, or the mean plus
 | Mode change, mixer gates within 10 mV | 879 ns into HG | 952 ns (ss_cold) | 867 ns into LG | 914 ns (ss_hot) | at most 1500 ns |
 | Least vds - vdsat, conducting biased transistors | 142 mV | 87 mV (ff_hot) | 142 mV | 87 mV (ff_hot) | at least 50 mV |
 | CG bias current | 2.07 mA | 2.01 to 2.12 mA | | | 1.7 to 2.3 mA |
-| Model against transistors, noise figure | 0.009 dB | 0.015 dB (ff_hot) | | | at most 0.5 dB |
-| CS path against canceling, model | 0.005 dB | tt only | | | at most 0.5 dB |
+| Model against transistors, noise figure | 0.021 dB | 0.024 dB (ff_hot) | 0.208 dB | 0.251 dB (ff_cold) | at most 0.5 dB |
+| CS path against canceling, model | -0.88 dB, missed | tt only | | | magnitude at most 0.5 dB |
 | Noise figure, stretch | 3.39 dB | 4.28 dB (ff_hot), missed | | | at most 4.0 dB |
-| IIP3, model, stretch | 2.4 dBm | 1.8 dBm (ss_hot) | | | at least -10 dBm |
+| IIP3, model, stretch | -0.50 dBm | -2.68 dBm (ss_hot) | 4.78 dBm | 4.23 dBm (ss_hot) | at least -10 dBm |
 | Core area | 80 208 um2 | | | | reported only |
 
 The mode-change rows run each state change at every corner, and the
@@ -94,9 +96,9 @@ cause.
 
 The corner crossings were run on the extracted core (doc/crossings.rst),
 so was an off-die transformer with 1 nH in each tap before the gain step
-(doc/off_die_transformer.rst), and the model was checked against the
-transistors over the whole band and for IIP3 before the gain step
-(doc/model_check.rst).
+(doc/off_die_transformer.rst), and the model of both states was checked
+against the transistors over the whole band and against two-tone
+transients at tt and ss_hot (doc/model_check.rst).
 
 ## 3. Layout
 
