@@ -64,7 +64,7 @@ extracted core (runs/model_check.toml, tones at 2.400 GHz and
 2.410 GHz). HG runs at -30 dBm of available power per tone and LG at
 -20 dBm, the levels at which IM3 still rose about 3 dB per dB. The
 transient figures below come from those runs and from the extra levels
-listed in section 4, made by `signoff sim` of the same bench at other
+listed in section 4, made by ``signoff sim`` of the same bench at other
 tone levels.
 
 3. Noise Figure Over the Band
