@@ -179,12 +179,20 @@ def modechange(folder, args):
     gate's DC level after the gain_low edge."""
     edge = _edge(args)
 
-    # tone amplitude
+    # final amplitude from the steady run
+    data = read_wrdata(os.path.join(folder, "modechange_steady.txt"),
+                       scale="time")
+    final = settling.steady_amplitude(
+        data.scale, data.real("v(outp)"), data.real("v(outn)"), args.tone,
+        args.steady_from, args.steady_spread_db, args.window_periods,
+        args.hop_periods)
+
+    # tone amplitude after the edge
     data = read_wrdata(os.path.join(folder, "modechange_tone.txt"),
                        scale="time")
-    amp_settle, step_db, final = settling.amplitude_settling(
+    amp_settle, step_db = settling.amplitude_settling(
         data.scale, data.real("v(outp)"), data.real("v(outn)"),
-        args.tone, edge, args.band_db, args.amp_hold,
+        args.tone, edge, final, args.band_db, args.amp_hold,
         args.window_periods, args.hop_periods)
 
     # mixer gates
@@ -194,7 +202,8 @@ def modechange(folder, args):
     for side in ("p", "n"):
         gates[side] = settling.dc_settling(
             data.scale, data.real(f"v(xmix{side}.gate)"), edge,
-            args.dc_band, args.dc_hold, f"mixer gate xmix{side}")
+            args.dc_band, args.dc_hold, args.dc_rest_spread,
+            f"mixer gate xmix{side}")
     return [("amp_settle_ns", 1e9 * amp_settle),
             ("amp_step_db", step_db),
             ("amp_final_v", final),
@@ -283,6 +292,12 @@ def _parser():
                             "place)")
     bench.add_argument("--band-db", type=float, default=0.5,
                        help="amplitude band about its final value, dB")
+    bench.add_argument("--steady-from", type=float, default=30e-9,
+                       help="start of the steady stretch of the steady "
+                            "run, s")
+    bench.add_argument("--steady-spread-db", type=float, default=0.05,
+                       help="largest spread of the steady run's windows, "
+                            "dB")
     bench.add_argument("--amp-hold", type=float, default=100e-9,
                        help="least settled stretch before the end of "
                             "the tone record, s")
@@ -295,6 +310,9 @@ def _parser():
     bench.add_argument("--dc-hold", type=float, default=300e-9,
                        help="least settled stretch before the end of "
                             "the DC record, s")
+    bench.add_argument("--dc-rest-spread", type=float, default=1e-3,
+                       help="largest departure of a gate from its rest "
+                            "level before the edge, V")
     return parser
 
 

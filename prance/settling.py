@@ -28,14 +28,13 @@ def last_exit(time, deviation, tolerance):
     return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
-def settle_time(time, values, edge, tolerance, hold, what):
+def settle_time(time, values, final, edge, tolerance, hold, what):
     """Time from the edge until the values stay within the tolerance of
-    their final value, with the deviation of each point from it.
+    the final value, with the deviation of each point from it.
 
-    values is in the tolerance's unit, and the last point is the final
-    value. The record must cover the edge and run on for at least hold,
-    and a record that is still outside the band within hold of its end
-    has not settled.
+    values, final and tolerance share one unit. The record must cover
+    the edge and run on for at least hold, and a record that is still
+    outside the band within hold of its end has not settled.
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -43,13 +42,15 @@ def settle_time(time, values, edge, tolerance, hold, what):
             and math.isfinite(hold) and hold > 0):
         raise MeasureError(f"{what}: tolerance {tolerance:g} and hold "
                            f"{hold:g} s must be positive")
+    if not math.isfinite(final):
+        raise MeasureError(f"{what}: final value {final}")
     if time.size < 3 or time[0] > edge or time[-1] < edge + hold:
         span = (f"{time[0]:g} to {time[-1]:g} s" if time.size
                 else "no points")
         raise MeasureError(
             f"{what}: the record ({span}) is too short to judge, it must "
             f"run from the edge at {edge:g} s to {hold:g} s after it")
-    deviation = values - values[-1]
+    deviation = values - final
     exit_time = last_exit(time, deviation, tolerance)
     if exit_time is None:
         return 0.0, deviation
@@ -100,13 +101,47 @@ def sliding_amplitude(time, values, freq, window_periods, hop_periods):
     return np.array(centres), np.array(amplitudes)
 
 
-def amplitude_settling(time, outp, outn, freq, edge, band_db, hold,
-                       window_periods=4, hop_periods=1):
-    """Settling of the differential tone amplitude after the edge.
+def steady_amplitude(time, outp, outn, freq, start, spread_db,
+                     window_periods=4, hop_periods=1):
+    """Differential tone amplitude of a record without a change of
+    state, from the windows that begin at or after start.
 
-    Returns the settling time in s, the step in dB (final amplitude
-    against the last window before the edge) and the final amplitude.
+    The record is refused when those windows differ by more than
+    spread_db, since its amplitude is then still moving.
     """
+    difference = np.asarray(outp, dtype=float) - np.asarray(outn,
+                                                             dtype=float)
+    centres, amplitudes = sliding_amplitude(time, difference, freq,
+                                            window_periods, hop_periods)
+    steady = centres - window_periods / freq / 2 >= start * (1 - 1e-12)
+    if np.count_nonzero(steady) < 2:
+        raise MeasureError(
+            f"steady amplitude: the record ({time[0]:g} to {time[-1]:g} "
+            f"s) is too short to judge, it holds fewer than two windows "
+            f"after {start:g} s")
+    amplitudes = amplitudes[steady]
+    if np.any(amplitudes <= 0):
+        raise MeasureError("steady amplitude: no tone in a window")
+    level_db = 20.0 * np.log10(amplitudes)
+    spread = float(np.max(level_db) - np.min(level_db))
+    if not spread <= spread_db:
+        raise MeasureError(
+            f"steady amplitude: still moving, its windows after "
+            f"{start:g} s span {spread:.3g} dB, more than {spread_db:g} "
+            f"dB")
+    return float(np.mean(amplitudes))
+
+
+def amplitude_settling(time, outp, outn, freq, edge, final, band_db, hold,
+                       window_periods=4, hop_periods=1):
+    """Settling of the differential tone amplitude after the edge to the
+    final amplitude, which a steady run of the target state gives.
+
+    Returns the settling time in s and the step in dB (final amplitude
+    against the last window before the edge).
+    """
+    if not (math.isfinite(final) and final > 0):
+        raise MeasureError(f"amplitude settling: final amplitude {final}")
     difference = np.asarray(outp, dtype=float) - np.asarray(outn,
                                                              dtype=float)
     centres, amplitudes = sliding_amplitude(time, difference, freq,
@@ -114,24 +149,40 @@ def amplitude_settling(time, outp, outn, freq, edge, band_db, hold,
     if np.any(amplitudes <= 0):
         raise MeasureError("amplitude settling: no tone in a window")
     level_db = 20.0 * np.log10(amplitudes)
+    final_db = 20.0 * math.log10(final)
     before = np.flatnonzero(centres + window_periods / freq / 2 <= edge)
     if before.size == 0:
         raise MeasureError(
             f"amplitude settling: the record ({time[0]:g} s on) is too "
             f"short to judge, no window ends before the edge at "
             f"{edge:g} s")
-    settle, _ = settle_time(centres, level_db, edge, band_db, hold,
-                            "amplitude settling")
-    step_db = float(level_db[-1] - level_db[before[-1]])
-    return settle, step_db, float(amplitudes[-1])
+    settle, _ = settle_time(centres, level_db, final_db, edge, band_db,
+                            hold, "amplitude settling")
+    return settle, float(final_db - level_db[before[-1]])
 
 
 # ---- DC level --------------------------------------------------------
 
-def dc_settling(time, values, edge, tolerance, hold, what):
-    """Settling time of a DC level after the edge, in s, and its
-    largest departure from its final value after the edge."""
-    settle, deviation = settle_time(time, values, edge, tolerance, hold,
-                                    what)
-    after = np.asarray(time, dtype=float) >= edge
-    return settle, float(np.max(np.abs(deviation[after])))
+def dc_settling(time, values, edge, tolerance, hold, rest_spread, what):
+    """Settling time of an AC-coupled node back to its rest level after
+    the edge, in s, and its largest departure from that level.
+
+    The rest level is the mean before the edge, and it must hold within
+    rest_spread there.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    before = time < edge
+    if np.count_nonzero(before) < 3:
+        raise MeasureError(
+            f"{what}: the record is too short to judge, it holds fewer "
+            f"than three points before the edge at {edge:g} s")
+    rest = float(np.mean(values[before]))
+    spread = float(np.max(np.abs(values[before] - rest)))
+    if not spread <= rest_spread:
+        raise MeasureError(
+            f"{what}: no rest level, it moves by {1e3 * spread:.3g} mV "
+            f"before the edge, more than {1e3 * rest_spread:.3g} mV")
+    settle, deviation = settle_time(time, values, rest, edge, tolerance,
+                                    hold, what)
+    return settle, float(np.max(np.abs(deviation[time >= edge])))
