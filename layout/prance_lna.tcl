@@ -1390,9 +1390,9 @@ set switch_pmos {
     XMP5  pfet 5    0.15 4  nsw     vbsw    gl
     XMP6  pfet 5    1    8  vdd     ndp     np
     XMP7  pfet 5    0.15 4  ndp     vbdump  glb
-    XMP8  pfet 2    0.15 1  vbcs    biasa   gl
+    XMP8  pfet 5    0.15 40 vbcs    biasa   gl
     XMP9  pfet 2    0.15 1  vbcslg  biasa   glb
-    XMP10 pfet 2    0.15 1  vbcs    biasb   gl
+    XMP10 pfet 5    0.15 40 vbcs    biasb   gl
 }
 set switch_nmos {
     XMN1  nfet 0.42 8    1  vss     gain_low vdd

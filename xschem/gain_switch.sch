@@ -283,11 +283,11 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l69 sig_type=std_logic lab=biasa}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l70 sig_type=std_logic lab=glb}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l71 sig_type=std_logic lab=vbcs}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {group A: vbcs in HG} 60 -210 0 0 0.25 0.25 {}
+T {group A: vbcs in HG. The PMOS is wide because at ss_cold both devices sit near threshold at vbcs.} 60 -210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP8
-W=2
+W=200
 L=0.15
-nf=1
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -353,11 +353,11 @@ C {devices/lab_pin.sym} 1020 -230 0 1 {name=l85 sig_type=std_logic lab=biasb}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l86 sig_type=std_logic lab=glb}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l87 sig_type=std_logic lab=vbcs}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {group B: vbcs in HG} 1060 -210 0 0 0.25 0.25 {}
+T {group B: vbcs in HG. The PMOS is wide because at ss_cold both devices sit near threshold at vbcs.} 1060 -210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=MP10
-W=2
+W=200
 L=0.15
-nf=1
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
