@@ -74,8 +74,8 @@ revision. Mismatch rows are the worst of their samples, or the mean plus
 | Rollett K, least from 0.1 to 10 GHz | 252 | 242 (ff_cold) | 932 | 890 (ss_cold) | at least 1 |
 | Transient tone gain, -30 dBm at 2.4 GHz | 18.8 dB | 17.2 dB (ff_hot) | | | at least 15 dB |
 | Input 1 dB compression, available power | -10.6 dBm | -13.1 dBm (ss_hot) | -5.5 dBm | -6.7 dBm (ff_hot) | LG at least -8 dBm, HG stretch -10 dBm |
-| Mode change, amplitude within 0.5 dB | 114 ns into HG | 179 ns (ss_cold) | 52 ns into LG | 59 ns (ss_hot) | at most 200 ns |
-| Mode change, mixer gates within 10 mV | 879 ns into HG | 952 ns (ss_cold) | 867 ns into LG | 914 ns (ss_hot) | at most 1500 ns |
+| Mode change, amplitude within 0.5 dB | 108 ns into HG | 195 ns (ss_cold) | 52 ns into LG | 58 ns (ss_hot) | at most 200 ns |
+| Mode change, mixer gates within 10 mV | 871 ns into HG | 908 ns (ss_hot) | 884 ns into LG | 932 ns (ss_hot) | at most 1500 ns |
 | Least vds - vdsat, conducting biased transistors | 142 mV | 87 mV (ff_hot) | 142 mV | 87 mV (ff_hot) | at least 50 mV |
 | CG bias current | 2.07 mA | 2.01 to 2.12 mA | | | 1.7 to 2.3 mA |
 | Model against transistors, noise figure | 0.009 dB | 0.015 dB (ff_hot) | | | at most 0.5 dB |
@@ -85,7 +85,12 @@ revision. Mismatch rows are the worst of their samples, or the mean plus
 | Core area | 80 208 um2 | | | | reported only |
 
 The mode-change rows run each state change at every corner, and the
-HG column gives the change into HG. The outputs are not exactly in
+HG column gives the change into HG. They come from `signoff sim
+signoff/prance.toml modechange` at each corner and state of the revision
+that widened the CS bias switches (design note "CS Gate Bias Switch Slow
+at ss_cold"), and the other rows from the run before it. The noise
+figure and gain at tt and the noise figure at ss_hot and ff_hot did not
+move with that change. The outputs are not exactly in
 antiphase: the nominal phase error in HG is 4.0 to 5.8 degrees over the
 corners (worst at ss_hot) and the nominal imbalance 0.08 dB to 0.74 dB.
 Before the gain step the same rows read 3.22 dB of noise figure and
