@@ -244,7 +244,9 @@ def read_mode_change(folder, options):
 
     Returns the tone amplitude's departure from its final value (times,
     dB) and each mixer gate's departure from its final DC (times, V for
-    xmixp and xmixn).
+    xmixp and xmixn). The final values are the bench's own: the steady
+    run's amplitude, and each AC-coupled gate's rest level before the
+    edge.
     """
     data = read_wrdata(os.path.join(folder, "modechange_tone.txt"),
                        scale="time")
@@ -257,12 +259,23 @@ def read_mode_change(folder, options):
                            f"{np.min(amplitudes):.3g} V)")
     level_db = 20.0 * np.log10(amplitudes)
 
+    data = read_wrdata(os.path.join(folder, "modechange_steady.txt"),
+                       scale="time")
+    final = settling.steady_amplitude(
+        data.scale, data.real("v(outp)"), data.real("v(outn)"),
+        options.tone, options.steady_from, options.steady_spread_db,
+        options.window_periods, options.hop_periods)
+
     data = read_wrdata(os.path.join(folder, "modechange_dc.txt"),
                        scale="time")
     gates = np.array([data.real(f"v(xmix{side}.gate)") for side in "pn"])
-    return {"amplitude": (centres, level_db - level_db[-1]),
-            "gates": (_from_edge(data.scale, options.edge, data.path),
-                      gates - gates[:, -1:])}
+    gate_time = _from_edge(data.scale, options.edge, data.path)
+    before = gate_time < 0
+    if not np.any(before):
+        raise MeasureError(f"{data.path}: no point before the edge")
+    rest = gates[:, before][:, -1:]
+    return {"amplitude": (centres, level_db - 20.0 * np.log10(final)),
+            "gates": (gate_time, gates - rest)}
 
 
 def load_run(run):

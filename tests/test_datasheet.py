@@ -99,6 +99,13 @@ def write_mode_change(folder, before=0.1, after=0.025, gates=(0.2, -0.1),
     write_wrdata(os.path.join(folder, "modechange_tone.txt"), "time", time,
                  [("v(outp)", 0.6 + wave / 2), ("v(outn)", 0.8 - wave / 2)])
 
+    # the target state alone, at its final amplitude
+    steady = np.linspace(0.0, 60e-9, int(60e-9 * freq) * 40 + 1)
+    wave = after * np.sin(2 * np.pi * freq * steady)
+    write_wrdata(os.path.join(folder, "modechange_steady.txt"), "time",
+                 steady, [("v(outp)", 0.6 + wave / 2),
+                          ("v(outn)", 0.8 - wave / 2)])
+
     time = np.linspace(0.0, 1e-6, 500)
     decay = np.where(time < edge, 0.0, np.exp(-(time - edge) / 50e-9))
     write_wrdata(os.path.join(folder, "modechange_dc.txt"), "time", time,
@@ -408,7 +415,7 @@ def test_mode_change_curves_of_a_known_step(tmp_path):
     np.testing.assert_allclose(gates[:, after],
                                np.outer([0.2, -0.1], decay), atol=1e-7)
     np.testing.assert_allclose(gates[:, ~after], 0.0, atol=1e-7)
-    np.testing.assert_allclose(gates[:, -1], [0.0, 0.0])
+    np.testing.assert_allclose(gates[:, -1], [0.0, 0.0], atol=1e-8)
 
 
 def test_mode_change_record_must_cover_the_edge(tmp_path):
