@@ -560,77 +560,71 @@ the five corners, by the state that is entered.
      - Unit
      - Source
      - Limit
-   * - Into HG, amplitude within 0.5 dB of its value at the end of the
-       record
-     - 80.3
-     - 113.9
-     - 179.2
+   * - Into HG, amplitude within 0.5 dB of the steady HG amplitude
+     - 83.4
+     - 107.6
+     - 195.3
      - ns
      - extracted (mode_amplitude)
      - at most 200
-   * - Into LG, the same
-     - 41.6
-     - 51.8
-     - 59.4
+   * - Into LG, the same for LG
+     - 41.5
+     - 51.5
+     - 57.9
      - ns
      - extracted (mode_amplitude)
      - at most 200
-   * - Into HG, both mixer gates within 10 mV of their DC at 2 us
-     - 807
-     - 879
-     - 952
+   * - Into HG, both mixer gates within 10 mV of their rest level
+     - 811
+     - 871
+     - 908
      - ns
      - extracted (mode_dc)
      - at most 1500
    * - Into LG, the same
-     - 813
-     - 867
-     - 914
+     - 827
+     - 884
+     - 932
      - ns
      - extracted (mode_dc)
      - at most 1500
    * - Into HG, largest departure of the xmixp gate
      - 227
-     - 277
-     - 321
+     - 276
+     - 320
      - mV
      - extracted (modechange bench)
      -
    * - Into HG, largest departure of the xmixn gate
-     - 86
-     - 92
-     - 100
+     - 89
+     - 99
+     - 108
      - mV
      - extracted (modechange bench)
      -
    * - Into LG, largest departure of the xmixp gate
-     - 229
-     - 277
-     - 319
+     - 230
+     - 278
+     - 320
      - mV
      - extracted (modechange bench)
      -
    * - Into LG, largest departure of the xmixn gate
-     - 112
-     - 129
-     - 161
+     - 104
+     - 122
+     - 139
      - mV
      - extracted (modechange bench)
      -
 
-Both rows judge the settling against the last point of their own
-record, and at ss_cold the change into HG is not complete by then. The
-amplitude at the end of the 300 ns record is 1.05 dB below the HG
-amplitude that the compression bench gives for the same -20 dBm tone,
-so the amplitude is still settling 300 ns after the edge and its
-settling time at ss_cold is longer than the 179 ns of the row. Every
-other run, in either direction, ends within 0.15 dB of the compression
-bench's amplitude. In the same change the xmixn gate is still 4.1 mV
-from its level before the edge at the end of its 2 us record. The mixer
-is AC-coupled, so that level is the gate's final DC, and against it the
-xmixn gate settles within 10 mV in 1341 ns rather than 952 ns. In every
-other run the two references give settling times within 30 ns of each
-other.
+The figures of this table are from ``signoff run signoff/prance.toml
+--release`` on the last revision, which carries the widened CS bias
+switches. The amplitude is judged against a steady run of the target
+state in the same deck, and each mixer gate against its rest level
+before the edge, since the mixer is AC-coupled. The change into HG at
+ss_cold is the slowest, at 195 ns against 200 ns. Design note "CS Gate
+Bias Switch Slow at ss_cold" gives the cause and the fix. The mode-change
+plot below is from the earlier run of this section's other figures.
 
 The step that the mixer sees comes from the outputs' DC levels, which
 differ between the states. The table gives them at the operating point

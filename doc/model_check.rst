@@ -281,3 +281,24 @@ checked against the same two-tone runs.
 Differences are against the -30 dBm HG runs and the -20 dBm LG runs,
 which were taken as the reference once the level dependence was seen.
 Design note "Stage Sweeps of the Model" gives the sweep failures.
+
+6. Last Revision
+================
+
+The figures of sections 3 and 4 are from the revision before MP8 and
+MP10 of the gain switch were widened from 2 um to 200 um (design note
+"CS Gate Bias Switch Slow at ss_cold"). On the last revision the model
+was run again by ``signoff run signoff/prance.toml --release`` and
+reads IIP3 of -0.52 dBm and -2.69 dBm in HG and 4.78 dBm and 4.23 dBm
+in LG at tt and ss_hot, within 0.02 dB of the figures above. Its
+two-tone transients were run once while the release run shared the
+cores, and only one of the four gave a figure:
+
+- HG at ss_hot gave -3.50 dBm, so the model is 0.81 dB optimistic.
+- HG at tt was refused, its IM3 at -60.9 dBc lying within 20 dB of a
+  floor at -74.3 dBc.
+- LG at tt and at ss_hot did not finish within the 30 minutes that the
+  bench allows.
+
+The agreement on the last revision is therefore shown at HG ss_hot
+only, and rests on the earlier revision for the other three cases.
