@@ -121,8 +121,12 @@ The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
 =============================
 
 Every figure and curve of sections 4 to 7 is from one run,
-``signoff run signoff/prance.toml`` on the gain-step revision (run
-folder build/signoff/prance). "Extracted" figures are the transistors
+``signoff run signoff/prance.toml`` on the revision that carries the
+model of both states, before the CS bias switches were widened (run
+folder build/signoff/prance). The mode-change table of section 5 alone
+is from the release run of the last revision. That run's other
+figures were not compared one by one with this table; its noise
+figure at ff_hot reads 4.284 dB against 4.281 dB here. "Extracted" figures are the transistors
 of the extracted layout, and "model" figures are the model of section 6,
 built from block simulations of the extracted layout at the same corner.
 The source column names the sign-off row of each figure, or its bench
