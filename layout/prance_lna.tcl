@@ -327,7 +327,7 @@ set floorplan(gain_core) {
     y1        7.2      y2        16.9
     nga_y     11.35    ngb_y     12.55
     vbcas_y   21.0     vbsw_y    22.2     vbdump_y  23.4
-    dump_y    25.0     out_y     26.8
+    dump_y    25.0     out_y     27.6
     nbcs_y    28.4     nbcas_y   29.6     nbcg_y    30.8
     vbcg_y    32.0     biasa_y   33.2     biasb_y   34.4
     strap_y   36.5     cap_a     37.5     cap_b     59.4
@@ -338,7 +338,7 @@ set floorplan(gain_core) {
     vss_x     33.5     lane_vbcg 35.0     lane_vbcas 36.0    lane_vbsw 37.0
     row_x     62.0     row_y     92.2     unit      3.33
     bus_cg    81.3     bus_cs    82.7
-    pad_w     7.0      pad_l     7.0      pad_west  125.58
+    pad_w     8.1      pad_l     8.1      pad_west  125.58
 }
 
 proc draw_gain_core {} {
@@ -346,21 +346,21 @@ proc draw_gain_core {} {
     load gain_core
     box 0 0 0 0
 
-    set cg_units {2 6 9 13 17}
+    set cg_units {2 5 9 12 15}
     set lines [dict create A $vbcas_y S $vbsw_y D $vbdump_y]
 
     # ----------------------------------------------------------------
     #  Input devices and replicas
     # ----------------------------------------------------------------
-    device xcg_XM1 nfet_01v8 $cg_x  $y1 {w 3 l 0.15 nf 24 viagb 100}
-    device XMN8    nfet_01v8 $cgr_x $y1 {w 3 l 0.15 nf 4 viagb 100}
-    device XMN7    nfet_01v8 $cgr_x $y2 {w 3 l 0.15 nf 4}
-    device XRR     res_generic_po $rr_x 12.05 {w 5 l 2.5}
+    device xcg_XM1 nfet_01v8 $cg_x  $y1 {w 3 l 0.15 nf 30 viagb 100}
+    device XMN8    nfet_01v8 $cgr_x $y1 {w 3 l 0.15 nf 5 viagb 100}
+    device XMN7    nfet_01v8 $cgr_x $y2 {w 3 l 0.15 nf 5}
+    device XRR     res_generic_po $rr_x 12.05 {w 5 l 2.18}
     device XMN1    nfet_01v8 $csr_x $y1 {w 4 l 0.15 nf 4 viagb 100}
     device XMN2    nfet_01v8 $csr_x $y2 {w 4 l 0.15 nf 4}
-    finger_straps $cg_x  $y1 24 3
-    finger_straps $cgr_x $y1 4  3 1 0
-    finger_straps $cgr_x $y2 4  3 0 1
+    finger_straps $cg_x  $y1 30 3
+    finger_straps $cgr_x $y1 5  3 1 0
+    finger_straps $cgr_x $y2 5  3 0 1
     finger_straps $csr_x $y1 4  4 0 1
     finger_straps $csr_x $y2 4  4 1 0
 
@@ -412,7 +412,7 @@ proc draw_gain_core {} {
     # ----------------------------------------------------------------
     #  CG input device
     # ----------------------------------------------------------------
-    set cg_gate_west [expr {$cg_x - 7.015}]
+    set cg_gate_west [expr {$cg_x - 8.455}]
 
     # rfin to the south edge
     vwire metal2 $cg_x 1.0 0 [expr {$y1 - 0.5}]
@@ -445,8 +445,10 @@ proc draw_gain_core {} {
     }
     hwire metal3 $dump_y 1.0 $cg_west 162.5
     tag dump metal3 [expr {$cs_x - 0.5}] [expr {$dump_y - 0.5}] [expr {$cs_x + 0.5}] [expr {$dump_y + 0.5}]
-    hwire metal3 $out_y 1.2 $cg_west [expr {$cg_x + 20.0}]
-    hwire metal3 $out_y 1.2 [expr {$cs_x - 21.0}] [expr {$out_cs_x + 0.5}]
+    # The output buses end at their outermost drains and keep 1.6 um
+    # from the dump bus, whose coupling adds to each output node.
+    hwire metal3 $out_y 0.8 [expr {$cg_x - 16.2}] [expr {$cg_x + 16.2}]
+    hwire metal3 $out_y 0.8 [expr {$cs_x - 17.6}] [expr {$out_cs_x + 0.5}]
 
     # CG caps for vbcas and vbsw on the west lanes
     foreach {lane line_y cap_y} [list $lane_vbcas $vbcas_y [lindex $cgcap_y 1] \
@@ -465,7 +467,7 @@ proc draw_gain_core {} {
     # ----------------------------------------------------------------
     #  CG replica
     # ----------------------------------------------------------------
-    set nbcg_x  [expr {$cgr_x - 2.065}]
+    set nbcg_x  [expr {$cgr_x - 2.305}]
     set nbcas_x [expr {$cgr_x - 0.5}]
 
     # n7 between the replica devices
@@ -474,8 +476,8 @@ proc draw_gain_core {} {
     # n8 from the XMN8 source to XRR, whose far end drops to the rail
     hwire metal2 [expr {$y1 - 0.9}] 0.6 [expr {$cgr_x + 0.8}] [expr {$rr_x - 1.2}]
     vwire metal2 [expr {$rr_x - 1.5}] 0.6 [expr {$y1 - 1.2}] 10.0
-    via metal1 metal2 [expr {$rr_x - 1.5}] 9.7 0.5
-    via metal1 metal2 [expr {$rr_x + 1.5}] 14.4 0.5
+    via metal1 metal2 [expr {$rr_x - 1.5}] 9.86 0.5
+    via metal1 metal2 [expr {$rr_x + 1.5}] 14.24 0.5
     vwire metal2 [expr {$rr_x + 1.5}] 0.6 0 14.7
 
     # nbcg from the XMN8 gate strap to the XMN7 drain and the east run
@@ -653,15 +655,15 @@ proc draw_gain_core {} {
     # ----------------------------------------------------------------
     #  Load row
     # ----------------------------------------------------------------
-    device xload res_high_po_2p85 $row_x $row_y {l 11 nx 20 viagl 100 viagr 100}
+    device xload res_high_po_2p85 $row_x $row_y {l 11 nx 18 viagl 100 viagr 100}
     set low_top [expr {$row_y - 5.475}]
     set high_bottom [expr {$row_y + 5.475}]
-    rect metal2 [expr {$row_x - 7.5 * $unit - 0.5}] [expr {$bus_cg - 0.4}] \
-        [expr {$row_x + 7.5 * $unit + 0.5}] [expr {$bus_cg + 0.4}]
-    rect metal2 [expr {$row_x - 8.5 * $unit - 0.5}] [expr {$bus_cs - 0.4}] \
+    rect metal2 [expr {$row_x - 6.5 * $unit - 0.5}] [expr {$bus_cg - 0.4}] \
+        [expr {$row_x + 6.5 * $unit + 0.5}] [expr {$bus_cg + 0.4}]
+    rect metal2 [expr {$row_x - 7.5 * $unit - 0.5}] [expr {$bus_cs - 0.4}] \
         [expr {$out_cs_x + 0.5}] [expr {$bus_cs + 0.4}]
-    for {set i 1} {$i <= 18} {incr i} {
-        set x [expr {$row_x + ($i - 9.5) * $unit}]
+    for {set i 1} {$i <= 16} {incr i} {
+        set x [expr {$row_x + ($i - 8.5) * $unit}]
         vwire metal1 $x 1.0 [expr {$high_bottom + 0.5}] [expr {$height - 1.0}]
         if {$i in $cg_units} {set bus $bus_cg} else {set bus $bus_cs}
         vwire metal1 $x 1.0 [expr {$bus - 0.4}] [expr {$low_top - 1.0}]
@@ -671,7 +673,7 @@ proc draw_gain_core {} {
     # Dummy units are tied to the row guard ring at both ends, so every
     # terminal sits on vss and LVS drops them.
     foreach side {-1 1} {
-        set x [expr {$row_x + $side * 9.5 * $unit}]
+        set x [expr {$row_x + $side * 8.5 * $unit}]
         set x1 [expr {$x + $side * 0.9}]
         set x2 [expr {$x + $side * 2.105}]
         foreach y [list [expr {$row_y - 6.5}] [expr {$row_y + 6.5}]] {
@@ -1688,7 +1690,7 @@ proc draw_prance_lna {} {
     # The load row's guard ring has no metal path to the gain cell's
     # rail, so its west side is tied to the spine.
     set ring_y [expr {$gain_y + [floorplan_value gain_core row_y]}]
-    set ring_x [expr {$gain_x + [floorplan_value gain_core row_x] - 33.55}]
+    set ring_x [expr {$gain_x + [floorplan_value gain_core row_x] - 30.22}]
     hwire metal1 $ring_y 1.0 $spine_left $ring_x
     via_array metal1 metal3 [expr {$spine_left + 0.2}] [expr {$ring_y - 0.5}] \
         [expr {$spine_right - 0.2}] [expr {$ring_y + 0.5}]

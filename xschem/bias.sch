@@ -24,8 +24,8 @@ T {CS replica cascode} 1850 -710 0 0 0.25 0.25 {}
 T {CS replica, four CS fingers} 1850 -610 0 0 0.25 0.25 {}
 T {28 fingers of MP0, CG replica current} 2410 -810 0 0 0.25 0.25 {}
 T {CG replica cascode} 2410 -710 0 0 0.25 0.25 {}
-T {CG replica, four fingers of 24} 2410 -610 0 0 0.25 0.25 {}
-T {6x primary DC resistance, 24 ohm} 2410 -510 0 0 0.25 0.25 {}
+T {CG replica, five fingers of 30} 2410 -610 0 0 0.25 0.25 {}
+T {6x primary DC resistance, 22 ohm} 2410 -510 0 0 0.25 0.25 {}
 T {100 uA into the sink replica} 2970 -810 0 0 0.25 0.25 {}
 T {sink replica, 1/25 of sink} 2970 -710 0 0 0.25 0.25 {}
 T {Bias filters} -40 -340 0 0 0.4 0.4 {}
@@ -256,9 +256,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 -700 0 0 {name=MN7
-W=12
+W=15
 L=0.15
-nf=4
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -269,9 +269,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 -600 0 0 {name=MN8
-W=12
+W=15
 L=0.15
-nf=4
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -283,7 +283,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/res_generic_po.sym} 2260 -500 2 1 {name=RR
 W=5
-L=2.5
+L=2.18
 model=res_generic_po
 spiceprefix=X
 mult=1}

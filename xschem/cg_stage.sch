@@ -186,9 +186,9 @@ C {devices/lab_pin.sym} 1180 -400 0 0 {name=l50 sig_type=std_logic lab=vbdump}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l51 sig_type=std_logic lab=ncg}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=M1
-W=72
+W=90
 L=0.15
-nf=24
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 20 -280 0 1 {name=l53 sig_type=std_logic lab=ncg}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l54 sig_type=std_logic lab=vbcg}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l55 sig_type=std_logic lab=rfin}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {gm+gmb 22 mS matches 50 ohm} 60 -260 0 0 0.25 0.25 {}
+T {30 fingers: gm+gmb 25 mS, so that the CG path gain meets the canceling gain with the output conductance counted} 60 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -250 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -280 0 1 {name=l57 sig_type=std_logic lab=vbcg}
 C {devices/lab_pin.sym} -300 -220 0 1 {name=l58 sig_type=std_logic lab=vss}

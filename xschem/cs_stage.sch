@@ -17,7 +17,7 @@ C {devices/ipin.sym} -580 -830 0 0 {name=p7 lab=vbdump}
 C {devices/iopin.sym} -580 -800 0 0 {name=p8 lab=dump}
 C {devices/iopin.sym} -580 -770 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -580 -740 0 0 {name=p10 lab=vss}
-T {RCS 13 units, 107 ohm, for output balance} 0 -720 0 0 0.25 0.25 {}
+T {RCS 11 units, 127 ohm, for output balance} 0 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -600 2 1 {name=R1
 W=2.85
 L=11
@@ -117,24 +117,6 @@ mult=1}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1800 -630 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1800 -570 0 1 {name=l43 sig_type=std_logic lab=outcs}
-C {sky130_fd_pr/res_high_po.sym} 1980 -600 2 1 {name=R12
-W=2.85
-L=11
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1960 -600 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1980 -630 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 -570 0 1 {name=l46 sig_type=std_logic lab=outcs}
-C {sky130_fd_pr/res_high_po.sym} 2160 -600 2 1 {name=R13
-W=2.85
-L=11
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2140 -600 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2160 -630 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2160 -570 0 1 {name=l49 sig_type=std_logic lab=outcs}
 T {Cascode, nine units of 4 x 4 um. LG keeps half the current in RCS, the device split takes the rest of the step} 0 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M10
 W=16
@@ -408,10 +390,10 @@ C {devices/lab_pin.sym} 580 50 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 20 0 1 {name=l114 sig_type=std_logic lab=biasb}
 C {devices/lab_pin.sym} 600 80 0 1 {name=l115 sig_type=std_logic lab=ngb}
 T {18k} 640 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=C3 model=cap_mim_m3_1 W=8.1 L=8.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -130 0 1 {name=l116 sig_type=std_logic lab=outcs}
 C {devices/lab_pin.sym} 1200 -70 0 1 {name=l117 sig_type=std_logic lab=vss}
-T {padding, set on the extracted core} 1240 -110 0 0 0.25 0.25 {}
+T {padding, RCS Cn equal to RCG Cp on the extracted core} 1240 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -100 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -130 0 1 {name=l118 sig_type=std_logic lab=vbcas}
 C {devices/lab_pin.sym} 1500 -70 0 1 {name=l119 sig_type=std_logic lab=vss}

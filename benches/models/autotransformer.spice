@@ -12,7 +12,7 @@
 * wire, taken as 0.15 nH. An off-die transformer behind bond wires is
 * run with tap_henry = 1n.
 
-.param lp_henry   = 2.75n
+.param lp_henry   = 2.4n
 .param ls_ratio   = 1.5625
 .param at_k       = 0.8
 .param at_q       = 10
