@@ -12,8 +12,8 @@ XSCHEM_TCL  = set undo_type memory; set bespice_listen_port {}; set top_is_subck
 
 export PDK_ROOT
 
-.PHONY: netlist layout layout-png antenna bench test crossings off-die \
-        datasheet touchstone model-check clean
+.PHONY: netlist layout layout-png antenna bench test crossings \
+        crossings-modechange off-die datasheet touchstone model-check clean
 
 BENCHES   = sparams ac noise psrr function headroom step compression
 CONFIGS   = signoff/prance_core.toml signoff/prance.toml
@@ -42,11 +42,24 @@ test: netlist layout antenna
 	exit $$status
 
 # ---- Crossings, outside CI -------------------------------------------
+# The mode change runs both directions of each crossing side by side,
+# each into a folder of its own so that every record is kept.
+CROSSING_OUT  = build/signoff/crossings
+CROSSING_JOBS ?= 2
+
 crossings: netlist layout
 	for corner in $(CROSSINGS); do \
 	    for bench in $(BENCHES); do \
 	        signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	    done; \
+	done
+	$(MAKE) crossings-modechange
+
+crossings-modechange: netlist layout
+	for corner in $(CROSSINGS); do \
+	    signoff sim runs/crossings.toml modechange --corner $$corner \
+	        --samples 0 -j $(CROSSING_JOBS) \
+	        --out $(CROSSING_OUT)/modechange_$$corner || exit 1; \
 	done
 
 # ---- Off-die transformer, outside CI ----------------------------------

@@ -193,7 +193,7 @@ def modechange(folder, args):
     amp_settle, step_db = settling.amplitude_settling(
         data.scale, data.real("v(outp)"), data.real("v(outn)"),
         args.tone, edge, final, args.band_db, args.amp_hold,
-        args.window_periods, args.hop_periods)
+        args.window_periods, args.hop_periods, args.amp_span)
 
     # mixer gates
     data = read_wrdata(os.path.join(folder, "modechange_dc.txt"),
@@ -292,15 +292,18 @@ def _parser():
                             "place)")
     bench.add_argument("--band-db", type=float, default=0.5,
                        help="amplitude band about its final value, dB")
-    bench.add_argument("--steady-from", type=float, default=30e-9,
+    bench.add_argument("--steady-from", type=float, default=10e-9,
                        help="start of the steady stretch of the steady "
                             "run, s")
     bench.add_argument("--steady-spread-db", type=float, default=0.05,
                        help="largest spread of the steady run's windows, "
                             "dB")
-    bench.add_argument("--amp-hold", type=float, default=100e-9,
+    bench.add_argument("--amp-hold", type=float, default=30e-9,
                        help="least settled stretch before the end of "
                             "the tone record, s")
+    bench.add_argument("--amp-span", type=float, default=230e-9,
+                       help="least length of the tone record after the "
+                            "edge, s")
     bench.add_argument("--window-periods", type=float, default=4,
                        help="periods in each sliding fit")
     bench.add_argument("--hop-periods", type=float, default=1,

@@ -133,15 +133,25 @@ def steady_amplitude(time, outp, outn, freq, start, spread_db,
 
 
 def amplitude_settling(time, outp, outn, freq, edge, final, band_db, hold,
-                       window_periods=4, hop_periods=1):
+                       window_periods=4, hop_periods=1, span=0.0):
     """Settling of the differential tone amplitude after the edge to the
     final amplitude, which a steady run of the target state gives.
 
-    Returns the settling time in s and the step in dB (final amplitude
-    against the last window before the edge).
+    The record must run on for at least span after the edge, and for
+    hold after the amplitude has settled. Returns the settling time in s
+    and the step in dB (final amplitude against the last window before
+    the edge).
     """
     if not (math.isfinite(final) and final > 0):
         raise MeasureError(f"amplitude settling: final amplitude {final}")
+    time = np.asarray(time, dtype=float)
+    if not (math.isfinite(span) and span >= 0):
+        raise MeasureError(f"amplitude settling: span {span:g} s")
+    if time.size and time[-1] < edge + span:
+        raise MeasureError(
+            f"amplitude settling: the record ({time[0]:g} to "
+            f"{time[-1]:g} s) is too short to judge, it must run to "
+            f"{span:g} s after the edge at {edge:g} s")
     difference = np.asarray(outp, dtype=float) - np.asarray(outn,
                                                              dtype=float)
     centres, amplitudes = sliding_amplitude(time, difference, freq,

@@ -10,12 +10,16 @@ from conftest import figures, run_post, write_wrdata
 from prance import MeasureError
 from prance import settling
 
-F          = 2.4e9
-EDGE       = 20e-9
-STEADY_END = 60e-9
-TONE_END   = 320e-9
-DC_END     = 2e-6
-BAND_DB    = 0.5
+F           = 2.4e9
+EDGE        = 20e-9
+STEADY_END  = 20e-9
+STEADY_FROM = 10e-9
+TONE_END    = 252e-9
+HOLD        = 30e-9
+SPAN        = 230e-9
+DC_END      = 2e-6
+BAND_DB     = 0.5
+MAX_STEP    = 20e-12
 
 
 def uneven_time(stop, low, high, seed):
@@ -25,15 +29,21 @@ def uneven_time(stop, low, high, seed):
     return np.append(time[time < stop], stop)
 
 
+def even_time(stop, step):
+    return np.linspace(0.0, stop, int(round(stop / step)) + 1)
+
+
 # ---- Tone amplitude --------------------------------------------------
 
 def tone_record(before, final, excess, tau, tail=0.0, tail_tau=600e-9,
-                stop=TONE_END, seed=2):
+                stop=TONE_END, seed=2, step=None):
     """Differential tone whose amplitude jumps at the edge from before to
     final * (1 + excess + tail) and then returns to final, the excess
     with tau and the tail with tail_tau, over a DC step at each
-    output."""
-    time = uneven_time(stop, 4e-12, 10e-12, seed)
+    output. The grid is uneven up to the deck's largest step, or even
+    at step."""
+    time = (even_time(stop, step) if step else
+            uneven_time(stop, MAX_STEP / 2, MAX_STEP, seed))
     after = time >= EDGE
     since = np.maximum(time - EDGE, 0)
     envelope = np.where(after, final * (1 + excess * np.exp(-since / tau)
@@ -44,10 +54,12 @@ def tone_record(before, final, excess, tau, tail=0.0, tail_tau=600e-9,
     return time, 0.5 + drift + tone / 2, 0.8 + drift / 2 - tone / 2
 
 
-def steady_record(amplitude, drift_db=0.0, stop=STEADY_END, seed=3):
+def steady_record(amplitude, drift_db=0.0, stop=STEADY_END, seed=3,
+                  step=None):
     """Differential tone of a steady run, its amplitude moving by
     drift_db in dB over the record."""
-    time = uneven_time(stop, 4e-12, 10e-12, seed)
+    time = (even_time(stop, step) if step else
+            uneven_time(stop, MAX_STEP / 2, MAX_STEP, seed))
     envelope = amplitude * 10 ** (drift_db * time / stop / 20)
     tone = envelope * np.cos(2 * math.pi * F * time + 1.1)
     return time, 0.5 + tone / 2, 0.8 - tone / 2
@@ -60,14 +72,23 @@ def band_crossing(excess, tau):
     return tau * math.log(excess / (limit - 1))
 
 
+def amplitude_settling(time, outp, outn, final, edge=EDGE):
+    return settling.amplitude_settling(time, outp, outn, F, edge, final,
+                                       BAND_DB, HOLD, span=SPAN)
+
+
+def steady_amplitude(time, outp, outn):
+    return settling.steady_amplitude(time, outp, outn, F, STEADY_FROM,
+                                     0.05)
+
+
 @pytest.mark.parametrize("before, final, excess, tau", [
     (0.40, 0.10, 3.0, 30e-9),          # high to low gain, from above
     (0.10, 0.40, -0.75, 50e-9),        # low to high gain, from below
 ])
 def test_amplitude_settles_at_the_known_time(before, final, excess, tau):
     time, outp, outn = tone_record(before, final, excess, tau)
-    settle, step_db = settling.amplitude_settling(
-        time, outp, outn, F, EDGE, final, BAND_DB, 100e-9)
+    settle, step_db = amplitude_settling(time, outp, outn, final)
     assert settle == pytest.approx(band_crossing(excess, tau), abs=1e-9)
     assert step_db == pytest.approx(20 * math.log10(final / before),
                                     abs=0.01)
@@ -75,30 +96,51 @@ def test_amplitude_settles_at_the_known_time(before, final, excess, tau):
 
 def test_steady_amplitude_is_the_tone_amplitude():
     time, outp, outn = steady_record(0.25)
-    amplitude = settling.steady_amplitude(time, outp, outn, F, 30e-9, 0.05)
-    assert amplitude == pytest.approx(0.25, rel=1e-4)
+    assert steady_amplitude(time, outp, outn) == pytest.approx(0.25,
+                                                               rel=1e-4)
+
+
+@pytest.mark.parametrize("before, final, excess, tau", [
+    (0.40, 0.10, 3.0, 30e-9),
+    (0.10, 0.40, -0.75, 50e-9),
+])
+def test_the_largest_step_of_the_deck_is_fine_enough(before, final, excess,
+                                                      tau):
+    time, outp, outn = steady_record(final, step=MAX_STEP)
+    assert steady_amplitude(time, outp, outn) == pytest.approx(final,
+                                                               rel=1e-4)
+    time, outp, outn = tone_record(before, final, excess, tau,
+                                   step=MAX_STEP)
+    settle, step_db = amplitude_settling(time, outp, outn, final)
+    assert settle == pytest.approx(band_crossing(excess, tau), abs=1e-9)
+    assert step_db == pytest.approx(20 * math.log10(final / before),
+                                    abs=0.01)
+
+
+def test_a_coarser_step_fails():
+    time, outp, outn = tone_record(0.4, 0.1, 3.0, 30e-9, step=25e-12)
+    with pytest.raises(MeasureError, match="points per period"):
+        amplitude_settling(time, outp, outn, 0.1)
 
 
 def test_amplitude_settling_counts_from_the_edge():
     time, outp, outn = tone_record(0.4, 0.1, 3.0, 30e-9)
-    early = settling.amplitude_settling(time, outp, outn, F, EDGE, 0.1,
-                                        BAND_DB, 100e-9)[0]
+    early = amplitude_settling(time, outp, outn, 0.1)[0]
     late = settling.amplitude_settling(time, outp, outn, F, EDGE + 5e-9,
-                                       0.1, BAND_DB, 100e-9)[0]
+                                       0.1, BAND_DB, HOLD)[0]
     assert early - late == pytest.approx(5e-9, abs=1e-12)
 
 
 def test_an_instant_step_settles_at_once():
     time, outp, outn = tone_record(0.4, 0.1, 0.0, 30e-9)
-    settle, step_db = settling.amplitude_settling(
-        time, outp, outn, F, EDGE, 0.1, BAND_DB, 100e-9)
+    settle, step_db = amplitude_settling(time, outp, outn, 0.1)
     # only the windows across the edge are outside the band
     assert 0 <= settle < 4 / F
     assert step_db == pytest.approx(-12.04, abs=0.01)
 
 
 def test_an_amplitude_still_moving_at_the_end_fails():
-    # A slow tail leaves the end of the record 0.66 dB short of the final
+    # A slow tail leaves the end of the record 0.74 dB short of the final
     # amplitude. Judged against its own last window the record would
     # pass, well inside 200 ns.
     time, outp, outn = tone_record(0.1, 0.4, -0.75, 30e-9, tail=-0.12)
@@ -106,40 +148,47 @@ def test_an_amplitude_still_moving_at_the_end_fails():
                                                      4, 1)
     level_db = 20 * np.log10(amplitudes)
     against_end, _ = settling.settle_time(centres, level_db, level_db[-1],
-                                          EDGE, BAND_DB, 100e-9, "end")
+                                          EDGE, BAND_DB, HOLD, "end")
     assert against_end < 200e-9
     with pytest.raises(MeasureError, match="never settles"):
-        settling.amplitude_settling(time, outp, outn, F, EDGE, 0.4,
-                                    BAND_DB, 100e-9)
+        amplitude_settling(time, outp, outn, 0.4)
 
 
 def test_an_amplitude_that_never_settles_fails():
     time, outp, outn = tone_record(0.4, 0.1, 3.0, 200e-9)
     with pytest.raises(MeasureError, match="never settles"):
-        settling.amplitude_settling(time, outp, outn, F, EDGE, 0.1,
-                                    BAND_DB, 100e-9)
+        amplitude_settling(time, outp, outn, 0.1)
+
+
+def test_an_amplitude_that_settles_past_the_limit_fails():
+    # in the band 205 ns after the edge, with less than the hold left
+    time, outp, outn = tone_record(0.4, 0.1, 3.0, 205e-9 / math.log(
+        3.0 / (10 ** (BAND_DB / 20) - 1)))
+    with pytest.raises(MeasureError, match="never settles"):
+        amplitude_settling(time, outp, outn, 0.1)
 
 
 @pytest.mark.parametrize("drift_db", [0.2, -0.2])
 def test_a_steady_run_that_still_moves_fails(drift_db):
     time, outp, outn = steady_record(0.25, drift_db=drift_db)
     with pytest.raises(MeasureError, match="still moving"):
-        settling.steady_amplitude(time, outp, outn, F, 30e-9, 0.05)
+        steady_amplitude(time, outp, outn)
 
 
 def test_a_short_steady_run_fails():
-    time, outp, outn = steady_record(0.25, stop=32e-9)
+    time, outp, outn = steady_record(0.25, stop=12e-9)
     with pytest.raises(MeasureError, match="too short to judge"):
-        settling.steady_amplitude(time, outp, outn, F, 30e-9, 0.05)
+        steady_amplitude(time, outp, outn)
 
 
-@pytest.mark.parametrize("start, stop", [(0.0, 100e-9), (21e-9, TONE_END)])
+@pytest.mark.parametrize("start, stop", [(0.0, 100e-9), (0.0, 240e-9),
+                                         (21e-9, TONE_END)])
 def test_a_short_tone_record_fails(start, stop):
+    # 240 ns settles and holds, but ends short of the span
     time, outp, outn = tone_record(0.4, 0.1, 3.0, 30e-9)
     keep = (time >= start) & (time <= stop)
     with pytest.raises(MeasureError, match="too short to judge"):
-        settling.amplitude_settling(time[keep], outp[keep], outn[keep], F,
-                                    EDGE, 0.1, BAND_DB, 100e-9)
+        amplitude_settling(time[keep], outp[keep], outn[keep], 0.1)
 
 
 # ---- Mixer gate DC ---------------------------------------------------
@@ -224,11 +273,12 @@ def test_last_exit_interpolates():
 
 # ---- Post entry point ------------------------------------------------
 
-def write_records(folder, tau_p, tau_n, tail=0.0):
+def write_records(folder, tau_p, tau_n, tail=0.0, tone_end=TONE_END):
     time, outp, outn = steady_record(0.1)
     write_wrdata(folder / "modechange_steady.txt", "time", time,
                  [("v(outp)", outp), ("v(outn)", outn)])
-    time, outp, outn = tone_record(0.4, 0.1, 3.0, 30e-9, tail=tail)
+    time, outp, outn = tone_record(0.4, 0.1, 3.0, 30e-9, tail=tail,
+                                   stop=tone_end)
     write_wrdata(folder / "modechange_tone.txt", "time", time,
                  [("v(outp)", outp), ("v(outn)", outn)])
     time = dc_time()
@@ -289,6 +339,15 @@ def test_post_refuses_an_amplitude_short_of_the_steady_run(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "amplitude settling: never settles" in result.stderr
+
+
+def test_post_refuses_a_short_tone_record(tmp_path):
+    write_records(tmp_path, 243e-9, 150e-9, tone_end=240e-9)
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "amplitude settling: the record" in result.stderr
+    assert "too short to judge" in result.stderr
 
 
 @pytest.mark.parametrize("name", ["modechange_steady.txt",
