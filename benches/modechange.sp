@@ -5,12 +5,18 @@ Prance settling after a change of gain state
 * Each run changes state once, from the other state to the one that
 * gain_low names, at 20 ns. The post script is given the same edge time.
 *
-* The tone is -20 dBm (63.2 mV peak EMF). Its final amplitude is taken
-* from a steady run of the target state alone, 60 ns from that state's
-* own operating point, because the amplitude after the edge can still be
-* moving when the edge record ends and its last window is then no final
-* value. The edge record runs 300 ns past the edge, so that an amplitude
-* that settles by the 200 ns limit is seen to stay settled for 100 ns.
+* The tone is -20 dBm (63.2 mV peak EMF). Both tone runs step at most
+* 20 ps (about 20 points a period), so that the steady run and the edge
+* record share one integration error. The steady run holds the target
+* state for 20 ns from its own operating point and gives the final
+* amplitude, because the edge record can still be moving at its end.
+* In HG at tt and ss_cold its amplitude held within 0.003 dB from 2 ns
+* on, and the post script reads it from 10 ns.
+*
+* The edge record ends 232 ns after the edge, which is the 200 ns
+* limit, 30 ns in which a settled amplitude is seen to stay settled,
+* and one fit window. Both tone runs together take about 14 000 steps
+* at 8 ms to 11 ms a step on the extracted core.
 *
 * The DC run has no tone and runs for 2 us in steps of up to 2 ns. The
 * mixer gates are AC-coupled, so each returns to its rest level before
@@ -34,7 +40,7 @@ set wr_vecnames
 save v(outp) v(outn) v(xmixp.gate) v(xmixn.gate)
 
 * ---- Steady tone amplitude -------------------------------------------
-tran 5p 60n 0 10p
+tran 20p 20n 0 20p
 wrdata modechange_steady.txt v(outp) v(outn)
 
 * ---- Tone amplitude after the edge -----------------------------------
@@ -43,7 +49,7 @@ wrdata modechange_steady.txt v(outp) v(outn)
 * gates then drifted for microseconds with no change of state.
 alterparam gain_steady = 0
 reset
-tran 5p 320n 0 10p
+tran 20p 252n 0 20p
 wrdata modechange_tone.txt v(outp) v(outn)
 
 * ---- Mixer gate DC ---------------------------------------------------
