@@ -547,9 +547,11 @@ each curve's 1 dB point circled.
 
 The mode-change bench drives gain_low through 1 kohm with a 200 ps edge
 and changes the state once per run, 20 ns into the record, at every
-corner and in both directions. A first transient carries a -20 dBm tone
-and runs 300 ns past the edge, and the differential amplitude is fitted
-over four periods at every period. A second transient without the tone
+corner and in both directions. A steady run of the target state gives
+the final amplitude of a -20 dBm tone. A first transient carries the
+same tone and runs 232 ns past the edge in steps of up to 20 ps, and
+the differential amplitude is fitted over four periods at every period.
+A second transient without the tone
 runs for 2 us and records each mixer gate (the node behind the mixer's
 10 pF coupling capacitor). The table gives the settling figures over
 the five corners, by the state that is entered.
