@@ -797,11 +797,14 @@ proc draw_decap_section {} {
 #  Followers
 # ======================================================================
 
-# One half (sf_buffer) and the pair, mirrored about the centre gap
+# One half (sf_buffer) and the pair, mirrored about the centre gap. The
+# follower's input and output trunk stay at fixed offsets from
+# follower_x, because the top cell routes outcg, outcs, outp and outn to
+# them, so extra follower fingers grow the device and its well east.
 set floorplan(follower_pair) {
     half_width  31.8     height      34.8     rail        3.0
     centre_gap  3.5
-    follower_x  5.5      follower_y  25.5
+    follower_x  5.5      follower_y  25.5     follower_nf 14
     sink_x      21.0     sink_y      7.85
     cap_x       23.17    cap_y       11.0
     nbsf_y      13.4     vbsf_y      16.7
@@ -812,46 +815,51 @@ proc draw_sf_buffer {} {
     load sf_buffer
     box 0 0 0 0
     set top_y [expr {$height - $rail}]
-    set xf $follower_x
-    set yf $follower_y
-    set xs $sink_x
-    set ys $sink_y
-    set trunk_x [expr {$xf + 4.2}]
+    set half  [expr {$follower_nf * 0.48 / 2.0}]
+    set xf    [expr {$follower_x + $half - 2.4}]
+    set yf    $follower_y
+    set xs    $sink_x
+    set ys    $sink_y
+    set west  [expr {$xf - $half}]
+    set east  [expr {$xf + $half}]
+    set trunk_x [expr {$follower_x + 4.2}]
     set strip_via {{0.32 0.5} 0.26 0.4}
 
     # ----------------------------------------------------------------
     #  Devices
     # ----------------------------------------------------------------
-    device XM1 nfet_01v8_lvt $xf $yf {w 10 l 0.15 nf 10}
+    device XM1 nfet_01v8_lvt $xf $yf [list w 10 l 0.15 nf $follower_nf]
     device XM2 nfet_01v8     $xs $ys {w 8 l 0.5 nf 25}
     device XC1 cap_mim_m3_1  $cap_x $cap_y {w 15 l 15}
 
     # ----------------------------------------------------------------
     #  Isolated p-well of the follower
     # ----------------------------------------------------------------
-    rect dnwell [expr {$xf - 4.65}] [expr {$yf - 7.45}] [expr {$xf + 4.65}] [expr {$yf + 7.45}]
-    rect nwell [expr {$xf - 5.05}] [expr {$yf - 7.85}] [expr {$xf + 5.05}] [expr {$yf - 6.4}]
-    rect nwell [expr {$xf - 5.05}] [expr {$yf + 6.4}]  [expr {$xf + 5.05}] [expr {$yf + 7.85}]
-    rect nwell [expr {$xf - 5.05}] [expr {$yf - 7.85}] [expr {$xf - 3.6}]  [expr {$yf + 7.85}]
-    rect nwell [expr {$xf + 3.6}]  [expr {$yf - 7.85}] [expr {$xf + 5.05}] [expr {$yf + 7.85}]
+    # The p-well inside the n-well ring is (2 half + 2.4) um by 12.8 um,
+    # and benches/models/pwell.spice carries its area and perimeter.
+    rect dnwell [expr {$west - 2.25}] [expr {$yf - 7.45}] [expr {$east + 2.25}] [expr {$yf + 7.45}]
+    rect nwell [expr {$west - 2.65}] [expr {$yf - 7.85}] [expr {$east + 2.65}] [expr {$yf - 6.4}]
+    rect nwell [expr {$west - 2.65}] [expr {$yf + 6.4}]  [expr {$east + 2.65}] [expr {$yf + 7.85}]
+    rect nwell [expr {$west - 2.65}] [expr {$yf - 7.85}] [expr {$west - 1.2}]  [expr {$yf + 7.85}]
+    rect nwell [expr {$east + 1.2}]  [expr {$yf - 7.85}] [expr {$east + 2.65}] [expr {$yf + 7.85}]
 
     # n-well tap ring, contacted to vdd under the north rail
     foreach {x1 y1 x2 y2} [list \
-            -4.55 -7.35 4.55 -6.85 \
-            -4.55 6.85 4.55 7.35 \
-            -4.55 -7.35 -4.05 7.35 \
-            4.05 -7.35 4.55 7.35] {
-        rect nsubdiff [expr {$xf + $x1}] [expr {$yf + $y1}] [expr {$xf + $x2}] [expr {$yf + $y2}]
-        rect locali [expr {$xf + $x1}] [expr {$yf + $y1}] [expr {$xf + $x2}] [expr {$yf + $y2}]
+            [expr {$west - 2.15}] -7.35 [expr {$east + 2.15}] -6.85 \
+            [expr {$west - 2.15}] 6.85  [expr {$east + 2.15}] 7.35 \
+            [expr {$west - 2.15}] -7.35 [expr {$west - 1.65}] 7.35 \
+            [expr {$east + 1.65}] -7.35 [expr {$east + 2.15}] 7.35] {
+        rect nsubdiff $x1 [expr {$yf + $y1}] $x2 [expr {$yf + $y2}]
+        rect locali   $x1 [expr {$yf + $y1}] $x2 [expr {$yf + $y2}]
     }
     foreach {x1 y1 x2 y2} [list \
-            -4.385 -7.185 4.385 -7.015 \
-            -4.385 7.015 4.385 7.185 \
-            -4.385 -7.185 -4.215 7.185 \
-            4.215 -7.185 4.385 7.185] {
-        rect nsubdiffcont [expr {$xf + $x1}] [expr {$yf + $y1}] [expr {$xf + $x2}] [expr {$yf + $y2}]
+            [expr {$west - 1.985}] -7.185 [expr {$east + 1.985}] -7.015 \
+            [expr {$west - 1.985}] 7.015  [expr {$east + 1.985}] 7.185 \
+            [expr {$west - 1.985}] -7.185 [expr {$west - 1.815}] 7.185 \
+            [expr {$east + 1.815}] -7.185 [expr {$east + 1.985}] 7.185] {
+        rect nsubdiffcont $x1 [expr {$yf + $y1}] $x2 [expr {$yf + $y2}]
     }
-    rect viali [expr {$xf - 3.8}] [expr {$yf + 7.015}] [expr {$xf + 3.8}] [expr {$yf + 7.185}]
+    rect viali [expr {$west - 1.4}] [expr {$yf + 7.015}] [expr {$east + 1.4}] [expr {$yf + 7.185}]
 
     # ----------------------------------------------------------------
     #  Rails
@@ -864,32 +872,35 @@ proc draw_sf_buffer {} {
     # ----------------------------------------------------------------
 
     # gate straps and input
-    rect metal1 [expr {$xf - 3.3}] [expr {$yf - 5.6}] [expr {$xf + 2.45}] [expr {$yf - 5.15}]
-    rect metal1 [expr {$xf - 3.3}] [expr {$yf + 5.15}] [expr {$xf + 2.45}] [expr {$yf + 5.6}]
-    rect metal1 [expr {$xf - 3.3}] [expr {$yf - 5.6}] [expr {$xf - 2.75}] [expr {$yf + 5.6}]
-    rect via1   [expr {$xf - 3.155}] [expr {$yf - 5.505}] [expr {$xf - 2.895}] [expr {$yf - 5.245}]
-    rect metal2 [expr {$xf - 3.95}] [expr {$yf - 5.85}] [expr {$xf - 2.75}] [expr {$yf - 5.1}]
-    rect via2   [expr {$xf - 3.75}] [expr {$yf - 5.7}] [expr {$xf - 3.35}] [expr {$yf - 5.3}]
-    rect metal3 [expr {$xf - 3.85}] 0 [expr {$xf - 3.25}] [expr {$yf - 5.1}]
-    pin in metal3 [expr {$xf - 3.85}] 0.5 [expr {$xf - 3.25}] 1.5
+    rect metal1 [expr {$west - 0.9}] [expr {$yf - 5.6}] [expr {$east + 0.05}] [expr {$yf - 5.15}]
+    rect metal1 [expr {$west - 0.9}] [expr {$yf + 5.15}] [expr {$east + 0.05}] [expr {$yf + 5.6}]
+    rect metal1 [expr {$west - 0.9}] [expr {$yf - 5.6}] [expr {$west - 0.35}] [expr {$yf + 5.6}]
+    rect via1   [expr {$west - 0.755}] [expr {$yf - 5.505}] [expr {$west - 0.495}] [expr {$yf - 5.245}]
+    rect metal2 [expr {$west - 1.55}] [expr {$yf - 5.85}] [expr {$west - 0.35}] [expr {$yf - 5.1}]
+    rect via2   [expr {$west - 1.35}] [expr {$yf - 5.7}] [expr {$west - 0.95}] [expr {$yf - 5.3}]
+    rect metal3 [expr {$west - 1.45}] 0 [expr {$west - 0.85}] [expr {$yf - 5.1}]
+    pin in metal3 [expr {$west - 1.45}] 0.5 [expr {$west - 0.85}] 1.5
 
-    # odd strips to vdd, even strips to out
+    # odd strips to vdd, even strips to out. The out bars reach both the
+    # body tap and the trunk, which crosses the east end of the device.
+    set body_x [expr {$east + 0.6}]
+    set out_east [expr {max($trunk_x + 0.3, $body_x + 0.3)}]
     foreach {bar_y net} [list 3.75 vdd -1.25 vdd 1.25 out -3.75 out] {
         set y [expr {$yf + $bar_y}]
-        strip_vias $xf 10 0.48 [expr {$net eq "vdd"}] $y {*}$strip_via
+        strip_vias $xf $follower_nf 0.48 [expr {$net eq "vdd"}] $y {*}$strip_via
         if {$net eq "vdd"} {
-            hwire metal2 $y 0.4 [expr {$xf - 4.2}] [expr {$xf + 2.12}]
+            hwire metal2 $y 0.4 [expr {$west - 1.8}] [expr {$east - 0.28}]
         } else {
-            hwire metal2 $y 0.4 [expr {$xf - 2.6}] [expr {$trunk_x + 0.3}]
-            via metal1 metal2 [expr {$xf + 3.0}] $y {0.4 0.5} 0.26 0.4
+            hwire metal2 $y 0.4 [expr {$west - 0.2}] $out_east
+            via metal1 metal2 $body_x $y {0.4 0.5} 0.26 0.4
             via metal2 metal3 $trunk_x $y
         }
     }
-    rect metal2 [expr {$xf - 4.2}] [expr {$yf - 1.45}] [expr {$xf - 3.6}] $top_y
+    rect metal2 [expr {$west - 1.8}] [expr {$yf - 1.45}] [expr {$west - 1.2}] $top_y
 
     # body tap ring on the source
-    rect metal1 [expr {$xf + 2.8}] [expr {$yf - 5.5}] [expr {$xf + 3.2}] [expr {$yf + 5.5}]
-    rect viali  [expr {$xf + 2.885}] [expr {$yf - 5.4}] [expr {$xf + 3.055}] [expr {$yf + 5.4}]
+    rect metal1 [expr {$east + 0.4}]   [expr {$yf - 5.5}] [expr {$east + 0.8}]   [expr {$yf + 5.5}]
+    rect viali  [expr {$east + 0.485}] [expr {$yf - 5.4}] [expr {$east + 0.655}] [expr {$yf + 5.4}]
 
     # ----------------------------------------------------------------
     #  Output trunk
