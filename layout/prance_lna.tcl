@@ -804,7 +804,7 @@ proc draw_decap_section {} {
 set floorplan(follower_pair) {
     half_width  31.8     height      34.8     rail        3.0
     centre_gap  3.5
-    follower_x  5.5      follower_y  25.5     follower_nf 14
+    follower_x  5.5      follower_y  25.5     follower_nf 12
     sink_x      21.0     sink_y      7.85
     cap_x       23.17    cap_y       11.0
     nbsf_y      13.4     vbsf_y      16.7

@@ -7,9 +7,9 @@ E {}
 T {----------------------------------------------------------------------
 sf_buffer.sch  --  Source-follower output buffer
 ----------------------------------------------------------------------} -700 -800 0 0 0.3 0.3 {}
-T {own deep n-well, LVT for headroom} 170 -450 0 0 0.25 0.25 {}
-T {14 fingers: more gm and a lower vgs, which lift out off the sink's} 170 -420 0 0 0.25 0.25 {}
-T {near-triode edge at ss_hot and cut the supply gain's mismatch part by 30%} 170 -400 0 0 0.25 0.25 {}
+T {own deep n-well, LVT for headroom} 170 -440 0 0 0.25 0.25 {}
+T {12 fingers: more gm and a lower vgs, which lift out off the sink's} 170 -420 0 0 0.25 0.25 {}
+T {near-triode edge at ss_hot, where bias errors reach the supply gain} 170 -400 0 0 0.25 0.25 {}
 T {2.4 mA sink, 8 um fingers as its replica} 170 -330 0 0 0.25 0.25 {}
 T {L stays at the replica's 0.5 um: a longer sink sits nearer triode at ss_hot} 170 -310 0 0 0.25 0.25 {}
 T {sink gate AC ground} -290 -330 0 0 0.25 0.25 {}
@@ -29,9 +29,9 @@ C {devices/ipin.sym} -580 -600 0 0 {name=p3 lab=vbsf}
 C {devices/iopin.sym} -580 -570 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -580 -540 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -420 0 0 {name=M1
-W=140
+W=120
 L=0.15
-nf=14
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -5,10 +5,10 @@
 * over a deep n-well on vdd. Magic extracts that junction only as a
 * small overlap capacitance, so the kit's junction model is placed here
 * from each output to vdd, with the drawn p-well's area and perimeter
-* (9.12 um by 12.8 um inside the n-well ring, with 14 follower fingers).
+* (8.16 um by 12.8 um inside the n-well ring, with 12 follower fingers).
 
-.param pwell_area_um2  = 116.7
-.param pwell_perim_um  = 43.8
+.param pwell_area_um2  = 104.4
+.param pwell_perim_um  = 41.9
 
 .subckt follower_pwell out vdd
 xjunction out vdd sky130_fd_pr__model__parasitic__diode_pw2dn
