@@ -79,12 +79,12 @@ Sigma                    1.59 dB     1.30 dB
 Mean + 3 sigma           -20.74 dB   -22.98 dB
 =======================  ==========  ==========
 
-In the sensitivity run on the new extraction the mismatch part at
-347 MHz falls to 0.81 of its former size. After the change 8 of the 30
+In the sensitivity run on the new extraction the mismatch part at 347
+MHz falls to 0.81 of its former size. After the change 8 of the 30
 samples peak near 6.5 MHz instead of at the resonance, where the bias
 lines set the response. The other four corners peak there already, and
 their mean + 3 sigma points moved by 0.2 dB to 0.6 dB towards the limit
-(ss_cold from -23.99 dB to -23.35 dB). Fourteen fingers
-gave a sigma of 1.05 dB and -24.18 dB at the 3 sigma point, but they
-raised tau_cg_ps at tt from 46.7 ps to 51.9 ps, against 49.2 ps with
-twelve, and twelve were kept.
+(ss_cold from -23.99 dB to -23.35 dB). Fourteen fingers gave a sigma of
+1.05 dB and -24.18 dB at the 3 sigma point, but they raised tau_cg_ps
+at tt from 46.7 ps to 51.9 ps, against 49.2 ps with twelve, and twelve
+were kept.
