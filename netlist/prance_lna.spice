@@ -11,8 +11,8 @@ xsfp   outcg outp  vbsf  vdd   vss      sf_buffer
 xsfn   outcs outn  vbsf  vdd   vss      sf_buffer
 
 * ---- Bias and gain state ---------------------------------------------
-xbias  iref  vbcg  vbcas vbcs  vbsf vbcslg np vdd vss  bias
-xgain  gain_low np vbcs vbcslg biasa biasb vbsw vbdump vdd vss  gain_switch
+xbias  iref  vbcg  vbcas biasb vbsf biasa np nbcs nbcsa nmb nml vdd vss  bias
+xgain  gain_low np nmb nml nbcs nbcsa vbsw vbdump vdd vss  gain_switch
 
 * ---- Dump rail -------------------------------------------------------
 * In LG the dump units carry three quarters of each path's signal

@@ -167,6 +167,30 @@ def compression_bench(folder, args):
              "compression_last_db", "p_last_dbm")]
 
 
+def _final_mean(data, name, span):
+    """Mean of a vector over the last span seconds of its record."""
+    time = data.scale
+    window = time >= time[-1] - span
+    if span <= 0 or np.count_nonzero(window) < 2:
+        raise MeasureError(f"{data.path}: fewer than two points in the "
+                           f"last {span:g} s")
+    return float(np.mean(data.real(name)[window]))
+
+
+def pins(folder, args):
+    """Current into gain_low driven high through the harness driver,
+    and the pin's level with the driver open."""
+    driven = read_wrdata(os.path.join(folder, "pins_driven.txt"),
+                         scale="time")
+    undriven = read_wrdata(os.path.join(folder, "pins_undriven.txt"),
+                           scale="time")
+    drop = (_final_mean(driven, "v(xgain.drive)", args.span)
+            - _final_mean(driven, "v(gain_low)", args.span))
+    level = _final_mean(undriven, "v(gain_low)", args.span)
+    return [("gain_low_ua", 1e6 * drop / args.driver_ohm),
+            ("gain_low_undriven_v", level)]
+
+
 def _edge(args):
     # A row's at = {gain_edge = ...} reaches the deck as a parameter, so
     # its value stands in for the one on the command line.
@@ -223,6 +247,7 @@ BENCHES = {
     "twotone":     two_tone,
     "compression": compression_bench,
     "modechange":  modechange,
+    "pins":        pins,
 }
 
 
@@ -283,6 +308,11 @@ def _parser():
                        help="periods of each step")
     bench.add_argument("--fit-periods", type=float, required=True,
                        help="periods fitted at the end of each step")
+    bench = benches.add_parser("pins", parents=[common])
+    bench.add_argument("--driver-ohm", type=float, default=1e3,
+                       help="series resistance of the pin driver, ohm")
+    bench.add_argument("--span", type=float, default=1e-9,
+                       help="averaged end of each record, s")
     bench = benches.add_parser("modechange", parents=[common])
     bench.add_argument("--tone", type=float, default=TONE_HZ,
                        help="tone frequency in Hz")

@@ -19,7 +19,7 @@ T {100 uA from the PMOS diode, as MN0} 730 -710 0 0 0.25 0.25 {}
 T {100 uA into the generator} 1290 -810 0 0 0.25 0.25 {}
 T {about 4k, sets the cascode margin} 1290 -710 0 0 0.25 0.25 {}
 T {cascode-gate diode} 1290 -610 0 0 0.25 0.25 {}
-T {39 fingers of MP0, CS replica current} 1850 -810 0 0 0.25 0.25 {}
+T {39 fingers of MP0, group B current, switched in the gain switch} 1850 -810 0 0 0.25 0.25 {}
 T {CS replica cascode} 1850 -710 0 0 0.25 0.25 {}
 T {CS replica, four CS fingers} 1850 -610 0 0 0.25 0.25 {}
 T {28 fingers of MP0, CG replica current} 2410 -810 0 0 0.25 0.25 {}
@@ -33,7 +33,7 @@ T {100k, 0.9 MHz corner with CF} 130 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 130 -110 0 0 0.25 0.25 {}
 T {100k, 0.9 MHz corner with CF} 690 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 690 -110 0 0 0.25 0.25 {}
-T {about 4k, 20 MHz with CF. The CS gate resistors filter further, and the line recovers quickly from the gain step's charge} 1250 -210 0 0 0.25 0.25 {}
+T {group B line, about 1.9k. Its 3.5 ns with CF adds little to the gate's own RC, and CF holds the line at RF.} 1250 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 1250 -110 0 0 0.25 0.25 {}
 T {100k, 0.9 MHz corner with CF} 1810 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 1810 -110 0 0 0.25 0.25 {}
@@ -68,7 +68,6 @@ N 1080 -650 1080 -600 {lab=n5}
 N 1080 -650 1140 -650 {lab=n5}
 N 1700 -850 1700 -830 {lab=vdd}
 N 1640 -800 1660 -800 {lab=np}
-N 1700 -770 1700 -750 {lab=nbcs}
 N 1700 -800 1800 -800 {lab=vdd}
 N 1700 -750 1700 -730 {lab=nbcs}
 N 1640 -700 1660 -700 {lab=nbcas}
@@ -114,9 +113,9 @@ N 540 -200 560 -200 {lab=vss}
 N 580 -150 580 -130 {lab=vbcas}
 N 580 -70 580 -50 {lab=vss}
 N 1140 -250 1140 -230 {lab=nbcs}
-N 1140 -170 1140 -150 {lab=vbcs}
+N 1140 -170 1140 -150 {lab=biasb}
 N 1100 -200 1120 -200 {lab=vss}
-N 1140 -150 1140 -130 {lab=vbcs}
+N 1140 -150 1140 -130 {lab=biasb}
 N 1140 -70 1140 -50 {lab=vss}
 N 1700 -250 1700 -230 {lab=nbsf}
 N 1700 -170 1700 -150 {lab=vbsf}
@@ -126,10 +125,15 @@ N 1700 -70 1700 -50 {lab=vss}
 C {devices/ipin.sym} -580 -1010 0 0 {name=p1 lab=iref}
 C {devices/opin.sym} -580 -980 0 0 {name=p2 lab=vbcg}
 C {devices/opin.sym} -580 -950 0 0 {name=p3 lab=vbcas}
-C {devices/opin.sym} -580 -920 0 0 {name=p4 lab=vbcs}
+C {devices/opin.sym} -580 -920 0 0 {name=p4 lab=biasb}
 C {devices/opin.sym} -580 -890 0 0 {name=p5 lab=vbsf}
-C {devices/opin.sym} -580 -770 0 0 {name=p200 lab=vbcslg}
+C {devices/opin.sym} -580 -770 0 0 {name=p200 lab=biasa}
 C {devices/opin.sym} -580 -740 0 0 {name=p201 lab=np}
+C {devices/iopin.sym} -580 -710 0 0 {name=p202 lab=nbcs}
+C {devices/iopin.sym} -580 -680 0 0 {name=p203 lab=nbcsa}
+C {devices/opin.sym} -580 -650 0 0 {name=p204 lab=nmb}
+C {devices/opin.sym} -580 -620 0 0 {name=p205 lab=nml}
+C {devices/lab_pin.sym} 1700 -770 0 1 {name=p206 sig_type=std_logic lab=nmb}
 C {devices/iopin.sym} -580 -860 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -580 -830 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MN0
@@ -329,7 +333,7 @@ mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -100 0 0 {name=CF2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1140 -200 2 1 {name=RF3
 W=0.35
-L=3.5
+L=1.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -395,14 +399,14 @@ C {devices/lab_pin.sym} 580 -150 0 1 {name=p58 sig_type=std_logic lab=vbcas}
 C {devices/lab_pin.sym} 540 -200 0 0 {name=p59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 -50 0 1 {name=p60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 -250 0 1 {name=p61 sig_type=std_logic lab=nbcs}
-C {devices/lab_pin.sym} 1140 -150 0 1 {name=p62 sig_type=std_logic lab=vbcs}
+C {devices/lab_pin.sym} 1140 -150 0 1 {name=p62 sig_type=std_logic lab=biasb}
 C {devices/lab_pin.sym} 1100 -200 0 0 {name=p63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 -50 0 1 {name=p64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 -250 0 1 {name=p65 sig_type=std_logic lab=nbsf}
 C {devices/lab_pin.sym} 1700 -150 0 1 {name=p66 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} 1660 -200 0 0 {name=p67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 -50 0 1 {name=p68 sig_type=std_logic lab=vss}
-T {LG CS replica} 3320 -920 0 0 0.4 0.4 {}
+T {Group A replica} 3320 -920 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3360 -800 0 0 {name=MP5
 W=105
 L=1
@@ -418,9 +422,9 @@ model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 3380 -830 0 1 {name=l301 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3340 -800 0 0 {name=l302 sig_type=std_logic lab=np}
-C {devices/lab_pin.sym} 3380 -770 0 1 {name=l303 sig_type=std_logic lab=nbcslg}
+C {devices/lab_pin.sym} 3380 -770 0 1 {name=l303 sig_type=std_logic lab=nml}
 C {devices/lab_pin.sym} 3380 -800 0 1 {name=l304 sig_type=std_logic lab=vdd}
-T {21 fingers of MP0, 260 uA, sets the CS step equal to the CG step} 3420 -810 0 0 0.25 0.25 {}
+T {21 fingers of MP0, the LG current of 260 uA, sets the CS step equal to the CG step. Switched in the gain switch.} 3420 -810 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3360 -700 0 0 {name=MN10
 W=8
 L=0.15
@@ -434,11 +438,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 3380 -730 0 1 {name=l305 sig_type=std_logic lab=nbcslg}
+C {devices/lab_pin.sym} 3380 -730 0 1 {name=l305 sig_type=std_logic lab=nbcsa}
 C {devices/lab_pin.sym} 3340 -700 0 0 {name=l306 sig_type=std_logic lab=nbcas}
 C {devices/lab_pin.sym} 3380 -670 0 1 {name=l307 sig_type=std_logic lab=n10}
 C {devices/lab_pin.sym} 3380 -700 0 1 {name=l308 sig_type=std_logic lab=vss}
-T {LG replica cascode, two fingers for its replica margin} 3420 -710 0 0 0.25 0.25 {}
+T {replica cascode, two fingers for its LG replica margin} 3420 -710 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3360 -600 0 0 {name=MN11
 W=4
 L=0.15
@@ -453,21 +457,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 3380 -630 0 1 {name=l309 sig_type=std_logic lab=n10}
-C {devices/lab_pin.sym} 3340 -600 0 0 {name=l310 sig_type=std_logic lab=nbcslg}
+C {devices/lab_pin.sym} 3340 -600 0 0 {name=l310 sig_type=std_logic lab=nbcsa}
 C {devices/lab_pin.sym} 3380 -570 0 1 {name=l311 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3380 -600 0 1 {name=l312 sig_type=std_logic lab=vss}
-T {one finger of group A, which carries all of the CS current in LG} 3420 -610 0 0 0.25 0.25 {}
+T {one finger of group A, at the HG or the LG density} 3420 -610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2260 -200 2 1 {name=RF5
 W=0.35
-L=20
+L=1.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2240 -200 0 0 {name=l313 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2260 -230 0 1 {name=l314 sig_type=std_logic lab=nbcslg}
-C {devices/lab_pin.sym} 2260 -170 0 1 {name=l315 sig_type=std_logic lab=vbcslg}
-T {22k, 4 MHz with CF5} 2300 -210 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2260 -230 0 1 {name=l314 sig_type=std_logic lab=nbcsa}
+C {devices/lab_pin.sym} 2260 -170 0 1 {name=l315 sig_type=std_logic lab=biasa}
+T {group A line, as RF3} 2300 -210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 -100 0 0 {name=CF5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 -130 0 1 {name=l316 sig_type=std_logic lab=vbcslg}
+C {devices/lab_pin.sym} 2260 -130 0 1 {name=l316 sig_type=std_logic lab=biasa}
 C {devices/lab_pin.sym} 2260 -70 0 1 {name=l317 sig_type=std_logic lab=vss}
 T {1.8 pF filter cap} 2300 -110 0 0 0.25 0.25 {}

@@ -9,10 +9,10 @@ gain_switch.sch  --  Gain-step control and switched cascode lines
 ----------------------------------------------------------------------} -700 -1150 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -580 -1010 0 0 {name=p1 lab=gain_low}
 C {devices/ipin.sym} -580 -980 0 0 {name=p2 lab=np}
-C {devices/ipin.sym} -580 -950 0 0 {name=p3 lab=vbcs}
-C {devices/ipin.sym} -580 -920 0 0 {name=p4 lab=vbcslg}
-C {devices/opin.sym} -580 -890 0 0 {name=p5 lab=biasa}
-C {devices/opin.sym} -580 -860 0 0 {name=p6 lab=biasb}
+C {devices/ipin.sym} -580 -950 0 0 {name=p3 lab=nmb}
+C {devices/ipin.sym} -580 -920 0 0 {name=p4 lab=nml}
+C {devices/opin.sym} -580 -890 0 0 {name=p5 lab=nbcs}
+C {devices/opin.sym} -580 -860 0 0 {name=p6 lab=nbcsa}
 C {devices/opin.sym} -580 -830 0 0 {name=p7 lab=vbsw}
 C {devices/opin.sym} -580 -800 0 0 {name=p8 lab=vbdump}
 C {devices/iopin.sym} -580 -770 0 0 {name=p9 lab=vdd}
@@ -20,7 +20,7 @@ C {devices/iopin.sym} -580 -740 0 0 {name=p10 lab=vss}
 T {Gain state} -40 -920 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MN1
 W=0.42
-L=8
+L=17
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -33,9 +33,111 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -730 0 1 {name=l11 sig_type=std_logic lab=gain_low}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 -670 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -670 0 1 {name=l13 sig_type=std_logic lab=npd1}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {about 8 uA pull-down, HG when undriven} 60 -710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -650 0 0 {name=MN9
+W=0.42
+L=17
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -380 -680 0 1 {name=l200 sig_type=std_logic lab=npd1}
+C {devices/lab_pin.sym} -420 -650 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -380 -620 0 1 {name=l202 sig_type=std_logic lab=npd2}
+C {devices/lab_pin.sym} -380 -650 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -550 0 0 {name=MN12
+W=0.42
+L=17
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -380 -580 0 1 {name=l210 sig_type=std_logic lab=npd2}
+C {devices/lab_pin.sym} -420 -550 0 0 {name=l211 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -380 -520 0 1 {name=l212 sig_type=std_logic lab=npd3}
+C {devices/lab_pin.sym} -380 -550 0 1 {name=l213 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -450 0 0 {name=MN13
+W=0.42
+L=17
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -380 -480 0 1 {name=l214 sig_type=std_logic lab=npd3}
+C {devices/lab_pin.sym} -420 -450 0 0 {name=l215 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -380 -420 0 1 {name=l216 sig_type=std_logic lab=npd4}
+C {devices/lab_pin.sym} -380 -450 0 1 {name=l217 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -350 0 0 {name=MN14
+W=0.42
+L=17
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -380 -380 0 1 {name=l218 sig_type=std_logic lab=npd4}
+C {devices/lab_pin.sym} -420 -350 0 0 {name=l219 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -380 -320 0 1 {name=l220 sig_type=std_logic lab=npd5}
+C {devices/lab_pin.sym} -380 -350 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -250 0 0 {name=MN15
+W=0.42
+L=17
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -380 -280 0 1 {name=l222 sig_type=std_logic lab=npd5}
+C {devices/lab_pin.sym} -420 -250 0 0 {name=l223 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -380 -220 0 1 {name=l224 sig_type=std_logic lab=npd6}
+C {devices/lab_pin.sym} -380 -250 0 1 {name=l225 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -150 0 0 {name=MN16
+W=0.42
+L=17
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -380 -180 0 1 {name=l226 sig_type=std_logic lab=npd6}
+C {devices/lab_pin.sym} -420 -150 0 0 {name=l227 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -380 -120 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -380 -150 0 1 {name=l229 sig_type=std_logic lab=vss}
+T {Pull-down, HG when undriven. Seven of 0.42 um by 17 um in series, because one of 8 um sank 12 uA at ff_cold with the pin high. At 20 um the ss operating point fails.} 60 -710 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=MP2
 W=1
 L=0.15
@@ -265,29 +367,11 @@ C {devices/lab_pin.sym} 2420 -630 0 1 {name=l65 sig_type=std_logic lab=vbdump}
 C {devices/lab_pin.sym} 2380 -600 0 0 {name=l66 sig_type=std_logic lab=glb}
 C {devices/lab_pin.sym} 2420 -570 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 -600 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {CS gate bias, selected at the far end of the gate resistors} -40 -320 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN8
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l69 sig_type=std_logic lab=biasa}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l70 sig_type=std_logic lab=glb}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l71 sig_type=std_logic lab=vbcs}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {group A: vbcs in HG. The PMOS is wide because at ss_cold both devices sit near threshold at vbcs.} 60 -210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP8
-W=200
-L=0.15
-nf=40
+T {Group A gate line, HG or LG current into one replica} -40 -320 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP10
+W=48.75
+L=1
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -297,32 +381,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l73 sig_type=std_logic lab=biasa}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l74 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l75 sig_type=std_logic lab=vbcs}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l76 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MN9
-W=1
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l102 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l103 sig_type=std_logic lab=nha}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l104 sig_type=std_logic lab=vdd}
+T {HG leg, 122 uA into the one-finger replica. Fingers of 3.75 um give the HG density of the CS device.} 60 -210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP11
+W=20
 L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 520 -230 0 1 {name=l77 sig_type=std_logic lab=biasa}
-C {devices/lab_pin.sym} 480 -200 0 0 {name=l78 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 520 -170 0 1 {name=l79 sig_type=std_logic lab=vbcslg}
-C {devices/lab_pin.sym} 520 -200 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {group A: vbcslg in LG} 560 -210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=MP9
-W=2
-L=0.15
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -332,32 +399,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -130 0 1 {name=l81 sig_type=std_logic lab=biasa}
-C {devices/lab_pin.sym} 480 -100 0 0 {name=l82 sig_type=std_logic lab=glb}
-C {devices/lab_pin.sym} 520 -70 0 1 {name=l83 sig_type=std_logic lab=vbcslg}
-C {devices/lab_pin.sym} 520 -100 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MN10
-W=1
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l105 sig_type=std_logic lab=nha}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l106 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l107 sig_type=std_logic lab=nbcsa}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {HG switch at the mirror output, as MP5 for 100 uA} 60 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MP9
+W=40
 L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -230 0 1 {name=l85 sig_type=std_logic lab=biasb}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l86 sig_type=std_logic lab=glb}
-C {devices/lab_pin.sym} 1020 -170 0 1 {name=l87 sig_type=std_logic lab=vbcs}
-C {devices/lab_pin.sym} 1020 -200 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {group B: vbcs in HG. The PMOS is wide because at ss_cold both devices sit near threshold at vbcs.} 1060 -210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=MP10
-W=200
-L=0.15
-nf=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -367,11 +417,31 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -130 0 1 {name=l89 sig_type=std_logic lab=biasb}
-C {devices/lab_pin.sym} 980 -100 0 0 {name=l90 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 1020 -70 0 1 {name=l91 sig_type=std_logic lab=vbcs}
-C {devices/lab_pin.sym} 1020 -100 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=MN11
+C {devices/lab_pin.sym} 820 -130 0 1 {name=l109 sig_type=std_logic lab=nml}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=l110 sig_type=std_logic lab=glb}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=l111 sig_type=std_logic lab=nbcsa}
+C {devices/lab_pin.sym} 820 -100 0 1 {name=l112 sig_type=std_logic lab=vdd}
+T {LG switch for the 21-finger leg of the bias, scaled from MP8} 860 -110 0 0 0.25 0.25 {}
+T {Group B gate line, off in LG} 1560 -320 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MP8
+W=80
+L=0.15
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -230 0 1 {name=l113 sig_type=std_logic lab=nmb}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l114 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 1620 -170 0 1 {name=l115 sig_type=std_logic lab=nbcs}
+C {devices/lab_pin.sym} 1620 -200 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {HG switch for the 39-finger leg of the bias. 80 um keeps the drop near 0.12 V, so the leg's current moves by under 1 mV of gate level.} 1660 -210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MN8
 W=1
 L=0.15
 nf=1
@@ -384,8 +454,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -230 0 1 {name=l93 sig_type=std_logic lab=biasb}
-C {devices/lab_pin.sym} 1480 -200 0 0 {name=l94 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 1520 -170 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 -200 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {group B: off in LG} 1560 -210 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1620 -130 0 1 {name=l117 sig_type=std_logic lab=nbcs}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l118 sig_type=std_logic lab=gl}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 -100 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {pulls the unfiltered line to vss in LG. biasb follows through RF3.} 1660 -110 0 0 0.25 0.25 {}

@@ -26,20 +26,20 @@ L 4 100 20 120 20 {}
 L 4 100 60 120 60 {}
 B 5 -122.5 -62.5 -117.5 -57.5 {name=gain_low dir=in}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=np dir=in}
-B 5 -122.5 17.5 -117.5 22.5 {name=vbcs dir=in}
-B 5 -122.5 57.5 -117.5 62.5 {name=vbcslg dir=in}
-B 5 117.5 -62.5 122.5 -57.5 {name=biasa dir=out}
-B 5 117.5 -22.5 122.5 -17.5 {name=biasb dir=out}
+B 5 -122.5 17.5 -117.5 22.5 {name=nmb dir=in}
+B 5 -122.5 57.5 -117.5 62.5 {name=nml dir=in}
+B 5 117.5 -62.5 122.5 -57.5 {name=nbcs dir=out}
+B 5 117.5 -22.5 122.5 -17.5 {name=nbcsa dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=vbsw dir=out}
 B 5 117.5 57.5 122.5 62.5 {name=vbdump dir=out}
 B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
 B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
 T {gain_low} -95 -66 0 0 0.2 0.2 {}
 T {np} -95 -26 0 0 0.2 0.2 {}
-T {vbcs} -95 14 0 0 0.2 0.2 {}
-T {vbcslg} -95 54 0 0 0.2 0.2 {}
-T {biasa} 95 -66 0 1 0.2 0.2 {}
-T {biasb} 95 -26 0 1 0.2 0.2 {}
+T {nmb} -95 14 0 0 0.2 0.2 {}
+T {nml} -95 54 0 0 0.2 0.2 {}
+T {nbcs} 95 -66 0 1 0.2 0.2 {}
+T {nbcsa} 95 -26 0 1 0.2 0.2 {}
 T {vbsw} 95 14 0 1 0.2 0.2 {}
 T {vbdump} 95 54 0 1 0.2 0.2 {}
 T {vdd} 0 -96 0 0 0.2 0.2 {hcenter=true}
