@@ -1036,15 +1036,25 @@ set floorplan(bias_core) {
 set bias_filters {
     XRF1 nbcg   vbcg    110
     XRF2 nbcas  vbcas   110
-    XRF3 nbcs   vbcs    3.5
+    XRF3 nbcs   biasb   1.5
     XRF4 nbsf   vbsf    110
-    XRF5 nbcslg vbcslg  20
+    XRF5 nbcsa  biasa   1.5
+}
+
+# Mirror legs that leave for the gain switch, each on a track between
+# two nb tracks, counted in steps from track_y
+set bias_legs {
+    nmb 0.5
+    nml 1.5
 }
 
 # y of the west pad of bias net NET in the bias cell
 proc bias_pad_y {net} {
-    global bias_filters
+    global bias_filters bias_legs
     use_floorplan bias_core
+    if {[dict exists $bias_legs $net]} {
+        return [expr {$track_y + $step * [dict get $bias_legs $net]}]
+    }
     set k 0
     foreach {name nb_net vb_net length} $bias_filters {
         if {$net eq $vb_net} {return [expr {$filter_y + $step * $k}]}
@@ -1055,7 +1065,7 @@ proc bias_pad_y {net} {
 }
 
 proc draw_bias_core {} {
-    global bias_filters bias_np_x
+    global bias_filters bias_legs bias_np_x
     use_floorplan bias_core
     load bias_core
     drc off
@@ -1085,18 +1095,18 @@ proc draw_bias_core {} {
     # XMP0, to cancel a linear gradient along the row in the ratios.
     set row_devices {
         DUMMY_W  1   dummy
-        XMP4_W   20  nbcs
+        XMP4_W   20  nmb
         XMP1_W   14  nbcg
         XMP3_W   4   nbsf
         XMP2_W   4   nbcas
-        XMP5_W   11  nbcslg
+        XMP5_W   11  nml
         XMP0_W   4   np
         XMP0_E   4   np
-        XMP5_E   10  nbcslg
+        XMP5_E   10  nml
         XMP2_E   4   nbcas
         XMP3_E   4   nbsf
         XMP1_E   14  nbcg
-        XMP4_E   19  nbcs
+        XMP4_E   19  nmb
         DUMMY_E  1   dummy
     }
     set source_y [expr {$row_y + 1.5}]
@@ -1104,6 +1114,7 @@ proc draw_bias_core {} {
     set pad      {0.4 0.5}
 
     set x $row_x
+    set leg_taps [dict create]
     set gate_first {}
     set gate_last  {}
     foreach {name fingers net} $row_devices {
@@ -1173,9 +1184,19 @@ proc draw_bias_core {} {
             set strip [lindex $reachable $tap]
             vwire metal2 $strip 0.6 [expr {$net_track_y - 0.3}] [expr {$row_y - 1.1}]
             via metal2 metal3 $strip $net_track_y 0.6
+            if {[dict exists $bias_legs $net]} {dict lappend leg_taps $net $strip}
         }
     }
     set np_x [expr {$gate_last - 0.5}]
+
+    # leg tracks and their west pads
+    foreach net [dict keys $bias_legs] {
+        set y [bias_pad_y $net]
+        set east [tcl::mathfunc::max {*}[dict get $leg_taps $net]]
+        hwire metal3 $y 1.0 0.5 [expr {$east + 0.4}]
+        via metal2 metal3 1.0 $y 0.6
+        pin $net metal2 0 [expr {$y - 0.5}] 2.0 [expr {$y + 0.5}]
+    }
 
     # gate straps, both ends
     rect metal1 $gate_first [expr {$row_y + 2.705}] $gate_last [expr {$row_y + 3.4}]
@@ -1367,19 +1388,22 @@ proc draw_bias_core {} {
 # net. Every terminal drops to its own net's track on metal2: each gate
 # from the west side of its device, the even strips from their bar and
 # the odd strips from a bar that leaves on the east side. The block also
-# holds the LG replica of the bias network (xbias_MN10, xbias_MN11).
+# holds the group A replica of the bias network (xbias_MN10,
+# xbias_MN11). The gain_low pull-down stack stands in a band above the
+# row, fed on metal4 and from the east edge.
 set floorplan(gain_switch) {
-    width     169.0    height    30.7
+    width     169.0    height    34.0
     track_y   1.0      track_step 1.0     row_y     21.5
     first_x   10.0     gap       2.4      well_gap  3.0
+    band_y    31.3     band_gap  1.6      band_vdd_x 30.0    band_vss_x 27.0
 }
 
 # Tracks from the south edge. The first group enters from the west edge.
 set switch_tracks {
-    vss vdd np gain_low gl glb nsw ndp ndsw nddp n10
-    vbsw vbdump biasa biasb vbcs vbcslg nbcslg nbcas
+    vss vdd np gain_low gl glb nsw ndp ndsw nddp n10 nha
+    vbsw vbdump nbcs nbcsa nmb nml nbcas
 }
-set switch_pins {vbsw vbdump biasa biasb vbcs vbcslg nbcslg nbcas}
+set switch_pins {vbsw vbdump nbcs nbcsa nmb nml nbcas}
 
 # name, kind, w, l, nf, even strips, odd strips, gate (for a resistor:
 # name, res, -, l, -, low end, high end, -)
@@ -1390,12 +1414,12 @@ set switch_pmos {
     XMP5  pfet 5    0.15 4  nsw     vbsw    gl
     XMP6  pfet 5    1    8  vdd     ndp     np
     XMP7  pfet 5    0.15 4  ndp     vbdump  glb
-    XMP8  pfet 5    0.15 40 vbcs    biasa   gl
-    XMP9  pfet 2    0.15 1  vbcslg  biasa   glb
-    XMP10 pfet 5    0.15 40 vbcs    biasb   gl
+    XMP10 pfet 3.75 1    13 vdd     nha     np
+    XMP11 pfet 5    0.15 4  nha     nbcsa   gl
+    XMP9  pfet 5    0.15 8  nml     nbcsa   glb
+    XMP8  pfet 5    0.15 16 nmb     nbcs    gl
 }
 set switch_nmos {
-    XMN1  nfet 0.42 8    1  vss     gain_low vdd
     XMN2  nfet 0.5  0.15 1  vss     glb     gain_low
     XMN3  nfet 0.5  0.15 1  vss     gl      glb
     XMN4  nfet 4    0.15 2  vss     ndsw    ndsw
@@ -1404,13 +1428,14 @@ set switch_nmos {
     XMN6  nfet 4    0.15 2  vss     nddp    nddp
     XR2   res  -    4    -  nddp    vbdump  -
     XMN7  nfet 0.42 2    1  vss     vbdump  glb
-    XMN8  nfet 1    0.15 1  vbcs    biasa   glb
-    XMN9  nfet 1    0.15 1  vbcslg  biasa   gl
-    XMN10 nfet 1    0.15 1  vbcs    biasb   glb
-    XMN11 nfet 1    0.15 1  vss     biasb   gl
-    xbias_MN10 nfet 4 0.15 2 n10   nbcslg  nbcas
-    xbias_MN11 nfet 4 0.15 1 vss   n10     nbcslg
+    XMN8  nfet 1    0.15 1  vss     nbcs    gl
+    xbias_MN10 nfet 4 0.15 2 n10   nbcsa   nbcas
+    xbias_MN11 nfet 4 0.15 1 vss   n10     nbcsa
 }
+
+# The gain_low pull-down, seven devices in series from the east edge
+set pull_down_count  7
+set pull_down_length 17
 
 proc switch_track_y {net} {
     global switch_tracks
@@ -1515,6 +1540,75 @@ proc switch_res {name l low high x0 y0} {
     return [expr {$x0 + 0.35}]
 }
 
+# The pull-down stack: gates on a metal2 vdd bus below the band, each
+# device's west strip joined on metal2 to the east strip of the next.
+# Offsets are those of the guard-less nfet generator, as in switch_mos.
+proc draw_pull_down {} {
+    global pull_down_count pull_down_length
+    use_floorplan gain_switch
+    set box_w  [expr {$pull_down_length + 0.58}]
+    set pitch  [expr {$pull_down_length + 0.29}]
+    set east_x 148.0
+    set bus_y  [expr {$band_y - 0.5}]
+    set mid_y  [expr {$band_y + 0.65}]
+    set gate_y [expr {$band_y + 0.165}]
+
+    set last_x 0
+    for {set k 0} {$k < $pull_down_count} {incr k} {
+        set x0 [expr {$east_x - $k * ($box_w + $band_gap)}]
+        device XMNPD$k nfet_01v8 $x0 $band_y \
+            [list w 0.42 l $pull_down_length nf 1 guard 0] -corner
+        set west_strip [expr {$x0 + 0.145}]
+        set east_strip [expr {$west_strip + $pitch}]
+
+        # gate down to the bus
+        hwire metal1 $gate_y 0.23 [expr {$x0 - 0.75}] [expr {$west_strip + $pitch / 2.0}]
+        vwire metal1 [expr {$x0 - 0.6}] 0.3 [expr {$bus_y - 0.15}] [expr {$gate_y + 0.115}]
+        via metal1 metal2 [expr {$x0 - 0.6}] [expr {$bus_y + 0.1}] {0.3 0.32} 0.26
+
+        # strips
+        foreach strip [list $west_strip $east_strip] {
+            via metal1 metal2 $strip $mid_y {0.26 0.4} 0.26
+        }
+        if {$k == 0} {
+            hwire metal2 $mid_y 0.4 [expr {$east_strip - 0.13}] [expr {$width - 0.3}]
+        } else {
+            hwire metal2 $mid_y 0.4 [expr {$east_strip - 0.13}] [expr {$last_x + 0.13}]
+        }
+        set last_x $west_strip
+    }
+
+    # vdd bus, from the vdd track on metal4
+    hwire metal2 $bus_y 0.4 [expr {$band_vdd_x - 0.35}] [expr {$east_x - 0.45}]
+    via metal2 metal4 $band_vdd_x $bus_y 0.7
+    vwire metal4 $band_vdd_x 0.6 [switch_track_y vdd] $bus_y
+    via metal3 metal4 $band_vdd_x [switch_track_y vdd] 0.5 0.32
+
+    # vss at the west end, on metal4 to the vss track
+    hwire metal2 $mid_y 0.4 $band_vss_x [expr {$last_x + 0.13}]
+    via metal2 metal4 $band_vss_x $mid_y 0.7
+    vwire metal4 $band_vss_x 0.6 [switch_track_y vss] $mid_y
+    via metal3 metal4 $band_vss_x [switch_track_y vss] 0.5 0.32
+
+    # substrate tap along the band, tied to the vss end
+    set tap_y [expr {$band_y + 1.9}]
+    set tap_west [expr {$band_vss_x + 0.6}]
+    set tap_east [expr {$east_x + $box_w}]
+    rect psubdiff     $tap_west [expr {$tap_y - 0.25}] $tap_east [expr {$tap_y + 0.25}]
+    rect locali       $tap_west [expr {$tap_y - 0.25}] $tap_east [expr {$tap_y + 0.25}]
+    rect psubdiffcont [expr {$tap_west + 0.15}] [expr {$tap_y - 0.085}] \
+        [expr {$tap_east - 0.15}] [expr {$tap_y + 0.085}]
+    set tie_x [expr {$tap_west + 0.3}]
+    rect viali [expr {$tie_x - 0.085}] [expr {$tap_y - 0.085}] [expr {$tie_x + 0.085}] [expr {$tap_y + 0.085}]
+    vwire metal1 $tie_x 0.3 [expr {$mid_y - 0.2}] [expr {$tap_y + 0.2}]
+    via metal1 metal2 $tie_x $mid_y {0.3 0.4} 0.26
+
+    # gain_low up the east edge, past the ends of the tracks
+    set riser_x [expr {$width - 0.3}]
+    vwire metal3 $riser_x 0.6 [switch_track_y gain_low] [expr {$mid_y + 0.35}]
+    via metal2 metal3 $riser_x $mid_y 0.6
+}
+
 proc draw_gain_switch {} {
     global switch_tracks switch_pins switch_pmos switch_nmos bias_np_x
     use_floorplan gain_switch
@@ -1584,6 +1678,8 @@ proc draw_gain_switch {} {
     vwire metal4 $bias_np_x 0.6 0 [switch_track_y np]
     via metal3 metal4 $bias_np_x [switch_track_y np] 0.5 0.32
 
+    draw_pull_down
+
     # ----------------------------------------------------------------
     #  Ports
     # ----------------------------------------------------------------
@@ -1604,7 +1700,8 @@ proc draw_gain_switch {} {
 # outputs. The gain switch sits just clear of the bias cell, because
 # Magic merges vdd into the substrate where the two cells overlap. The bias lines cross
 # the channel between the gain and bias cells on metal3 tracks from
-# track_x, track_step apart.
+# track_x, track_step apart. Sixteen tracks fill the channel up to the
+# vss strap.
 set floorplan(prance_lna) {
     gain_x      180.0    gain_y      0.0
     follower_y  108.3
@@ -1613,7 +1710,7 @@ set floorplan(prance_lna) {
     columns     5
     vdd_spine   {169.0 173.0}
     vss_spine   {174.5 178.5}
-    jog_y       106.25   track_x     365.5    track_step  1.5
+    jog_y       106.25   track_x     365.5    track_step  1.4
 }
 
 # One bias line across the channel: metal2 from each end to its track
@@ -1759,14 +1856,16 @@ proc draw_prance_lna {} {
         vbcas  $west [floorplan_value gain_core vbcas_y] [bias_pad_y vbcas] \
         nbcg   $west [floorplan_value gain_core nbcg_y]  [bias_pad_y nbcg] \
         nbcas  $west [floorplan_value gain_core nbcas_y] [bias_pad_y nbcas] \
-        nbcs   $west [floorplan_value gain_core nbcs_y]  [bias_pad_y nbcs]] {
+        nbcs   $west [floorplan_value gain_core nbcs_y]  [bias_pad_y nbcs] \
+        biasa  $west [floorplan_value gain_core biasa_y] [bias_pad_y biasa] \
+        biasb  $west [floorplan_value gain_core biasb_y] [bias_pad_y biasb]] {
         lappend lines $name $west_x $west_y $east [expr {$bias_y + $east_y}]
     }
-    foreach name {vbsw vbdump biasa biasb} {
+    foreach name {vbsw vbdump} {
         lappend lines $name $west [floorplan_value gain_core ${name}_y] \
             $east [expr {$switch_y + [switch_track_y $name]}]
     }
-    foreach name {vbcs vbcslg nbcslg nbcas} {
+    foreach name {nbcs nbcsa nmb nml nbcas} {
         lappend lines $name $east [expr {$bias_y + [bias_pad_y $name]}] \
             $east [expr {$switch_y + [switch_track_y $name]}]
     }
