@@ -195,3 +195,71 @@ def test_bad_usage_fails_in_one_line(tmp_path):
                  "invalid choice")
     assert_fails(run_post(["function", "--dir", str(tmp_path)]),
                  "required")
+
+
+# ---- Pin bench -------------------------------------------------------
+
+def write_pins(folder, drop_v, level_v, time=None):
+    time = np.linspace(0, 4e-9, 201) if time is None else time
+    drive = np.full(time.size, 1.8)
+    write_wrdata(folder / "pins_driven.txt", "time", time,
+                 [("v(xgain.drive)", drive), ("v(gain_low)", drive - drop_v)])
+    write_wrdata(folder / "pins_undriven.txt", "time", time,
+                 [("v(gain_low)", np.full(time.size, level_v))])
+
+
+def test_pins_current_from_the_driver_drop(tmp_path):
+    write_pins(tmp_path, 0.84e-3, 2.2e-3)
+    result = post("pins", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["gain_low_ua"] == pytest.approx(0.84, rel=1e-6)
+    assert values["gain_low_undriven_v"] == pytest.approx(2.2e-3, rel=1e-6)
+
+
+def test_pins_current_out_of_the_pin_is_negative(tmp_path):
+    write_pins(tmp_path, -0.5e-3, 0.0)
+    values = figures(post("pins", tmp_path).stdout)
+    assert values["gain_low_ua"] == pytest.approx(-0.5, rel=1e-6)
+
+
+def test_pins_averages_only_the_end_of_the_record(tmp_path):
+    time = np.linspace(0, 4e-9, 401)
+    drive = np.full(time.size, 1.8)
+    pin = np.where(time < 3e-9, 1.8 - 5e-3, 1.8 - 1e-3)
+    write_wrdata(tmp_path / "pins_driven.txt", "time", time,
+                 [("v(xgain.drive)", drive), ("v(gain_low)", pin)])
+    write_wrdata(tmp_path / "pins_undriven.txt", "time", time,
+                 [("v(gain_low)", np.zeros(time.size))])
+    values = figures(post("pins", tmp_path).stdout)
+    assert values["gain_low_ua"] == pytest.approx(1.0, rel=1e-6)
+    values = figures(post("pins", tmp_path, "--driver-ohm", "2000").stdout)
+    assert values["gain_low_ua"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_pins_missing_undriven_record_fails(tmp_path):
+    write_pins(tmp_path, 1e-3, 0.0)
+    (tmp_path / "pins_undriven.txt").unlink()
+    assert_fails(post("pins", tmp_path), "pins_undriven.txt: file not found")
+
+
+def test_pins_missing_vector_fails(tmp_path):
+    time = np.linspace(0, 4e-9, 201)
+    write_wrdata(tmp_path / "pins_driven.txt", "time", time,
+                 [("v(gain_low)", np.full(time.size, 1.8))])
+    write_wrdata(tmp_path / "pins_undriven.txt", "time", time,
+                 [("v(gain_low)", np.zeros(time.size))])
+    assert_fails(post("pins", tmp_path), "v(xgain.drive)")
+
+
+def test_pins_garbled_record_fails(tmp_path):
+    write_pins(tmp_path, 1e-3, 0.0)
+    (tmp_path / "pins_driven.txt").write_text("time v(xgain.drive)\n0 1.8 x\n")
+    result = post("pins", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_pins_record_shorter_than_its_span_fails(tmp_path):
+    write_pins(tmp_path, 1e-3, 0.0, time=np.array([0.0, 4e-9]))
+    assert_fails(post("pins", tmp_path), "fewer than two points")
