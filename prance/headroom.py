@@ -17,6 +17,7 @@ CELL        = "prance_lna"
 CG_GATE     = "vbcg"
 CG_INPUT    = "rfin"
 IDLE_AMPS   = 1e-6
+RAILS       = ("vdd", "vss")
 
 # The gain_low pin and the two phases that the inverter pair makes
 # (gl, glb), as the schematic (xgain.gl) or the extraction (xgain_gl)
@@ -44,14 +45,15 @@ def saturated_devices(devices):
     construction, MOS capacitors have drain and source on one net, and
     dummies have all three on one net. Devices whose gate is on the
     gain-state pin or its phases are the inverters and switches, which
-    work in triode or cut off. All of those are left out.
+    work in triode or cut off, and devices whose gate is on a rail are
+    the pin pull-downs, a stack in triode. All of those are left out.
     """
     found = []
     for device in devices:
         if not is_kit_mosfet(device.cell):
             continue
         drain, gate, source = netlist.mosfet_terminals(device)
-        if drain in (gate, source) or is_state_net(gate):
+        if drain in (gate, source) or is_state_net(gate) or gate in RAILS:
             continue
         found.append(device)
     return found
