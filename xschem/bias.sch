@@ -33,7 +33,7 @@ T {100k, 0.9 MHz corner with CF} 130 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 130 -110 0 0 0.25 0.25 {}
 T {100k, 0.9 MHz corner with CF} 690 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 690 -110 0 0 0.25 0.25 {}
-T {group B line, about 1.9k. Its 3.5 ns with CF adds little to the gate's own RC, and CF holds the line at RF.} 1250 -210 0 0 0.25 0.25 {}
+T {group B line, about 2.5k. Its 5 ns with CF adds little to the 22 ns of the gate's own RC, and CF holds the line at RF.} 1250 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 1250 -110 0 0 0.25 0.25 {}
 T {100k, 0.9 MHz corner with CF} 1810 -210 0 0 0.25 0.25 {}
 T {1.8 pF filter cap} 1810 -110 0 0 0.25 0.25 {}

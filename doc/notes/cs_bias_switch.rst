@@ -106,3 +106,11 @@ It changes the device type and the layout's implant, so it was not
 made. Behind the switch, the switched cascode line takes about 80 ns to come
 within 2 mV of its level at ss_cold on the schematic, so it is the next
 element to look at.
+
+6. Replaced
+===========
+
+The transmission gates are gone. Each CS gate group now has its own
+replica line, switched at the PMOS mirror outputs and pulled down at
+vss, so no switch passes a mid-rail level. Design note "CS Gate Lines
+on Their Own Replicas" gives the lines and their mode-change figures.
