@@ -137,9 +137,42 @@ Corner   Amplitude,        Amplitude,        Gate DC,          Gate DC,
 tt       81 ns (108 ns)    52 ns (52 ns)     867 ns (871 ns)   880 ns (884 ns)
 ss_cold  102 ns (195 ns)   61 ns (57 ns)     883 ns (887 ns)   907 ns (911 ns)
 ss_hot   99 ns (128 ns)    59 ns (58 ns)     905 ns (908 ns)   928 ns (932 ns)
-ff_cold  FFC0 (89 ns)      FFC1 (42 ns)      FFCD0 (811 ns)    FFCD1 (827 ns)
-ff_hot   FFH0 (83 ns)      FFH1 (42 ns)      FFHD0 (835 ns)    FFHD1 (849 ns)
+ff_cold  64 ns (89 ns)     42 ns (42 ns)     809 ns (811 ns)   822 ns (827 ns)
+ff_hot   none (83 ns)      42 ns (42 ns)     none (835 ns)     845 ns (849 ns)
 ======== ================= ================= ================= =================
+
+The change into HG at ff_hot gave no figure. The post script found
+xmixp moving by 1.17 mV before the edge, against its 1 mV rest band, in
+the first 5 ns of the coarse DC record, where both mixer gates swing
+together by about 1.3 mV as the run starts. Read by hand with a 2 mV
+rest band, that run's records give 63 ns for the amplitude and 831 ns
+for the gate DC. The row itself stays unmeasured at ff_hot.
+
+The figures at tt that the change could move are in the next table, from
+`signoff sim signoff/prance.toml ac step noise model function psrr
+--corner tt --samples 0 --at gain_low=0,1` on the extracted core (the
+revision before from the same benches, except power and supply gain,
+which are the release run's).
+
+=========================== ============ ============ ============ ============
+Figure at tt                HG before    HG now       LG before    LG now
+=========================== ============ ============ ============ ============
+Gain                        18.833 dB    18.825 dB    6.853 dB     6.850 dB
+Imbalance                   0.100 dB     0.083 dB     0.344 dB     0.343 dB
+Phase error                 4.42 deg     4.39 deg     1.55 deg     1.49 deg
+Gain step                   11.980 dB    11.975 dB
+Noise figure                3.389 dB     3.393 dB     12.461 dB    12.463 dB
+Model noise figure error    0.022 dB     0.023 dB     0.208 dB     0.208 dB
+Canceling ratio, model      -0.876 dB    -0.895 dB    0.102 dB     0.095 dB
+Power                       20.6 mW      20.30 mW     20.2 mW      19.31 mW
+Supply gain, worst          -33.8 dB     -32.1 dB     -31.9 dB     -32.0 dB
+=========================== ============ ============ ============ ============
+
+The HG noise figure rose by 0.004 dB at tt and by 0.007 dB at ff_hot
+(4.291 dB against 4.284 dB). About half of the rise at tt follows the
+lower group A level: on the schematic, 1.3% more current in XMP10
+lowered the noise figure by 0.002 dB. The LG imbalance over 10
+mismatch samples at tt is 0.66 dB at worst.
 
 5. Layout
 =========
@@ -152,3 +185,26 @@ and bias cells now carries 16 lines at a 1.4 um pitch, which fills it
 up to the vss strap. A first draw put the pull-down stack's vdd bus
 across the top ends of XR1 and XR2 and shorted vbsw and vbdump to vdd,
 which LVS caught. The band above the row now clears them.
+
+6. gain_low pull-down
+=====================
+
+The pull-down that holds HG on an undriven pin sank 12.1 uA at ff_cold
+and 7.0 uA at tt with the pin driven high (one NMOS of 0.42 um by 8 um,
+pin bench on the schematic). It is now seven such devices of 17 um in
+series, gates on vdd, in a band above the gain switch's row with a
+substrate tap of its own. Design note "Pull-Down Stack Without an
+Operating Point" gives why the devices are not longer. The table gives
+`signoff sim signoff/prance.toml pins --samples 0` on the extracted core
+at each corner. The undriven level is read with the driver left at vdd
+behind 1 Gohm.
+
+======== ================= ================
+Corner   Current, driven   Level, undriven
+======== ================= ================
+tt       0.48 uA           2.7 mV
+ss_cold  0.47 uA           2.3 mV
+ss_hot   0.30 uA           3.4 mV
+ff_cold  0.85 uA           2.0 mV
+ff_hot   0.52 uA           3.0 mV
+======== ================= ================
