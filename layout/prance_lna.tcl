@@ -1108,18 +1108,18 @@ proc draw_bias_core {} {
     # XMP0, to cancel a linear gradient along the row in the ratios.
     set row_devices {
         DUMMY_W  1   dummy
-        XMP4_W   20  nmb
+        XMP4_W   22  nmb
         XMP1_W   14  nbcg
         XMP3_W   4   nbsf
         XMP2_W   4   nbcas
-        XMP5_W   11  nml
+        XMP5_W   12  nml
         XMP0_W   4   np
         XMP0_E   4   np
-        XMP5_E   10  nml
+        XMP5_E   11  nml
         XMP2_E   4   nbcas
         XMP3_E   4   nbsf
         XMP1_E   14  nbcg
-        XMP4_E   19  nmb
+        XMP4_E   21  nmb
         DUMMY_E  1   dummy
     }
     set source_y [expr {$row_y + 1.5}]
@@ -1427,7 +1427,7 @@ set switch_pmos {
     XMP5  pfet 5    0.15 4  nsw     vbsw    gl
     XMP6  pfet 5    1    8  vdd     ndp     np
     XMP7  pfet 5    0.15 4  ndp     vbdump  glb
-    XMP10 pfet 3.75 1    13 vdd     nha     np
+    XMP10 pfet 4.125 1   13 vdd     nha     np
     XMP11 pfet 5    0.15 4  nha     nbcsa   gl
     XMP9  pfet 5    0.15 8  nml     nbcsa   glb
     XMP8  pfet 5    0.15 16 nmb     nbcs    gl

@@ -19,7 +19,7 @@ T {100 uA from the PMOS diode, as MN0} 730 -710 0 0 0.25 0.25 {}
 T {100 uA into the generator} 1290 -810 0 0 0.25 0.25 {}
 T {about 4k, sets the cascode margin} 1290 -710 0 0 0.25 0.25 {}
 T {cascode-gate diode} 1290 -610 0 0 0.25 0.25 {}
-T {39 fingers of MP0, group B current, switched in the gain switch} 1850 -810 0 0 0.25 0.25 {}
+T {43 fingers of MP0, group B current, switched in the gain switch. Ten percent over the first cut, for the CS gain that balances the 30-finger CG device.} 1850 -810 0 0 0.25 0.25 {}
 T {CS replica cascode} 1850 -710 0 0 0.25 0.25 {}
 T {CS replica, four CS fingers} 1850 -610 0 0 0.25 0.25 {}
 T {28 fingers of MP0, CG replica current} 2410 -810 0 0 0.25 0.25 {}
@@ -208,9 +208,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 -800 0 0 {name=MP4
-W=195
+W=215
 L=1
-nf=39
+nf=43
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -408,9 +408,9 @@ C {devices/lab_pin.sym} 1660 -200 0 0 {name=p67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 -50 0 1 {name=p68 sig_type=std_logic lab=vss}
 T {Group A replica} 3320 -920 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3360 -800 0 0 {name=MP5
-W=105
+W=115
 L=1
-nf=21
+nf=23
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -424,7 +424,7 @@ C {devices/lab_pin.sym} 3380 -830 0 1 {name=l301 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3340 -800 0 0 {name=l302 sig_type=std_logic lab=np}
 C {devices/lab_pin.sym} 3380 -770 0 1 {name=l303 sig_type=std_logic lab=nml}
 C {devices/lab_pin.sym} 3380 -800 0 1 {name=l304 sig_type=std_logic lab=vdd}
-T {21 fingers of MP0, the LG current of 260 uA, sets the CS step equal to the CG step. Switched in the gain switch.} 3420 -810 0 0 0.25 0.25 {}
+T {23 fingers of MP0, the LG current of 288 uA, up with the HG legs so the CS step stays equal to the CG step. Switched in the gain switch.} 3420 -810 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3360 -700 0 0 {name=MN10
 W=8
 L=0.15

@@ -369,7 +369,7 @@ C {devices/lab_pin.sym} 2420 -570 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 -600 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {Group A gate line, HG or LG current into one replica} -40 -320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP10
-W=48.75
+W=53.625
 L=1
 nf=13
 mult=1
@@ -385,7 +385,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l102 sig_type=std_logic lab=np}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l103 sig_type=std_logic lab=nha}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {HG leg, 122 uA into the one-finger replica. Fingers of 3.75 um give the HG density of the CS device.} 60 -210 0 0 0.25 0.25 {}
+T {HG leg, 134 uA into the one-finger replica. Fingers of 4.125 um give the HG density of the CS device, with the HG legs of the bias.} 60 -210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP11
 W=20
 L=0.15
