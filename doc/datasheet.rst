@@ -40,8 +40,8 @@ input compression point rises by about 5 dB.
                                   |   LP to vss                                          +-- mixer
                                   +-- LS -- aux -- CS stage -- outcs -- follower -- outn -+
                                     (autotransformer, outside the core)
-              iref -- bias -- vbcg, vbcas, vbcs, vbsf (RC-filtered), vbcslg
-          gain_low -- gain switch -- switched cascode lines, CS gate bias
+              iref -- bias -- vbcg, vbcas, vbsf (RC-filtered)
+          gain_low -- gain switch -- switched cascode lines, CS gate lines
 
 2. Ports
 ========
@@ -897,15 +897,15 @@ resistance.
    * - Quantity
      - Value
    * - Primary LP, rfin to vss
-     - 2.75 nH
+     - 2.4 nH
    * - Secondary LS, aux to rfin
-     - 1.5625 LP (4.30 nH)
+     - 1.5625 LP (3.75 nH)
    * - Coupling k
      - 0.8
    * - Q of each winding at 2.4 GHz
      - 10, as series resistance
    * - Primary DC resistance
-     - 4.15 ohm
+     - 3.62 ohm
    * - Tap wiring, each of rfin and aux
      - 0.15 nH
 
@@ -934,9 +934,10 @@ iref level, sunk by the IP.
 
 gain_low is a static 1.8 V CMOS input, high for LG, which the SoC's gain
 register drives. The core holds no clock and no logic beyond one
-inverter pair that makes gain_low and its complement. An NMOS of about
-8 uA holds the pin low (HG) when it is undriven, so the driver sources
-that current while it holds LG. The benches drive the pin through
+inverter pair that makes gain_low and its complement. A pull-down of
+seven long NMOS in series holds the pin low (HG) when it is undriven,
+and draws at most 1 uA from the driver while it holds LG (own row
+gain_low_pin_current at every corner). The benches drive the pin through
 1 kohm with a 200 ps edge.
 
 A change of state disturbs the mixer input for up to 1.5 us, the limit

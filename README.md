@@ -28,8 +28,8 @@ and the input compression point rises by about 5 dB. The high-gain state
                              │   LP to vss                                            ├── mixer
                              └── LS ── aux ── cs_stage ── outcs ── sf_buffer ── outn ─┘
                                      (autotransformer, bench model)
-          iref ── bias ── vbcg, vbcas, vbcs, vbsf (RC-filtered), vbcslg
-      gain_low ── gain_switch ── vbsw, vbdump (switched cascode lines), CS gate bias
+          iref ── bias ── vbcg, vbcas, vbsf (RC-filtered)
+      gain_low ── gain_switch ── vbsw, vbdump (switched cascode lines), biasa, biasb (CS gate lines)
 ```
 
 ## 1. Status
@@ -151,10 +151,10 @@ The outputs rest 0.2 V to 0.3 V apart, so the mixer must be AC-coupled at
 both outputs. The bench's mixer model carries 10 pF of coupling and its own
 bias.
 
-The autotransformer is a bench model with LP = 2.75 nH, LS = 1.5625 LP,
+The autotransformer is a bench model with LP = 2.4 nH, LS = 1.5625 LP,
 k = 0.8 and Q = 10 at 2.4 GHz in each winding, placed on the die beside
 the core with 0.15 nH of wiring in each tap. The CG bias replica assumes
-the primary's DC resistance of 4.15 ohm. A capacitance of 150 fF is
+the primary's DC resistance of 3.62 ohm. A capacitance of 150 fF is
 assumed at rfin and at aux. The followers' p-well junctions to the deep
 n-well are not extracted by Magic, so every bench adds the kit's junction
 model at each output (benches/models/pwell.spice).
