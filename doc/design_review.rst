@@ -348,3 +348,109 @@ requirement was eased.
        (sigma - 1) for load units and sigma for dump units, with sigma
        the measured steering, which gives k(N - k)/N.
      - own rows lg_nf and lg_model_nf at every corner, extracted
+
+5. Review of the Gain-Step Core and the Model of Both States
+============================================================
+
+The gain-step core, its extraction and the model of both states were
+reviewed by reading the schematics, the benches, the model and the data
+of one sign-off run, and by short ngspice runs on the extracted
+netlists. The second pass of the gain core answers F14, F15, F16 and
+F18. F17 and F19 belong to the integration views and the release, and
+are not covered in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F14
+     - The release run failed on the own row cancel_error (0.88 dB at
+       tt against 0.5 dB), and with it the fault rcs_unit_short showed
+       no catch. The HG swing at outcg returns to rfin through the CG
+       device's and the cascodes' output conductance, so canceling and
+       balance sat 0.9 dB apart. S11 reached -9.4 dB at 2.8 GHz.
+     - high
+     - CG device of 30 fingers at the same current, LP of 2.4 nH, RCS
+       of 11 units, and the CS current set for balance (design note
+       "Match and Canceling Brought Together"). The ratio reads 0.18 dB
+       at tt, and S11 -10.7 dB at worst. The every-corner ratio and the
+       -12 dB target are not reached, and stand in signoff/pending.
+     - own row cancel_error; fault rcs_unit_short; stretch rows
+       cancel_stretch and lg_cancel_stretch; s11 and lg_s11
+   * - F15
+     - The CS gate groups took their bias through transmission gates at
+       a mid-rail level, which both halves pass in weak inversion at
+       ss_cold, and the change into HG took 195 ns against 200 ns.
+     - medium
+     - Each CS gate group has its own replica line, switched at the
+       PMOS mirror output, and group B's is pulled down in LG (design
+       note "CS Gate Lines on Their Own Replicas"). The change into HG
+       takes 99 ns at worst (ss_cold).
+     - mode_amplitude and mode_dc at every corner in both directions,
+       and at the four crossings (record "Prance LNA: Corner
+       Crossings")
+   * - F16
+     - A clean clone's CI run took 25 min on 8 cores, about 80 CPU
+       minutes of it in ten mode-change runs.
+     - medium
+     - The mode-change tone records end 232 ns after the edge, the
+       steady run lasts 20 ns, and both step at most 20 ps, about 14 000
+       steps a run. CI prints its own elapsed time.
+     - the time that .ci/run prints
+   * - F17
+     - The model's IIP3, IIP2 at f1 + f2 and band sweep missed the
+       transistors, and the model held its equations and block decks
+       in one file.
+     - medium
+     - Not in this revision. It belongs to the model's mending with the
+       integration views.
+     - not yet covered
+   * - F18
+     - The HG phase error was 4.0 to 5.9 degrees and the gain step's HG
+       noise cost 0.17 dB to 0.18 dB, through a slower CG output node.
+     - low
+     - CS padding set again for equal output time constants, output
+       buses trimmed and moved off the dump bus. The phase error is 0.1
+       to 1.2 degrees, and the HG noise figure 3.34 dB at tt and
+       4.17 dB at ff_hot. Lifting the CG riser to metal5 did not lower
+       outcg's capacitance and was not kept.
+     - ac.phase_error_deg at every corner (printed); nf
+   * - F19
+     - The datasheet's plots and figures came from three different runs.
+     - low
+     - Not in this revision. It belongs to the release's datasheet.
+     - not yet covered
+
+6. Review of the Second Pass and the Power-Down Plan
+====================================================
+
+The plan of the second pass and of the power-down state was reviewed
+before any design work, by reading and hand calculation. P1 to P4
+concern the power-down state, which is not built in this revision, and
+are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P5
+     - The supply gain's mean + 3 sigma point at ss_hot was -20.7 dB,
+       and with no systematic part at all it would still have been
+       about -23.0 dB at that mismatch.
+     - medium
+     - The mismatch part was traced device by device (design note
+       "Supply Gain Under Mismatch"). The followers were widened to 12
+       fingers, the CG replica grew from four fingers to five with the
+       CG device, and the branches' rest levels came closer (outp and
+       outn 0.56 V and 0.70 V at tt). The point reads -23.3 dB.
+     - own row supply_gain_3sigma at every corner

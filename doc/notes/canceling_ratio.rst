@@ -36,15 +36,9 @@ the new model, at its ratio of -0.88 dB, reads 0.6 %.
 3. Status
 =========
 
-The row is listed in signoff/pending with its figure. Moving the CS
-gain by 0.9 dB to cancel would unbalance the outputs by as much, and
-the imbalance at ss_hot (0.74 dB nominal, 1.13 dB at 3 sigma) leaves
-no room for it. Bringing canceling and balance together needs the
-match itself set again: a CG device sized for 20 mS at 2.4 GHz with
-its output conductance counted, and LP chosen again on the extracted
-input capacitance. That is not done in this revision.
-
-The planted fault rcs_unit_short (one RCS unit shorted) moves the
-ratio to about -1.6 dB, so the row still fails under it, but while the
-row misses without the fault the faults check cannot show that it
-catches the slip.
+Resolved in the second pass of the gain core. The CG device was widened
+to 30 fingers at the same current and LP set again to 2.4 nH, so that
+the CG path's gain meets the canceling gain, and the CS gain was set
+for balance again. The ratio now reads 0.18 dB at tt and the planted
+fault rcs_unit_short is caught (design note "Match and Canceling
+Brought Together").

@@ -25,6 +25,12 @@ and the model's cascode share of F - 1 rose from 3.2 % to 5.6 % at tt.
 3. Status
 =========
 
-Not recovered in this revision, and listed in signoff/pending. A
-shorter strap from the load units to the followers, and the CS padding
-set again for the new CG time constant, are the next steps.
+Recovered in the second pass of the gain core. The wider CG device,
+the CS current set again for balance, the wider followers and the
+shorter output buses bring the HG noise figure to 3.34 dB at tt and
+4.17 dB at ff_hot (`signoff run signoff/prance.toml` on the revision
+"CS current ten percent up in both states"), within the gain step's
+0.15 dB of the figures before it. The CG output node's time constant
+is 48.6 ps at tt, where the wider followers added about 2.5 ps, and
+the CS padding was set again to match it (design note "Match and
+Canceling Brought Together").

@@ -24,3 +24,11 @@ CS input, multiplied by the square of a step-up of 2.2, add about
 LP is 2.75 nH (benches/models/autotransformer.spice), which centres the
 match in the band with the aux pad in place. Its DC resistance at Q = 10
 is 4.15 ohm, and the CG replica resistor is sized for that value.
+
+4. Second Pass
+==============
+
+The 30-finger CG device of the second pass added capacitance at rfin,
+and LP is now 2.4 nH, chosen for the best S11 over both gain states
+(design note "Match and Canceling Brought Together"). Its DC
+resistance at Q = 10 is 3.62 ohm, and the CG replica resistor follows.
