@@ -1442,7 +1442,7 @@ set switch_nmos {
     XR2   res  -    4    -  nddp    vbdump  -
     XMN7  nfet 0.42 2    1  vss     vbdump  glb
     XMN8  nfet 1    0.15 1  vss     nbcs    gl
-    xbias_MN10 nfet 4 0.15 2 n10   nbcsa   nbcas
+    xbias_MN10 nfet 4 0.15 4 n10   nbcsa   nbcas
     xbias_MN11 nfet 4 0.15 1 vss   n10     nbcsa
 }
 

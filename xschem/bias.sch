@@ -426,9 +426,9 @@ C {devices/lab_pin.sym} 3380 -770 0 1 {name=l303 sig_type=std_logic lab=nml}
 C {devices/lab_pin.sym} 3380 -800 0 1 {name=l304 sig_type=std_logic lab=vdd}
 T {23 fingers of MP0, the LG current of 288 uA, up with the HG legs so the CS step stays equal to the CG step. Switched in the gain switch.} 3420 -810 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3360 -700 0 0 {name=MN10
-W=8
+W=16
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -442,7 +442,7 @@ C {devices/lab_pin.sym} 3380 -730 0 1 {name=l305 sig_type=std_logic lab=nbcsa}
 C {devices/lab_pin.sym} 3340 -700 0 0 {name=l306 sig_type=std_logic lab=nbcas}
 C {devices/lab_pin.sym} 3380 -670 0 1 {name=l307 sig_type=std_logic lab=n10}
 C {devices/lab_pin.sym} 3380 -700 0 1 {name=l308 sig_type=std_logic lab=vss}
-T {replica cascode, two fingers for its LG replica margin} 3420 -710 0 0 0.25 0.25 {}
+T {replica cascode, four fingers. With two, the replica ran at 16 mV of margin in LG at ss_hot with low passives.} 3420 -710 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3360 -600 0 0 {name=MN11
 W=4
 L=0.15
