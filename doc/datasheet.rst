@@ -924,7 +924,7 @@ needs LP lowered by the bond-wire inductance and the CS gain set again.
 
 A capacitance of 150 fF is assumed at rfin (the antenna pad and its ESD)
 and at aux (the transformer terminal and its wire). In HG the outputs
-rest 0.18 V to 0.28 V apart and in LG within 10 mV of each other, and
+rest 0.11 V to 0.18 V apart and in LG within 30 mV of each other, and
 both move at a change of state, so the mixer must be AC-coupled at both
 outputs. The reference current must be 100 uA from a supply above the
 iref level, sunk by the IP.

@@ -37,15 +37,22 @@ and the input compression point rises by about 5 dB. The high-gain state
 The whole amplifier, with the gain step, is drawn by one Magic script and
 signed off on its extraction. DRC is clean, LVS matches, and every binding
 row of the specification is met in HG on the extracted core at every
-corner, with mismatch where the specification asks for it. Every LG row is
-met at every corner as well. `signoff/pending` lists what is not built or
-not met: the stretch noise figure (4.28 dB at ff_hot), the HG compression
-point's stretch row, the gain step's HG noise cost of 0.17 dB to 0.18 dB
-against the plan's 0.15 dB, the own row on the model's canceling ratio
-(0.88 dB at tt against 0.5 dB) with the planted fault that it carried,
-and the antenna rules that the sign-off does not run (Magic's own check
-stands in and finds no violation). The datasheet, with both states, is
-doc/datasheet.rst.
+corner, with mismatch where the specification asks for it. Every LG row and
+every own row is met at every corner as well. The second pass of the gain
+core brought canceling and balance together, put the CS gate bias on
+replica lines with no mid-rail switch, and set the output branches again
+(design notes "Match and Canceling Brought Together", "CS Gate Lines on
+Their Own Replicas" and "Mismatch Part of the Supply Gain").
+
+`signoff/pending` lists what is not built or not met: the stretch noise
+figure (4.18 dB at ff_hot), the HG compression point's stretch row, the
+canceling ratio's stretch rows away from tt, the planted fault
+cs_input_on_rfin, which its cg_share row no longer catches (design note
+"CS Input Fault Near Its Row"), and the antenna rules that the sign-off
+does not run (Magic's own check stands in and finds no violation). The
+release run `signoff run signoff/prance.toml --release` therefore ends in
+SIGNOFF FAIL on that fault alone, and every spec row passes in it. The
+datasheet, with both states, is doc/datasheet.rst.
 
 The amplifier has no feedback loop and the bias network is fed forward
 from iref with no self-biased loop, so there is no loop stability or
@@ -56,54 +63,53 @@ shows each change of state settling.
 ## 2. Results
 
 The table gives each row on the extracted core at tt and at its worst
-corner, in HG and in LG, from `signoff run signoff/prance.toml` on this
-revision. Mismatch rows are the worst of their samples, or the mean plus
-3 sigma where the row says so.
+corner, in HG and in LG, from `signoff run signoff/prance.toml --release`
+on the revision "Group A replica cascode of four fingers". Mismatch rows
+are the worst of their samples, or the mean plus 3 sigma where the row
+says so. The canceling ratio's row is binding at tt and a stretch row at
+the other corners.
 
 | Row | HG, tt | HG, worst | LG, tt | LG, worst | Limit |
 |---|---|---|---|---|---|
-| S11, worst from 2.0 to 2.8 GHz | -9.5 dB | -9.4 dB (ss_cold) | -11.6 dB | -11.3 dB (ss_cold) | at most -8 dB |
-| Gain, rfin to differential output, 2.4 GHz | 18.8 dB | 17.2 dB (ff_hot) | | | at least 15 dB |
-| Gain step, HG less LG | 11.98 dB | 11.81 dB (ff_cold) | | | 10.5 dB to 13.5 dB |
-| Noise figure at 2.4 GHz, source at 290 K | 3.39 dB | 4.28 dB (ff_hot) | 12.46 dB | 13.91 dB (ff_hot) | at most 5.0 dB (HG), 15 dB (LG) |
-| CG transistor share of output noise | 0.59 % | tt only | | | at most 10 % |
-| Output imbalance, 10 mismatch samples | 0.36 dB | 0.95 dB (ss_hot) | 0.76 dB | 1.07 dB (ff_cold) | at most 1.5 dB |
-| Output imbalance, mean + 3 sigma of 30 samples | 0.52 dB | 1.13 dB (ss_hot) | | | at most 1.5 dB |
-| Supply to differential output, 1 MHz to 1 GHz | -33.8 dB | -25.8 dB (ss_hot) | -31.9 dB | -26.4 dB (ss_cold) | at most -20 dB |
-| The same, 10 mismatch samples | -32.6 dB | -24.7 dB (ss_hot) | | | at most -20 dB |
-| The same, mean + 3 sigma of 30 samples | -30.0 dB | -20.7 dB (ss_hot) | | | at most -20 dB |
-| Power from 1.8 V, no signal | 20.6 mW | tt only | 20.2 mW | tt only | at most 22 mW |
-| Rollett K, least from 0.1 to 10 GHz | 252 | 242 (ff_cold) | 932 | 890 (ss_cold) | at least 1 |
-| Transient tone gain, -30 dBm at 2.4 GHz | 18.8 dB | 17.2 dB (ff_hot) | | | at least 15 dB |
-| Input 1 dB compression, available power | -10.6 dBm | -13.1 dBm (ss_hot) | -5.5 dBm | -6.7 dBm (ff_hot) | LG at least -8 dBm, HG stretch -10 dBm |
-| Mode change, amplitude within 0.5 dB | 108 ns into HG | 195 ns (ss_cold) | 52 ns into LG | 58 ns (ss_hot) | at most 200 ns |
-| Mode change, mixer gates within 10 mV | 871 ns into HG | 908 ns (ss_hot) | 884 ns into LG | 932 ns (ss_hot) | at most 1500 ns |
-| Least vds - vdsat, conducting biased transistors | 142 mV | 87 mV (ff_hot) | 142 mV | 87 mV (ff_hot) | at least 50 mV |
-| CG bias current | 2.07 mA | 2.01 to 2.12 mA | | | 1.7 to 2.3 mA |
-| Model against transistors, noise figure | 0.021 dB | 0.024 dB (ff_hot) | 0.208 dB | 0.251 dB (ff_cold) | at most 0.5 dB |
-| CS path against canceling, model | -0.88 dB, missed | tt only | | | magnitude at most 0.5 dB |
-| Noise figure, stretch | 3.39 dB | 4.28 dB (ff_hot), missed | | | at most 4.0 dB |
-| IIP3, model, stretch | -0.50 dBm | -2.68 dBm (ss_hot) | 4.78 dBm | 4.23 dBm (ss_hot) | at least -10 dBm |
+| S11, worst from 2.0 to 2.8 GHz | -11.2 dB | -10.7 dB (ss_cold) | -11.4 dB | -10.7 dB (ff_cold) | at most -8 dB |
+| Gain, rfin to differential output, 2.4 GHz | 19.7 dB | 18.0 dB (ff_hot) | | | at least 15 dB |
+| Gain step, HG less LG | 12.07 dB | 11.88 dB (ff_cold) | | | 10.5 dB to 13.5 dB |
+| Noise figure at 2.4 GHz, source at 290 K | 3.35 dB | 4.18 dB (ff_hot) | 12.26 dB | 13.65 dB (ff_hot) | at most 5.0 dB (HG), 15 dB (LG) |
+| CG transistor share of output noise | 0.08 % | tt only | | | at most 10 % |
+| Output imbalance, 10 mismatch samples | 0.28 dB | 0.48 dB (ss_hot) | 0.55 dB | 1.10 dB (ff_cold) | at most 1.5 dB |
+| Output imbalance, mean + 3 sigma of 30 samples | 0.54 dB | 0.72 dB (ss_hot) | | | at most 1.5 dB |
+| Supply to differential output, 1 MHz to 1 GHz | -27.0 dB | -25.0 dB (ss_cold) | -31.8 dB | -27.5 dB (ss_cold) | at most -20 dB |
+| The same, 10 mismatch samples | -26.7 dB | -24.4 dB (ss_hot) | | | at most -20 dB |
+| The same, mean + 3 sigma of 30 samples | -26.5 dB | -23.7 dB (ss_hot) | | | at most -20 dB |
+| Power from 1.8 V, no signal | 20.8 mW | tt only | 19.6 mW | tt only | at most 22 mW |
+| Rollett K, least from 0.1 to 10 GHz | 225 | 206 (ff_cold) | 812 | 726 (ff_cold) | at least 1 |
+| Transient tone gain, -30 dBm at 2.4 GHz | 19.7 dB | 18.0 dB (ff_hot) | | | at least 15 dB |
+| Input 1 dB compression, available power | -10.8 dBm | -13.3 dBm (ss_hot) | -4.5 dBm | -5.5 dBm (ss_hot) | LG at least -8 dBm, HG stretch -10 dBm |
+| Mode change, amplitude within 0.5 dB | 79 ns into HG | 99 ns (ss_cold) | 52 ns into LG | 61 ns (ss_hot) | at most 200 ns |
+| Mode change, mixer gates within 10 mV | 868 ns into HG | 914 ns (ss_hot) | 878 ns into LG | 923 ns (ss_hot) | at most 1500 ns |
+| gain_low current, pin driven high | 0.48 uA | 0.85 uA (ff_cold) | | | at most 1 uA |
+| Least vds - vdsat, conducting biased transistors | 177 mV | 92 mV (ss_hot) | 179 mV | 92 mV (ss_hot) | at least 50 mV |
+| CG bias current | 2.04 mA | 1.99 to 2.09 mA | | | 1.7 to 2.3 mA |
+| Model against transistors, noise figure | 0.015 dB | 0.020 dB (ss_hot) | 0.220 dB | 0.263 dB (ff_cold) | at most 0.5 dB |
+| CS path against canceling, model, magnitude | 0.15 dB | 1.33 dB (ff_cold) | 0.79 dB | 2.48 dB (ff_cold) | at most 0.5 dB (tt), stretch elsewhere |
+| Noise figure, stretch | 3.35 dB | 4.18 dB (ff_hot), missed | | | at most 4.0 dB |
+| IIP3, model, stretch | -0.41 dBm | -2.49 dBm (ss_hot) | | | at least -10 dBm |
 | Core area | 80 208 um2 | | | | reported only |
 
-The mode-change rows run each state change at every corner, and the
-HG column gives the change into HG. They come from `signoff sim
-signoff/prance.toml modechange` at each corner and state of the revision
-that widened the CS bias switches (design note "CS Gate Bias Switch Slow
-at ss_cold"), and the other rows from the run before it. The noise
-figure and gain at tt and the noise figure at ss_hot and ff_hot did not
-move with that change. The outputs are not exactly in
-antiphase: the nominal phase error in HG is 4.0 to 5.8 degrees over the
-corners (worst at ss_hot) and the nominal imbalance 0.08 dB to 0.74 dB.
-Before the gain step the same rows read 3.22 dB of noise figure and
-19.2 dB of gain at tt. Design note "Noise Cost of the Gain Step" gives the
-cause.
+The HG column of the mode-change rows gives the change into HG and the LG
+column the change into LG. The outputs are close to antiphase: the
+nominal phase error in HG is 0.05 to 1.1 degrees over the corners, and
+the two output nodes' time constants are within 2.8 ps of each other.
+Before the second pass, the sign-off runs recorded for the revision
+before it gave a noise figure of 3.39 dB at tt
+and 4.28 dB at ff_hot, a canceling ratio of 0.88 dB at tt, S11 of
+-9.4 dB and a mean + 3 sigma supply gain of -20.7 dB at ss_hot.
 
 The corner crossings were run on the extracted core (doc/crossings.rst),
 so was an off-die transformer with 1 nH in each tap before the gain step
 (doc/off_die_transformer.rst), and the model of both states was checked
 against the transistors over the whole band and against two-tone
-transients at tt and ss_hot (doc/model_check.rst).
+transients at tt and ss_hot before the second pass (doc/model_check.rst).
 
 ## 3. Layout
 
@@ -112,8 +118,10 @@ generators, in 560.5 um by 143.1 um. The decoupling bank fills the west
 side. The gain stages sit on the south edge with rfin and aux, the
 follower pair above them with outp and outn on the north edge, and the
 bias network on the east with iref. The gain switch stands on the bias
-network, and gain_low enters on the east edge beside iref. The RCG and
-RCS units form one interleaved row with a dummy at each end, each
+network and carries the switches of the cascode and CS gate lines, with
+the gain_low pull-down stack above its row, and gain_low enters on the
+east edge beside iref. The five RCG and eleven RCS units form one
+interleaved row with a dummy at each end, each
 replica stands beside the device that it copies, and the two followers
 are mirror images with equal output wiring.
 
@@ -140,14 +148,14 @@ extracted core.
 |---|---|---|
 | rfin | input | Antenna input, CG source and autotransformer tap, at ground in DC through LP |
 | aux | input | Autotransformer secondary, into the CS coupling capacitor |
-| outp | output | Non-inverting output (CG path), rests at 0.32 V to 0.78 V in HG and 0.78 V to 1.13 V in LG |
-| outn | output | Inverting output (CS path), rests at 0.59 V to 0.97 V in HG and 0.78 V to 1.13 V in LG |
+| outp | output | Non-inverting output (CG path), rests at 0.34 V to 0.80 V in HG and 0.79 V to 1.14 V in LG |
+| outn | output | Inverting output (CS path), rests at 0.52 V to 0.92 V in HG and 0.76 V to 1.12 V in LG |
 | iref | input | Reference current of 100 µA, sunk by the bias network |
-| gain_low | input | Gain state, 1.8 V CMOS, high for LG, held low (HG) inside when undriven |
+| gain_low | input | Gain state, 1.8 V CMOS, high for LG, held low (HG) inside when undriven by a pull-down of at most 1 uA |
 | vdd | supply | 1.8 V (1.71 V to 1.89 V) |
 | vss | ground | Substrate and ground |
 
-The outputs rest 0.2 V to 0.3 V apart, so the mixer must be AC-coupled at
+The outputs rest 0.11 V to 0.18 V apart in HG, so the mixer must be AC-coupled at
 both outputs. The bench's mixer model carries 10 pF of coupling and its own
 bias.
 
