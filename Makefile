@@ -47,13 +47,19 @@ test: netlist layout antenna
 CROSSING_OUT  = build/signoff/crossings
 CROSSING_JOBS ?= 2
 
+# Every case runs even when one misses a row, because rows that the
+# specification sets at typical alone (power) are judged at each
+# crossing too. The misses are listed at the end, and the target fails.
 crossings: netlist layout
+	status=0; \
 	for corner in $(CROSSINGS); do \
 	    for bench in $(BENCHES); do \
-	        signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	        signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 \
+	            || { echo "crossings: $$bench at $$corner missed a row or failed"; status=1; }; \
 	    done; \
-	done
-	$(MAKE) crossings-modechange
+	done; \
+	$(MAKE) crossings-modechange || status=1; \
+	exit $$status
 
 crossings-modechange: netlist layout
 	for corner in $(CROSSINGS); do \

@@ -6,10 +6,12 @@ Prance LNA: Corner Crossings
 =======
 
 The specification's ranges allow corners that the five signed-off ones do
-not visit. Each bench was run once at the four crossings below with
-``make crossings`` (runs/crossings.toml, which adds these corners to the
-sign-off configuration), on the extracted core and without mismatch.
-The crossings are not part of CI.
+not visit. Each bench, and the mode change in both directions, was run
+once at the four crossings below with ``make crossings``
+(runs/crossings.toml, which adds these corners to the sign-off
+configuration), on the extracted core of the revision "Group A replica
+cascode of four fingers" and without mismatch. The crossings are not
+part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -43,132 +45,168 @@ The crossings are not part of CI.
 2. Results
 ==========
 
-The figures from that run are given below, each for the bench that makes
-it. Every binding row and every own row is met at every crossing. The
-stretch noise figure of 4.0 dB is missed at ff_hot_low_vdd (4.16 dB) and
-ss_hot_low_rc (4.42 dB), which are not signed-off corners, and
-ss_hot_low_rc gives the lowest gain and the least saturation margin (the
-slow crossing with low passives that the design review named). The
-power limit is set at typical, and the 21.4 mW at ff_cold_high_rc is
-recorded only.
+Every binding row and every own row is met at every crossing in both
+states. The stretch noise figure of 4.0 dB is missed at ff_hot_low_vdd
+and ss_hot_low_rc, and the HG compression point's stretch row at three
+crossings, as at the signed-off corners. The power row is set at
+typical, and the 22.16 mW at ff_cold_high_rc (1.89 V) is recorded only.
+The table gives the HG figures, each for the bench that makes it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure, HG
      - ff_hot_low_vdd
      - ss_cold_low_rc
      - ss_hot_low_rc
      - ff_cold_high_rc
    * - S11 worst, dB
-     - -11.4
-     - -11.3
-     - -11.2
-     - -10.9
+     - -11.6
+     - -11.1
+     - -11.7
+     - -10.4
    * - Gain, dB
-     - 17.3
-     - 18.4
-     - 16.9
-     - 21.0
+     - 17.8
+     - 19.1
+     - 17.4
+     - 21.3
    * - Noise figure, dB
-     - 4.16
-     - 2.81
-     - 4.42
-     - 2.27
+     - 4.24
+     - 2.90
+     - 4.52
+     - 2.41
+   * - CG share of output noise, %
+     - 0.18
+     - 0.05
+     - 0.47
+     - 0.44
    * - Imbalance, dB
-     - 0.57
-     - 0.60
-     - 0.33
-     - 0.12
+     - 0.08
+     - 0.23
+     - 0.13
+     - 0.17
    * - Phase error, degrees
-     - 3.0
-     - 2.5
-     - 3.4
-     - 2.0
-   * - Supply gain worst, dB
-     - -36.2
-     - -32.7
-     - -31.1
-     - -30.5
+     - 1.2
+     - 0.7
+     - 1.7
+     - 1.1
+   * - Supply gain, dB
+     - -29.3
+     - -28.6
+     - -29.9
+     - -24.2
    * - Power, mW
-     - 19.2
-     - 18.3
-     - 18.7
-     - 21.4
-   * - Tone gain, dB
-     - 17.3
-     - 18.4
-     - 16.9
-     - 21.0
-   * - Rollett K least
-     - 279
-     - 343
-     - 337
-     - 193
+     - 19.9
+     - 19.0
+     - 19.5
+     - 22.2
+   * - Least saturation margin, mV
+     - 118
+     - 119
+     - 78
+     - 285
    * - CG current, mA
-     - 2.07
-     - 1.98
      - 2.04
-     - 2.10
-   * - outp rest level, V
-     - 0.61
-     - 0.49
-     - 0.48
-     - 0.63
-   * - Saturation margin, mV
-     - 124
-     - 127
-     - 89
-     - 273
+     - 1.95
+     - 2.01
+     - 2.08
+   * - Least K
+     - 219
+     - 252
+     - 279
+     - 187
+   * - Gain step, dB
+     - 11.94
+     - 12.11
+     - 12.32
+     - 11.90
+   * - Input 1 dB compression, dBm
+     - -10.0
+     - -11.2
+     - -11.7
+     - -9.9
 
-The crossings were not run under mismatch. They were run twice on the
-extracted core, before and after the load row's guard ring was tied to
-the vss spine in metal, and every figure above came out the same in
-both runs. The first run of the crossings, on the schematic with
-estimated wire loads, met every binding row as well.
+The LG figures follow. The least LG saturation margin, 60 mV at
+ss_hot_low_rc, is on the CS units of group A. A first run of the
+crossings on the revision before found 16 mV there, on group A's
+replica, and its cascode was widened (design note "Group A Replica Near
+Triode in LG").
 
-3. Gain Step at the Crossings
-=============================
+.. list-table::
+   :header-rows: 1
 
-The gain step was run at the same four crossings on the extracted core
-of the revision that carries it, with `signoff sim runs/crossings.toml
-BENCH --corner CROSSING --samples 0` for the step, ac and compression
-benches (the ac bench in HG only, since its LG row carries mismatch
-samples). The mode-change bench was not run at the crossings because of
-its length. Every figure below meets its row, except the HG compression
-point, whose row is a stretch row and is missed at tt, ss_cold and
-ss_hot as well.
+   * - Figure, LG
+     - ff_hot_low_vdd
+     - ss_cold_low_rc
+     - ss_hot_low_rc
+     - ff_cold_high_rc
+   * - S11 worst, dB
+     - -11.5
+     - -11.1
+     - -11.6
+     - -10.6
+   * - Noise figure, dB
+     - 13.73
+     - 11.61
+     - 14.56
+     - 10.50
+   * - Supply gain, dB
+     - -32.6
+     - -31.3
+     - -33.8
+     - -28.2
+   * - Least saturation margin, mV
+     - 126
+     - 113
+     - 60
+     - 299
+   * - Least K
+     - 845
+     - 881
+     - 1070
+     - 691
+   * - Input 1 dB compression, dBm
+     - -5.6
+     - -5.9
+     - -5.8
+     - -3.5
+
+3. Mode Change at the Crossings
+===============================
+
+The mode change was run at each crossing in both directions with
+``make crossings-modechange``. The table gives the settling of the
+differential amplitude within 0.5 dB and of the mixer gates within
+10 mV, from the gain_low edge, against the rows' 200 ns and 1.5 us.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Step
-     - HG gain
-     - HG imbalance
-     - LG 1 dB point
-     - HG 1 dB point
+     - Amplitude, into HG
+     - Amplitude, into LG
+     - Mixer gates, into HG
+     - Mixer gates, into LG
    * - ff_hot_low_vdd
-     - 11.85 dB
-     - 16.95 dB
-     - 0.33 dB
-     - -6.58 dBm
-     - -9.89 dBm
+     - 61 ns
+     - 43 ns
+     - 825 ns
+     - 831 ns
    * - ss_cold_low_rc
-     - 12.03 dB
-     - 18.11 dB
-     - 0.37 dB
-     - -6.67 dBm
-     - -11.19 dBm
+     - 59 ns
+     - 42 ns
+     - 812 ns
+     - 817 ns
    * - ss_hot_low_rc
-     - 12.24 dB
-     - 16.49 dB
-     - 0.08 dB
-     - -5.80 dBm
-     - -11.82 dBm
+     - 54 ns
+     - 45 ns
+     - 837 ns
+     - 837 ns
    * - ff_cold_high_rc
-     - 11.84 dB
-     - 20.60 dB
-     - 0.24 dB
-     - -4.05 dBm
-     - -9.75 dBm
+     - 102 ns
+     - 61 ns
+     - 891 ns
+     - 904 ns
+
+Every case meets the 150 ns that the second pass aims at, as the
+signed-off corners do (99 ns at worst, ss_cold into HG).
