@@ -403,7 +403,7 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l105 sig_type=std_logic lab=nha}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l106 sig_type=std_logic lab=gl}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l107 sig_type=std_logic lab=nbcsa}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {HG switch at the mirror output, as MP5 for 100 uA} 60 -110 0 0 0.25 0.25 {}
+T {HG switch at the mirror output, sized as MP5} 60 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MP9
 W=40
 L=0.15
@@ -421,7 +421,7 @@ C {devices/lab_pin.sym} 820 -130 0 1 {name=l109 sig_type=std_logic lab=nml}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l110 sig_type=std_logic lab=glb}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l111 sig_type=std_logic lab=nbcsa}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {LG switch for the 21-finger leg of the bias, scaled from MP8} 860 -110 0 0 0.25 0.25 {}
+T {LG switch for the 23-finger leg of the bias, scaled from MP8} 860 -110 0 0 0.25 0.25 {}
 T {Group B gate line, off in LG} 1560 -320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MP8
 W=80
@@ -440,7 +440,7 @@ C {devices/lab_pin.sym} 1620 -230 0 1 {name=l113 sig_type=std_logic lab=nmb}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l114 sig_type=std_logic lab=gl}
 C {devices/lab_pin.sym} 1620 -170 0 1 {name=l115 sig_type=std_logic lab=nbcs}
 C {devices/lab_pin.sym} 1620 -200 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {HG switch for the 39-finger leg of the bias. 80 um keeps the drop near 0.12 V, so the leg's current moves by under 1 mV of gate level.} 1660 -210 0 0 0.25 0.25 {}
+T {HG switch for the 43-finger leg of the bias, wide so that its drop leaves the leg saturated} 1660 -210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MN8
 W=1
 L=0.15

@@ -208,3 +208,15 @@ ss_hot   0.30 uA           3.4 mV
 ff_cold  0.85 uA           2.0 mV
 ff_hot   0.52 uA           3.0 mV
 ======== ================= ================
+
+7. Later changes
+================
+
+The figures above are from the first cut of these lines. Two changes
+followed in the same pass. Every CS mirror leg carries ten percent
+more, for the CS gain that balances the 30-finger CG device (design
+note "Match and Canceling Brought Together"): XMP10 is 13 fingers of
+4.125 um (134 uA), XMP5 is 23 fingers (288 uA) and XMP4 is 43 fingers
+(536 uA). Group A's replica cascode XMN10 has four fingers instead of
+two (design note "Group A Replica Near Triode in LG"). The README gives
+the rows of the release run that carries both.
