@@ -217,6 +217,6 @@ followed in the same pass. Every CS mirror leg carries ten percent
 more, for the CS gain that balances the 30-finger CG device (design
 note "Match and Canceling Brought Together"): XMP10 is 13 fingers of
 4.125 um (134 uA), XMP5 is 23 fingers (288 uA) and XMP4 is 43 fingers
-(536 uA). Group A's replica cascode XMN10 has four fingers instead of
+(538 uA). Group A's replica cascode XMN10 has four fingers instead of
 two (design note "Group A Replica Near Triode in LG"). The README gives
 the rows of the release run that carries both.
