@@ -5,7 +5,7 @@
 XSCHEM   ?= xschem
 PDK_ROOT ?= /opt/pdk
 
-CELLS       = cg_stage cs_stage sf_buffer bias gain_switch
+CELLS       = cg_stage cs_stage sf_buffer bias gain_switch power_control
 XSCHEM_OUT  = build/xschem
 XSCHEM_HOME = $(CURDIR)/build/xschem/home
 XSCHEM_TCL  = set undo_type memory; set bespice_listen_port {}; set top_is_subckt 1

@@ -13,6 +13,7 @@
 .include benches/models/reference.spice
 .include benches/models/pwell.spice
 .include benches/models/gain_drive.spice
+.include benches/models/enable_drive.spice
 
 xsupply   vext vdd  supply_feed
 xref      vext iref reference
@@ -21,7 +22,8 @@ xpadin    rfin      pad
 xpadaux   aux       pad
 xat       rfin aux  autotransformer
 xgain     gain_low  gain_drive
-xdut      rfin aux outp outn iref gain_low vdd 0 prance_lna
+xenable   enable    enable_drive
+xdut      rfin aux outp outn iref gain_low enable vdd 0 prance_lna
 xmixp     outp      mixer_input
 xmixn     outn      mixer_input
 xwellp    outp vdd  follower_pwell

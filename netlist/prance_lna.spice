@@ -2,17 +2,24 @@
 * prance_lna.spice  --  Prance LNA top cell
 * ----------------------------------------------------------------------
 
-.subckt prance_lna rfin aux outp outn iref gain_low vdd vss
+.subckt prance_lna rfin aux outp outn iref gain_low enable vdd vss
 
 * ---- Signal path -----------------------------------------------------
 xcg    rfin  outcg vbcg  vbcas vbsw vbdump dump vdd vss        cg_stage
 xcs    aux   outcs biasa biasb vbcas vbsw vbdump dump vdd vss  cs_stage
-xsfp   outcg outp  vbsf  vdd   vss      sf_buffer
-xsfn   outcs outn  vbsf  vdd   vss      sf_buffer
+xsfp   outcg outp  vbsf  ena vdd vss  sf_buffer
+xsfn   outcs outn  vbsf  ena vdd vss  sf_buffer
 
 * ---- Bias and gain state ---------------------------------------------
-xbias  iref  vbcg  vbcas biasb vbsf biasa np nbcs nbcsa nmb nml vdd vss  bias
-xgain  gain_low np nmb nml nbcs nbcsa vbsw vbdump vdd vss  gain_switch
+xbias  iref  vbcg  vbcas biasb vbsf biasa np nbcs nbcsa nmb nml
++       ena enb chg chgb vdd vss  bias
+xgain  gain_low np nmb nml nbcs nbcsa vbsw vbdump enb vdd vss  gain_switch
+
+* ---- Power state -----------------------------------------------------
+* enable low is power-down: the mirror gate np at vdd, every bias line
+* at vss, the outputs held at vdd. chg holds the bias filters bypassed
+* in power-down and for about 250 ns after enable rises.
+xpower enable ena enb chg chgb vdd vss  power_control
 
 * ---- Dump rail -------------------------------------------------------
 * In LG the dump units carry three quarters of each path's signal

@@ -19,10 +19,10 @@ CG_INPUT    = "rfin"
 IDLE_AMPS   = 1e-6
 RAILS       = ("vdd", "vss")
 
-# The gain_low pin and the two phases that the inverter pair makes
-# (gl, glb), as the schematic (xgain.gl) or the extraction (xgain_gl)
-# names them.
-STATE_NET   = re.compile(r"(^gain_low$)|((^|[._])glb?$)")
+# The gain_low and enable pins and the phases that their inverters
+# make (gl, glb; ena, enb; the bypass phases chg, chgb), as the
+# schematic (xgain.gl) or the extraction (xgain_gl) names them.
+STATE_NET   = re.compile(r"(^(gain_low|enable)$)|((^|[._])(glb?|ena|enb|chgb?)$)")
 
 
 # ---- Devices ---------------------------------------------------------
@@ -33,7 +33,7 @@ def is_kit_mosfet(cell):
 
 
 def is_state_net(net):
-    """True for the gain_low pin and the gain-state phases."""
+    """True for the gain_low and enable pins and their phases."""
     return STATE_NET.search(net.lower()) is not None
 
 
@@ -44,8 +44,8 @@ def saturated_devices(devices):
     Diode-connected devices (drain on the gate) are saturated by
     construction, MOS capacitors have drain and source on one net, and
     dummies have all three on one net. Devices whose gate is on the
-    gain-state pin or its phases are the inverters and switches, which
-    work in triode or cut off, and devices whose gate is on a rail are
+    gain-state or enable pin or their phases are the inverters and
+    switches, which work in triode or cut off, and devices whose gate is on a rail are
     the pin pull-downs, a stack in triode. All of those are left out.
     """
     found = []

@@ -61,7 +61,14 @@ def test_no_conducting_device_fails():
                                         ("xgain.gl", True),
                                         ("xgain_glb", True),
                                         ("glb", True),
+                                        ("enable", True),
+                                        ("ena", True),
+                                        ("xpower_enb", True),
+                                        ("xbias.chg", True),
+                                        ("chgb", True),
                                         ("xcs_ngb", False),
+                                        ("enabled", False),
+                                        ("xpower.tdel", False),
                                         ("vbcg", False)])
 def test_state_nets_are_recognised(net, state):
     assert headroom.is_state_net(net) is state

@@ -49,7 +49,6 @@ N 580 -770 580 -750 {lab=np}
 N 580 -800 680 -800 {lab=vdd}
 N 520 -800 520 -750 {lab=np}
 N 520 -750 580 -750 {lab=np}
-N 580 -750 580 -730 {lab=np}
 N 520 -700 540 -700 {lab=iref}
 N 580 -670 580 -650 {lab=vss}
 N 580 -700 680 -700 {lab=vss}
@@ -129,6 +128,10 @@ C {devices/opin.sym} -580 -920 0 0 {name=p4 lab=biasb}
 C {devices/opin.sym} -580 -890 0 0 {name=p5 lab=vbsf}
 C {devices/opin.sym} -580 -770 0 0 {name=p200 lab=biasa}
 C {devices/opin.sym} -580 -740 0 0 {name=p201 lab=np}
+C {devices/ipin.sym} -580 -700 0 0 {name=pe0 lab=ena}
+C {devices/ipin.sym} -580 -670 0 0 {name=pe1 lab=enb}
+C {devices/ipin.sym} -580 -640 0 0 {name=pe2 lab=chg}
+C {devices/ipin.sym} -580 -610 0 0 {name=pe3 lab=chgb}
 C {devices/iopin.sym} -580 -710 0 0 {name=p202 lab=nbcs}
 C {devices/iopin.sym} -580 -680 0 0 {name=p203 lab=nbcsa}
 C {devices/opin.sym} -580 -650 0 0 {name=p204 lab=nmb}
@@ -350,6 +353,7 @@ C {devices/lab_pin.sym} 20 -650 0 1 {name=p9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -700 0 1 {name=p10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 -850 0 1 {name=p11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -750 0 1 {name=p12 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 580 -730 0 1 {name=p12a sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 680 -800 0 1 {name=p13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 -700 0 0 {name=p14 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 580 -650 0 1 {name=p15 sig_type=std_logic lab=vss}
@@ -475,3 +479,275 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 -100 0 0 {name=CF5 model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 2260 -130 0 1 {name=l316 sig_type=std_logic lab=biasa}
 C {devices/lab_pin.sym} 2260 -70 0 1 {name=l317 sig_type=std_logic lab=vss}
 T {1.8 pF filter cap} 2300 -110 0 0 0.25 0.25 {}
+T {Power-down} 3860 -920 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -800 0 0 {name=MN20
+W=8
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -830 0 1 {name=l900 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 3880 -800 0 0 {name=l901 sig_type=std_logic lab=ena}
+C {devices/lab_pin.sym} 3920 -770 0 1 {name=l902 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 3920 -800 0 1 {name=l903 sig_type=std_logic lab=vss}
+T {opens the branch into the PMOS diode in power-down, so MP20 draws no current. Wide and short: about 10 mV of drop at 100 uA.} 3960 -810 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -700 0 0 {name=MP20
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -730 0 1 {name=l904 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3880 -700 0 0 {name=l905 sig_type=std_logic lab=ena}
+C {devices/lab_pin.sym} 3920 -670 0 1 {name=l906 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 3920 -700 0 1 {name=l907 sig_type=std_logic lab=vdd}
+T {holds np at vdd in power-down, which turns every mirror output off} 3960 -710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -560 0 0 {name=MN21
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -590 0 1 {name=l908 sig_type=std_logic lab=nbcg}
+C {devices/lab_pin.sym} 3880 -560 0 0 {name=l909 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3920 -530 0 1 {name=l910 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 -560 0 1 {name=l911 sig_type=std_logic lab=vss}
+T {pulls nbcg to vss in power-down, and the filtered line follows} 3960 -570 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -460 0 0 {name=MN22
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -490 0 1 {name=l912 sig_type=std_logic lab=nbcas}
+C {devices/lab_pin.sym} 3880 -460 0 0 {name=l913 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3920 -430 0 1 {name=l914 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 -460 0 1 {name=l915 sig_type=std_logic lab=vss}
+T {pulls nbcas to vss in power-down, and the filtered line follows} 3960 -470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -360 0 0 {name=MN23
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -390 0 1 {name=l916 sig_type=std_logic lab=nbsf}
+C {devices/lab_pin.sym} 3880 -360 0 0 {name=l917 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3920 -330 0 1 {name=l918 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 -360 0 1 {name=l919 sig_type=std_logic lab=vss}
+T {pulls nbsf to vss in power-down, and the filtered line follows} 3960 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -260 0 0 {name=MN24
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -290 0 1 {name=l920 sig_type=std_logic lab=nbcs}
+C {devices/lab_pin.sym} 3880 -260 0 0 {name=l921 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3920 -230 0 1 {name=l922 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 -260 0 1 {name=l923 sig_type=std_logic lab=vss}
+T {pulls nbcs to vss in power-down} 3960 -270 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 -560 0 0 {name=MN25
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4820 -590 0 1 {name=l924 sig_type=std_logic lab=nbcsa}
+C {devices/lab_pin.sym} 4780 -560 0 0 {name=l925 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 4820 -530 0 1 {name=l926 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4820 -560 0 1 {name=l927 sig_type=std_logic lab=vss}
+T {pulls nbcsa to vss in power-down} 4860 -570 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 -460 0 0 {name=MN26
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4820 -490 0 1 {name=l928 sig_type=std_logic lab=nmb}
+C {devices/lab_pin.sym} 4780 -460 0 0 {name=l929 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 4820 -430 0 1 {name=l930 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4820 -460 0 1 {name=l931 sig_type=std_logic lab=vss}
+T {pulls nmb to vss in power-down} 4860 -470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 -360 0 0 {name=MN27
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4820 -390 0 1 {name=l932 sig_type=std_logic lab=nml}
+C {devices/lab_pin.sym} 4780 -360 0 0 {name=l933 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 4820 -330 0 1 {name=l934 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4820 -360 0 1 {name=l935 sig_type=std_logic lab=vss}
+T {pulls nml to vss in power-down} 4860 -370 0 0 0.25 0.25 {}
+T {Wake-up bypass} 3860 -100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 0 0 0 {name=MN30
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -30 0 1 {name=l936 sig_type=std_logic lab=nbcg}
+C {devices/lab_pin.sym} 3880 0 0 0 {name=l937 sig_type=std_logic lab=chg}
+C {devices/lab_pin.sym} 3920 30 0 1 {name=l938 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 3920 0 0 1 {name=l939 sig_type=std_logic lab=vss}
+T {with MP30, shorts RF1 while chg is high: in power-down and for about 250 ns from the enable edge, so that vbcg follows its diode node instead of its 0.4 us filter} 3960 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=MP30
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4820 -30 0 1 {name=l940 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 4780 0 0 0 {name=l941 sig_type=std_logic lab=chgb}
+C {devices/lab_pin.sym} 4820 30 0 1 {name=l942 sig_type=std_logic lab=nbcg}
+C {devices/lab_pin.sym} 4820 0 0 1 {name=l943 sig_type=std_logic lab=vdd}
+T {the PMOS half, for the upper part of the line} 4860 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 200 0 0 {name=MN31
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3920 170 0 1 {name=l944 sig_type=std_logic lab=nbcas}
+C {devices/lab_pin.sym} 3880 200 0 0 {name=l945 sig_type=std_logic lab=chg}
+C {devices/lab_pin.sym} 3920 230 0 1 {name=l946 sig_type=std_logic lab=vbcas}
+C {devices/lab_pin.sym} 3920 200 0 1 {name=l947 sig_type=std_logic lab=vss}
+T {with MP31, shorts RF2 while chg is high: in power-down and for about 250 ns from the enable edge, so that vbcas follows its diode node instead of its 0.4 us filter} 3960 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 200 0 0 {name=MP31
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4820 170 0 1 {name=l948 sig_type=std_logic lab=vbcas}
+C {devices/lab_pin.sym} 4780 200 0 0 {name=l949 sig_type=std_logic lab=chgb}
+C {devices/lab_pin.sym} 4820 230 0 1 {name=l950 sig_type=std_logic lab=nbcas}
+C {devices/lab_pin.sym} 4820 200 0 1 {name=l951 sig_type=std_logic lab=vdd}
+T {the PMOS half, for the upper part of the line} 4860 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 400 0 0 {name=MN32
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3920 370 0 1 {name=l952 sig_type=std_logic lab=nbsf}
+C {devices/lab_pin.sym} 3880 400 0 0 {name=l953 sig_type=std_logic lab=chg}
+C {devices/lab_pin.sym} 3920 430 0 1 {name=l954 sig_type=std_logic lab=vbsf}
+C {devices/lab_pin.sym} 3920 400 0 1 {name=l955 sig_type=std_logic lab=vss}
+T {with MP32, shorts RF4 while chg is high: in power-down and for about 250 ns from the enable edge, so that vbsf follows its diode node instead of its 0.4 us filter} 3960 390 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 400 0 0 {name=MP32
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4820 370 0 1 {name=l956 sig_type=std_logic lab=vbsf}
+C {devices/lab_pin.sym} 4780 400 0 0 {name=l957 sig_type=std_logic lab=chgb}
+C {devices/lab_pin.sym} 4820 430 0 1 {name=l958 sig_type=std_logic lab=nbsf}
+C {devices/lab_pin.sym} 4820 400 0 1 {name=l959 sig_type=std_logic lab=vdd}
+T {the PMOS half, for the upper part of the line} 4860 390 0 0 0.25 0.25 {}

@@ -38,6 +38,14 @@ B 5 117.5 137.5 122.5 142.5 {name=nbcs dir=inout}
 B 5 117.5 177.5 122.5 182.5 {name=nbcsa dir=inout}
 B 5 117.5 217.5 122.5 222.5 {name=nmb dir=out}
 B 5 117.5 257.5 122.5 262.5 {name=nml dir=out}
+L 4 -120 -20 -100 -20 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=ena dir=in}
+L 4 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=enb dir=in}
+L 4 -120 60 -100 60 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=chg dir=in}
+L 4 -120 100 -100 100 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=chgb dir=in}
 B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout}
 B 5 -2.5 317.5 2.5 322.5 {name=vss dir=inout}
 T {iref} -95 -106 0 0 0.2 0.2 {}
@@ -55,3 +63,7 @@ T {vdd} 0 -136 0 0 0.2 0.2 {hcenter=true}
 T {vss} 0 284 0 0 0.2 0.2 {hcenter=true}
 T {@symname} -100 -190 0 0 0.3 0.3 {}
 T {@name} -100 -166 0 0 0.2 0.2 {}
+T {ena} -95 -26 0 0 0.2 0.2 {}
+T {enb} -95 14 0 0 0.2 0.2 {}
+T {chg} -95 54 0 0 0.2 0.2 {}
+T {chgb} -95 94 0 0 0.2 0.2 {}

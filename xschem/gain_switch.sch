@@ -15,6 +15,7 @@ C {devices/opin.sym} -580 -890 0 0 {name=p5 lab=nbcs}
 C {devices/opin.sym} -580 -860 0 0 {name=p6 lab=nbcsa}
 C {devices/opin.sym} -580 -830 0 0 {name=p7 lab=vbsw}
 C {devices/opin.sym} -580 -800 0 0 {name=p8 lab=vbdump}
+C {devices/ipin.sym} -580 -1040 0 0 {name=p11 lab=enb}
 C {devices/iopin.sym} -580 -770 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -580 -740 0 0 {name=p10 lab=vss}
 T {Gain state} -40 -920 0 0 0.4 0.4 {}
@@ -459,3 +460,94 @@ C {devices/lab_pin.sym} 1580 -100 0 0 {name=l118 sig_type=std_logic lab=gl}
 C {devices/lab_pin.sym} 1620 -70 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {pulls the unfiltered line to vss in LG. biasb follows through RF3.} 1660 -110 0 0 0.25 0.25 {}
+T {Power-down} 2960 -920 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -800 0 0 {name=MN40
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -830 0 1 {name=l900 sig_type=std_logic lab=vbsw}
+C {devices/lab_pin.sym} 2980 -800 0 0 {name=l901 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3020 -770 0 1 {name=l902 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 -800 0 1 {name=l903 sig_type=std_logic lab=vss}
+T {holds the switched cascode line at vss in power-down in either gain state} 3060 -810 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -700 0 0 {name=MN41
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -730 0 1 {name=l904 sig_type=std_logic lab=vbdump}
+C {devices/lab_pin.sym} 2980 -700 0 0 {name=l905 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3020 -670 0 1 {name=l906 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 -700 0 1 {name=l907 sig_type=std_logic lab=vss}
+T {holds the dump line at vss in power-down in either gain state} 3060 -710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -600 0 0 {name=MN42
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -630 0 1 {name=l908 sig_type=std_logic lab=nsw}
+C {devices/lab_pin.sym} 2980 -600 0 0 {name=l909 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3020 -570 0 1 {name=l910 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 -600 0 1 {name=l911 sig_type=std_logic lab=vss}
+T {holds the node under MP5, which the mirror leaves open in power-down} 3060 -610 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -500 0 0 {name=MN43
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -530 0 1 {name=l912 sig_type=std_logic lab=ndp}
+C {devices/lab_pin.sym} 2980 -500 0 0 {name=l913 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3020 -470 0 1 {name=l914 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 -500 0 1 {name=l915 sig_type=std_logic lab=vss}
+T {holds the node under MP7, as MN42} 3060 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -400 0 0 {name=MN44
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -430 0 1 {name=l916 sig_type=std_logic lab=nha}
+C {devices/lab_pin.sym} 2980 -400 0 0 {name=l917 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3020 -370 0 1 {name=l918 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 -400 0 1 {name=l919 sig_type=std_logic lab=vss}
+T {holds the node under MP11, as MN42} 3060 -410 0 0 0.25 0.25 {}

@@ -32,6 +32,8 @@ B 5 117.5 -62.5 122.5 -57.5 {name=nbcs dir=out}
 B 5 117.5 -22.5 122.5 -17.5 {name=nbcsa dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=vbsw dir=out}
 B 5 117.5 57.5 122.5 62.5 {name=vbdump dir=out}
+L 4 -120 100 -100 100 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=enb dir=in}
 B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
 B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
 T {gain_low} -95 -66 0 0 0.2 0.2 {}
@@ -46,3 +48,4 @@ T {vdd} 0 -96 0 0 0.2 0.2 {hcenter=true}
 T {vss} 0 84 0 0 0.2 0.2 {hcenter=true}
 T {@symname} -100 -150 0 0 0.3 0.3 {}
 T {@name} -100 -126 0 0 0.2 0.2 {}
+T {enb} -95 94 0 0 0.2 0.2 {}

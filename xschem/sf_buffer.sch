@@ -26,6 +26,7 @@ N -400 -290 -400 -270 {lab=vss}
 C {devices/ipin.sym} -580 -660 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -580 -630 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -580 -600 0 0 {name=p3 lab=vbsf}
+C {devices/ipin.sym} -580 -690 0 0 {name=p17 lab=ena}
 C {devices/iopin.sym} -580 -570 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -580 -540 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -420 0 0 {name=M1
@@ -64,3 +65,21 @@ C {devices/lab_pin.sym} 20 -270 0 1 {name=p11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -320 0 1 {name=p12 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -400 -370 0 1 {name=p15 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} -400 -270 0 1 {name=p16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -420 0 0 {name=MP3
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 -450 0 1 {name=l980 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 -420 0 0 {name=l981 sig_type=std_logic lab=ena}
+C {devices/lab_pin.sym} 420 -390 0 1 {name=l982 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 420 -420 0 1 {name=l983 sig_type=std_logic lab=vdd}
+T {holds out at vdd in power-down, where the follower alone would leave it creeping up in weak inversion. Off with ena high: 1 um adds about 1 fF.} 460 -430 0 0 0.25 0.25 {}
