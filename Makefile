@@ -13,7 +13,8 @@ XSCHEM_TCL  = set undo_type memory; set bespice_listen_port {}; set top_is_subck
 export PDK_ROOT
 
 .PHONY: netlist layout layout-png antenna bench test crossings \
-        crossings-modechange off-die datasheet touchstone model-check clean
+        crossings-modechange crossings-power off-die wakeup datasheet touchstone model-check \
+        clean
 
 BENCHES   = sparams ac noise psrr function headroom step compression
 CONFIGS   = signoff/prance_core.toml signoff/prance.toml
@@ -59,6 +60,25 @@ crossings: netlist layout
 	    done; \
 	done; \
 	$(MAKE) crossings-modechange || status=1; \
+	$(MAKE) crossings-power || status=1; \
+	exit $$status
+
+# Power-down and wake-up in both states at each crossing, side by side.
+crossings-power: netlist layout
+	mkdir -p $(CROSSING_OUT); status=0; pids=""; \
+	for corner in $(CROSSINGS); do \
+	    for bench in powerdown wakeup wakeup_tone; do \
+	        for state in 0 1; do \
+	            signoff sim runs/crossings.toml $$bench --corner $$corner \
+	                --samples 0 --at gain_low=$$state \
+	                --out $(CROSSING_OUT)/$${bench}_$${corner}_$$state \
+	                > $(CROSSING_OUT)/$${bench}_$${corner}_$$state.log 2>&1 & \
+	            pids="$$pids $$!"; \
+	        done; \
+	    done; \
+	    for pid in $$pids; do wait $$pid || status=1; done; pids=""; \
+	done; \
+	test $$status = 0 || echo "crossings: a power case missed a row or failed"; \
 	exit $$status
 
 crossings-modechange: netlist layout
@@ -78,6 +98,35 @@ off-die: netlist layout
 	            --at tap_henry=1n || exit 1; \
 	    done; \
 	done
+
+# ---- Wake-up record, outside CI ---------------------------------------
+# Both wake-up benches at every corner in both states, each case into a
+# folder of its own, WAKEUP_JOBS side by side. The tone record costs
+# about 53 500 steps a case. doc/wakeup.rst is written from the runs,
+# and CI's amplitude rows run at tt and at the slowest corner of each
+# state that it names. WAKEUP_FLAGS can add --schematic while drawing.
+WAKEUP_OUT    = build/signoff/wakeup
+WAKEUP_JOBS  ?= 4
+WAKEUP_FLAGS ?=
+WAKEUP_RUN   ?= $(shell git log -1 --format=%s)
+WAKEUP_CASES  = $(foreach bench,wakeup wakeup_tone,$(foreach corner,$(CORNERS),\
+                    $(foreach state,0 1,$(bench)+$(corner)+$(state))))
+
+wakeup: netlist layout
+	rm -rf $(WAKEUP_OUT)
+	mkdir -p $(WAKEUP_OUT)
+	$(MAKE) -k -j $(WAKEUP_JOBS) $(WAKEUP_CASES:%=$(WAKEUP_OUT)/%.done) \
+	    || echo "wakeup: a case missed a row or failed, see its log"
+	python3 -m prance.wakeup $(WAKEUP_OUT) --run "$(WAKEUP_RUN)" \
+	    $(if $(WAKEUP_FLAGS),--netlist schematic) > doc/wakeup.rst.new
+	mv doc/wakeup.rst.new doc/wakeup.rst
+
+$(WAKEUP_OUT)/%.done:
+	signoff sim signoff/prance.toml $(word 1,$(subst +, ,$*)) \
+	    --corner $(word 2,$(subst +, ,$*)) --samples 0 \
+	    --at gain_low=$(word 3,$(subst +, ,$*)) $(WAKEUP_FLAGS) \
+	    --out $(WAKEUP_OUT)/$* > $(WAKEUP_OUT)/$*.log 2>&1
+	touch $@
 
 # ---- Model check, outside CI, after signoff run signoff/prance.toml ----
 # The model's band sweeps in both states against the transistors' from

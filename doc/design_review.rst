@@ -431,8 +431,7 @@ are not covered in this revision.
 
 The plan of the second pass and of the power-down state was reviewed
 before any design work, by reading and hand calculation. P1 to P4
-concern the power-down state, which is not built in this revision, and
-are not listed here yet.
+concern the power-down state (design note "Power-Down and Wake-Up").
 
 .. list-table::
    :header-rows: 1
@@ -443,6 +442,44 @@ are not listed here yet.
      - Severity
      - Fix
      - Covered by
+   * - P1
+     - Each filtered line carries every MIM and gate on it, about 3.7 pF
+       on vbcg behind 110 kohm to 126 kohm, so its time constant is
+       415 ns to 525 ns, and a plain wake-up leaves the mixer gates
+       outside 10 mV for 2.65 us to 3.15 us.
+     - high
+     - A bypass across RF1, RF2 and RF4, held on by a timer of kit
+       devices for about 250 ns after enable rises, with low-threshold
+       pairs that conduct near 0.9 V at ss_cold. The lines settle
+       within 1 mV in under 0.3 us at every corner (schematic runs).
+     - own row wake_dc at every corner in both states
+   * - P2
+     - In LG the gain follows the always-on load unit on the slow vbcas,
+       and 0.5 dB needs vbcas within 13 mV to 21 mV, which a plain line
+       reaches only after 1.6 us to 2.2 us. HG waits on vbsf.
+     - high
+     - vbcas and vbsf are in the bypass with vbcg.
+     - own rows wake_amplitude and lg_wake_amplitude, with their stretch
+       rows at 0.5 us
+   * - P3
+     - A wake-up tone record costs 8 to 14 minutes on the extracted core,
+       and ten of them exceed CI's time.
+     - medium
+     - CI runs the tone at tt and at the slowest corner of each state,
+       with the record ending 50 ns after the 1 us limit. make wakeup
+       runs all ten cases and writes doc/wakeup.rst, which names the
+       slowest corners.
+     - the elapsed time of .ci/run; make wakeup
+   * - P4
+     - A line left without its pull-down sits at its diode's leakage
+       level, and only vbsf biases a stage that nothing else cuts off,
+       so the power-down current rows see no fault on any other line.
+     - medium
+     - The planted fault removes vbsf's pull-down from the schematic and
+       the layout alike, and a row holds every bias line within 50 mV
+       of vss at the end of the power-down transient.
+     - fault vbsf_pull_down_missing, caught by the turn_off row; own
+       row pd_bias_lines
    * - P5
      - The supply gain's mean + 3 sigma point at ss_hot was -20.7 dB,
        and with no systematic part at all it would still have been

@@ -10,8 +10,8 @@ import sys
 import numpy as np
 
 from prance import (CommandParser, MeasureError, compression, netlist,
-                    noise, rf, run_command, settling, tone, touchstone,
-                    twotone)
+                    noise, power, rf, run_command, settling, tone,
+                    touchstone, twotone)
 from prance.wrdata import band_mask, index_at, read_wrdata
 
 PROG              = "prance.post"
@@ -178,17 +178,21 @@ def _final_mean(data, name, span):
 
 
 def pins(folder, args):
-    """Current into gain_low driven high through the harness driver,
-    and the pin's level with the driver open."""
+    """Current into gain_low and enable driven high through the harness
+    drivers, and each pin's level with its driver open."""
     driven = read_wrdata(os.path.join(folder, "pins_driven.txt"),
                          scale="time")
     undriven = read_wrdata(os.path.join(folder, "pins_undriven.txt"),
                            scale="time")
-    drop = (_final_mean(driven, "v(xgain.drive)", args.span)
-            - _final_mean(driven, "v(gain_low)", args.span))
-    level = _final_mean(undriven, "v(gain_low)", args.span)
-    return [("gain_low_ua", 1e6 * drop / args.driver_ohm),
-            ("gain_low_undriven_v", level)]
+    figures = []
+    for pin, driver in (("gain_low", "xgain"), ("enable", "xenable")):
+        drop = (_final_mean(driven, f"v({driver}.drive)", args.span)
+                - _final_mean(driven, f"v({pin})", args.span))
+        figures.append((f"{pin}_ua", 1e6 * drop / args.driver_ohm))
+    for pin in ("gain_low", "enable"):
+        figures.append((f"{pin}_undriven_v",
+                        _final_mean(undriven, f"v({pin})", args.span)))
+    return figures
 
 
 def _edge(args):
@@ -198,18 +202,22 @@ def _edge(args):
     return twotone.spice_number(text) if text is not None else args.edge
 
 
+def _steady_amplitude(folder, name, args):
+    """Differential tone amplitude of a steady run's record."""
+    data = read_wrdata(os.path.join(folder, name), scale="time")
+    return settling.steady_amplitude(
+        data.scale, data.real("v(outp)"), data.real("v(outn)"), args.tone,
+        args.steady_from, args.steady_spread_db, args.window_periods,
+        args.hop_periods)
+
+
 def modechange(folder, args):
     """Settling of the differential tone amplitude and of each mixer
     gate's DC level after the gain_low edge."""
     edge = _edge(args)
 
     # final amplitude from the steady run
-    data = read_wrdata(os.path.join(folder, "modechange_steady.txt"),
-                       scale="time")
-    final = settling.steady_amplitude(
-        data.scale, data.real("v(outp)"), data.real("v(outn)"), args.tone,
-        args.steady_from, args.steady_spread_db, args.window_periods,
-        args.hop_periods)
+    final = _steady_amplitude(folder, "modechange_steady.txt", args)
 
     # tone amplitude after the edge
     data = read_wrdata(os.path.join(folder, "modechange_tone.txt"),
@@ -238,6 +246,74 @@ def modechange(folder, args):
             ("dc_step_n_mv", 1e3 * gates["n"][1])]
 
 
+LINES = ("vbcg", "vbcas", "vbsf", "biasa", "biasb", "vbsw", "vbdump")
+
+
+def powerdown(folder, args):
+    """Turn-off time, power-down current into the vdd pin and the bias
+    line farthest from vss at the end of power-down."""
+    data = read_wrdata(os.path.join(folder, "powerdown.txt"),
+                       scale="time")
+    current = data.real("i(v.xsupply.vpin)")
+    turn_off = power.turn_off_time(data.scale, current, args.edge,
+                                   args.turn_off_amps, args.hold)
+    level = power.end_mean(data.scale, current, args.span,
+                           "power-down current")
+    levels = {line: power.end_mean(data.scale,
+                                   data.real(f"v(xdut.{line})"),
+                                   args.span, line)
+              for line in LINES}
+    worst, worst_v = power.worst_line(levels)
+    sys.stderr.write(f"{PROG}: farthest line from vss {worst}\n")
+    return [("turnoff_ns", 1e9 * turn_off),
+            ("pd_current_ua", 1e6 * level),
+            ("line_max_mv", 1e3 * worst_v)]
+
+
+def wakeup(folder, args):
+    """Settling of each mixer gate's DC level after enable rises, from
+    a start in power-down."""
+    data = read_wrdata(os.path.join(folder, "wakeup_dc.txt"),
+                       scale="time")
+    start = power.start_in_power_down(
+        data.scale, data.real("i(v.xsupply.vpin)"), args.edge,
+        args.start_amps, "wake-up")
+    gates = {}
+    for side in ("p", "n"):
+        gates[side] = settling.dc_settling(
+            data.scale, data.real(f"v(xmix{side}.gate)"), args.edge,
+            args.dc_band, args.dc_hold, args.dc_rest_spread,
+            f"mixer gate xmix{side}")
+    on = power.end_mean(data.scale, data.real("i(v.xsupply.vpin)"),
+                        args.span, "wake-up supply current")
+    return [("dc_settle_ns", 1e9 * max(gates["p"][0], gates["n"][0])),
+            ("dc_settle_p_ns", 1e9 * gates["p"][0]),
+            ("dc_settle_n_ns", 1e9 * gates["n"][0]),
+            ("dc_step_p_mv", 1e3 * gates["p"][1]),
+            ("dc_step_n_mv", 1e3 * gates["n"][1]),
+            ("start_current_ua", 1e6 * start),
+            ("on_current_ma", 1e3 * on)]
+
+
+def wakeup_tone(folder, args):
+    """Settling of the differential tone amplitude after enable rises,
+    from a start in power-down, to the amplitude of a steady run."""
+    final = _steady_amplitude(folder, "wakeup_steady.txt", args)
+    data = read_wrdata(os.path.join(folder, "wakeup_tone.txt"),
+                       scale="time")
+    start = power.start_in_power_down(
+        data.scale, data.real("i(v.xsupply.vpin)"), args.edge,
+        args.start_amps, "wake-up")
+    settle, step_db = settling.amplitude_settling(
+        data.scale, data.real("v(outp)"), data.real("v(outn)"),
+        args.tone, args.edge, final, args.band_db, args.amp_hold,
+        args.window_periods, args.hop_periods, args.amp_span)
+    return [("amp_settle_ns", 1e9 * settle),
+            ("amp_step_db", step_db),
+            ("amp_final_v", final),
+            ("start_current_ua", 1e6 * start)]
+
+
 BENCHES = {
     "sparams":     sparams,
     "ac":          ac,
@@ -248,10 +324,47 @@ BENCHES = {
     "compression": compression_bench,
     "modechange":  modechange,
     "pins":        pins,
+    "powerdown":   powerdown,
+    "wakeup":      wakeup,
+    "wakeup_tone": wakeup_tone,
 }
 
 
 # ---- Command line ----------------------------------------------------
+
+def _amplitude_options(bench, span):
+    """Options of a tone amplitude's settling after an edge."""
+    bench.add_argument("--band-db", type=float, default=0.5,
+                       help="amplitude band about its final value, dB")
+    bench.add_argument("--steady-from", type=float, default=10e-9,
+                       help="start of the steady stretch of the steady "
+                            "run, s")
+    bench.add_argument("--steady-spread-db", type=float, default=0.05,
+                       help="largest spread of the steady run's windows, "
+                            "dB")
+    bench.add_argument("--amp-hold", type=float, default=30e-9,
+                       help="least settled stretch before the end of "
+                            "the tone record, s")
+    bench.add_argument("--amp-span", type=float, default=span,
+                       help="least length of the tone record after the "
+                            "edge, s")
+    bench.add_argument("--window-periods", type=float, default=4,
+                       help="periods in each sliding fit")
+    bench.add_argument("--hop-periods", type=float, default=1,
+                       help="periods between sliding fits")
+
+
+def _dc_options(bench, hold):
+    """Options of the mixer gates' DC settling after an edge."""
+    bench.add_argument("--dc-band", type=float, default=10e-3,
+                       help="gate band about its final DC level, V")
+    bench.add_argument("--dc-hold", type=float, default=hold,
+                       help="least settled stretch before the end of "
+                            "the DC record, s")
+    bench.add_argument("--dc-rest-spread", type=float, default=1e-3,
+                       help="largest departure of a gate from its rest "
+                            "level before the edge, V")
+
 
 def _parser():
     parser = CommandParser(prog=PROG,
@@ -320,32 +433,35 @@ def _parser():
                        help="time of the gain_low edge as the deck "
                             "states, s ($SIGNOFF_GAIN_EDGE takes its "
                             "place)")
-    bench.add_argument("--band-db", type=float, default=0.5,
-                       help="amplitude band about its final value, dB")
-    bench.add_argument("--steady-from", type=float, default=10e-9,
-                       help="start of the steady stretch of the steady "
-                            "run, s")
-    bench.add_argument("--steady-spread-db", type=float, default=0.05,
-                       help="largest spread of the steady run's windows, "
-                            "dB")
-    bench.add_argument("--amp-hold", type=float, default=30e-9,
-                       help="least settled stretch before the end of "
-                            "the tone record, s")
-    bench.add_argument("--amp-span", type=float, default=230e-9,
-                       help="least length of the tone record after the "
-                            "edge, s")
-    bench.add_argument("--window-periods", type=float, default=4,
-                       help="periods in each sliding fit")
-    bench.add_argument("--hop-periods", type=float, default=1,
-                       help="periods between sliding fits")
-    bench.add_argument("--dc-band", type=float, default=10e-3,
-                       help="gate band about its final DC level, V")
-    bench.add_argument("--dc-hold", type=float, default=300e-9,
-                       help="least settled stretch before the end of "
-                            "the DC record, s")
-    bench.add_argument("--dc-rest-spread", type=float, default=1e-3,
-                       help="largest departure of a gate from its rest "
-                            "level before the edge, V")
+    _amplitude_options(bench, span=230e-9)
+    _dc_options(bench, hold=300e-9)
+    bench = benches.add_parser("powerdown", parents=[common])
+    bench.add_argument("--edge", type=float, required=True,
+                       help="time of the enable edge as the deck states, s")
+    bench.add_argument("--turn-off-amps", type=float, default=10e-6,
+                       help="vdd-pin current that ends the turn-off, A")
+    bench.add_argument("--hold", type=float, default=1e-6,
+                       help="least stretch below it before the end of "
+                            "the record, s")
+    bench.add_argument("--span", type=float, default=0.5e-6,
+                       help="averaged end of the record, s")
+    for name in ("wakeup", "wakeup_tone"):
+        bench = benches.add_parser(name, parents=[common])
+        bench.add_argument("--edge", type=float, required=True,
+                           help="time of the enable edge as the deck "
+                                "states, s")
+        bench.add_argument("--start-amps", type=float, default=10e-6,
+                           help="vdd-pin current before the edge below "
+                                "which the record starts in power-down, A")
+    bench = benches.choices["wakeup"]
+    _dc_options(bench, hold=0.5e-6)
+    bench.add_argument("--span", type=float, default=0.2e-6,
+                       help="averaged end of the record for the supply "
+                            "current, s")
+    bench = benches.choices["wakeup_tone"]
+    bench.add_argument("--tone", type=float, default=TONE_HZ,
+                       help="tone frequency in Hz")
+    _amplitude_options(bench, span=1.03e-6)
     return parser
 
 

@@ -199,13 +199,17 @@ def test_bad_usage_fails_in_one_line(tmp_path):
 
 # ---- Pin bench -------------------------------------------------------
 
-def write_pins(folder, drop_v, level_v, time=None):
+def write_pins(folder, drop_v, level_v, time=None, enable_drop_v=0.3e-3,
+               enable_level_v=1e-3):
     time = np.linspace(0, 4e-9, 201) if time is None else time
     drive = np.full(time.size, 1.8)
     write_wrdata(folder / "pins_driven.txt", "time", time,
-                 [("v(xgain.drive)", drive), ("v(gain_low)", drive - drop_v)])
+                 [("v(xgain.drive)", drive), ("v(gain_low)", drive - drop_v),
+                  ("v(xenable.drive)", drive),
+                  ("v(enable)", drive - enable_drop_v)])
     write_wrdata(folder / "pins_undriven.txt", "time", time,
-                 [("v(gain_low)", np.full(time.size, level_v))])
+                 [("v(gain_low)", np.full(time.size, level_v)),
+                  ("v(enable)", np.full(time.size, enable_level_v))])
 
 
 def test_pins_current_from_the_driver_drop(tmp_path):
@@ -215,6 +219,18 @@ def test_pins_current_from_the_driver_drop(tmp_path):
     values = figures(result.stdout)
     assert values["gain_low_ua"] == pytest.approx(0.84, rel=1e-6)
     assert values["gain_low_undriven_v"] == pytest.approx(2.2e-3, rel=1e-6)
+    assert values["enable_ua"] == pytest.approx(0.3, rel=1e-6)
+    assert values["enable_undriven_v"] == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_pins_keep_each_pin_apart(tmp_path):
+    write_pins(tmp_path, 0.2e-3, 0.0, enable_drop_v=0.7e-3,
+               enable_level_v=0.05)
+    values = figures(post("pins", tmp_path).stdout)
+    assert values["gain_low_ua"] == pytest.approx(0.2, rel=1e-6)
+    assert values["enable_ua"] == pytest.approx(0.7, rel=1e-6)
+    assert values["gain_low_undriven_v"] == pytest.approx(0.0, abs=1e-12)
+    assert values["enable_undriven_v"] == pytest.approx(0.05, rel=1e-6)
 
 
 def test_pins_current_out_of_the_pin_is_negative(tmp_path):
@@ -228,9 +244,11 @@ def test_pins_averages_only_the_end_of_the_record(tmp_path):
     drive = np.full(time.size, 1.8)
     pin = np.where(time < 3e-9, 1.8 - 5e-3, 1.8 - 1e-3)
     write_wrdata(tmp_path / "pins_driven.txt", "time", time,
-                 [("v(xgain.drive)", drive), ("v(gain_low)", pin)])
+                 [("v(xgain.drive)", drive), ("v(gain_low)", pin),
+                  ("v(xenable.drive)", drive), ("v(enable)", pin)])
     write_wrdata(tmp_path / "pins_undriven.txt", "time", time,
-                 [("v(gain_low)", np.zeros(time.size))])
+                 [("v(gain_low)", np.zeros(time.size)),
+                  ("v(enable)", np.zeros(time.size))])
     values = figures(post("pins", tmp_path).stdout)
     assert values["gain_low_ua"] == pytest.approx(1.0, rel=1e-6)
     values = figures(post("pins", tmp_path, "--driver-ohm", "2000").stdout)

@@ -643,7 +643,7 @@ C {devices/lab_pin.sym} 4820 -330 0 1 {name=l934 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4820 -360 0 1 {name=l935 sig_type=std_logic lab=vss}
 T {pulls nml to vss in power-down} 4860 -370 0 0 0.25 0.25 {}
 T {Wake-up bypass} 3860 -100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 0 0 0 {name=MN30
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 0 0 0 {name=MN30
 W=2
 L=0.15
 nf=1
@@ -654,16 +654,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 -30 0 1 {name=l936 sig_type=std_logic lab=nbcg}
 C {devices/lab_pin.sym} 3880 0 0 0 {name=l937 sig_type=std_logic lab=chg}
 C {devices/lab_pin.sym} 3920 30 0 1 {name=l938 sig_type=std_logic lab=vbcg}
 C {devices/lab_pin.sym} 3920 0 0 1 {name=l939 sig_type=std_logic lab=vss}
-T {with MP30, shorts RF1 while chg is high: in power-down and for about 250 ns from the enable edge, so that vbcg follows its diode node instead of its 0.4 us filter} 3960 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=MP30
-W=2
-L=0.15
+T {with MP30, shorts RF1 while chg is high: in power-down and for about 250 ns from the enable edge, so that vbcg follows its diode node instead of its 0.4 us filter. Low threshold, because a standard pair conducts too little near 0.9 V at ss_cold.} 3960 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 0 0 0 {name=MP30
+W=4
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -672,14 +672,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 -30 0 1 {name=l940 sig_type=std_logic lab=vbcg}
 C {devices/lab_pin.sym} 4780 0 0 0 {name=l941 sig_type=std_logic lab=chgb}
 C {devices/lab_pin.sym} 4820 30 0 1 {name=l942 sig_type=std_logic lab=nbcg}
 C {devices/lab_pin.sym} 4820 0 0 1 {name=l943 sig_type=std_logic lab=vdd}
-T {the PMOS half, for the upper part of the line} 4860 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 200 0 0 {name=MN31
+T {the PMOS half. Low threshold, at the kit's least L of 0.35 um.} 4860 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 200 0 0 {name=MN31
 W=2
 L=0.15
 nf=1
@@ -690,16 +690,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 170 0 1 {name=l944 sig_type=std_logic lab=nbcas}
 C {devices/lab_pin.sym} 3880 200 0 0 {name=l945 sig_type=std_logic lab=chg}
 C {devices/lab_pin.sym} 3920 230 0 1 {name=l946 sig_type=std_logic lab=vbcas}
 C {devices/lab_pin.sym} 3920 200 0 1 {name=l947 sig_type=std_logic lab=vss}
 T {with MP31, shorts RF2 while chg is high: in power-down and for about 250 ns from the enable edge, so that vbcas follows its diode node instead of its 0.4 us filter} 3960 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 200 0 0 {name=MP31
-W=2
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 200 0 0 {name=MP31
+W=4
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -708,14 +708,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 170 0 1 {name=l948 sig_type=std_logic lab=vbcas}
 C {devices/lab_pin.sym} 4780 200 0 0 {name=l949 sig_type=std_logic lab=chgb}
 C {devices/lab_pin.sym} 4820 230 0 1 {name=l950 sig_type=std_logic lab=nbcas}
 C {devices/lab_pin.sym} 4820 200 0 1 {name=l951 sig_type=std_logic lab=vdd}
-T {the PMOS half, for the upper part of the line} 4860 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 400 0 0 {name=MN32
+T {the PMOS half. Low threshold, at the kit's least L of 0.35 um.} 4860 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 400 0 0 {name=MN32
 W=2
 L=0.15
 nf=1
@@ -726,16 +726,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 370 0 1 {name=l952 sig_type=std_logic lab=nbsf}
 C {devices/lab_pin.sym} 3880 400 0 0 {name=l953 sig_type=std_logic lab=chg}
 C {devices/lab_pin.sym} 3920 430 0 1 {name=l954 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} 3920 400 0 1 {name=l955 sig_type=std_logic lab=vss}
 T {with MP32, shorts RF4 while chg is high: in power-down and for about 250 ns from the enable edge, so that vbsf follows its diode node instead of its 0.4 us filter} 3960 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 400 0 0 {name=MP32
-W=2
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 400 0 0 {name=MP32
+W=4
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -744,10 +744,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 370 0 1 {name=l956 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} 4780 400 0 0 {name=l957 sig_type=std_logic lab=chgb}
 C {devices/lab_pin.sym} 4820 430 0 1 {name=l958 sig_type=std_logic lab=nbsf}
 C {devices/lab_pin.sym} 4820 400 0 1 {name=l959 sig_type=std_logic lab=vdd}
-T {the PMOS half, for the upper part of the line} 4860 390 0 0 0.25 0.25 {}
+T {the PMOS half. Low threshold, at the kit's least L of 0.35 um.} 4860 390 0 0 0.25 0.25 {}

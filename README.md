@@ -23,6 +23,13 @@ ratio of units (12 dB), the input stays matched, the outputs stay balanced
 and the input compression point rises by about 5 dB. The high-gain state
 (HG) is the amplifier of the specification.
 
+A second static pin, enable, powers the core down when low. Every mirror
+and bias line is then turned off, the core draws only leakage from vdd,
+and the reference still sees its load. A timer of kit devices holds the
+long bias filters bypassed for about 250 ns after enable rises, so the
+amplifier wakes up in either gain state within its budget (design note
+"Power-Down and Wake-Up").
+
 ```
  antenna ── 50 Ω ── 100 pF ──┬── rfin ──── cg_stage ── outcg ── sf_buffer ── outp ──┐
                              │   LP to vss                                            ├── mixer
@@ -30,6 +37,7 @@ and the input compression point rises by about 5 dB. The high-gain state
                                      (autotransformer, bench model)
           iref ── bias ── vbcg, vbcas, vbsf (RC-filtered)
       gain_low ── gain_switch ── vbsw, vbdump (switched cascode lines), biasa, biasb (CS gate lines)
+        enable ── power_control ── ena, enb, chg (power-down and wake-up bypass)
 ```
 
 ## 1. Status
@@ -152,6 +160,7 @@ extracted core.
 | outn | output | Inverting output (CS path), rests at 0.52 V to 0.92 V in HG and 0.76 V to 1.12 V in LG |
 | iref | input | Reference current of 100 µA, sunk by the bias network |
 | gain_low | input | Gain state, 1.8 V CMOS, high for LG, held low (HG) inside when undriven by a pull-down of at most 1 uA |
+| enable | input | Power state, 1.8 V CMOS, high to amplify, low for power-down, held low inside when undriven by a pull-down of at most 1 uA |
 | vdd | supply | 1.8 V (1.71 V to 1.89 V) |
 | vss | ground | Substrate and ground |
 
@@ -164,8 +173,10 @@ k = 0.8 and Q = 10 at 2.4 GHz in each winding, placed on the die beside
 the core with 0.15 nH of wiring in each tap. The CG bias replica assumes
 the primary's DC resistance of 3.62 ohm. A capacitance of 150 fF is
 assumed at rfin and at aux. The followers' p-well junctions to the deep
-n-well are not extracted by Magic, so every bench adds the kit's junction
-model at each output (benches/models/pwell.spice).
+n-well are not extracted by Magic, so every bench adds a junction model
+fitted to the kit's at each output (benches/models/pwell.spice). The
+kit's own junction model made slow transients read tens of uA (design
+note "Power-Down and Wake-Up").
 
 ## 5. Use
 
@@ -183,7 +194,8 @@ Three commands do the set-up and the work:
 | `make test` | Netlists and draws, runs `make antenna` and the pytest suite, prints `signoff/pending` and runs `signoff run` on signoff/prance_core.toml and signoff/prance.toml |
 
 Other targets are run by hand and recorded in doc/: `make crossings`
-(the corner crossings), `make off-die` (1 nH taps), `make model-check`
+(the corner crossings, with power-down and wake-up), `make wakeup` (the
+wake-up of every corner and state, doc/wakeup.rst), `make off-die` (1 nH taps), `make model-check`
 (the model against the transistors over the band and for IIP3),
 `make datasheet` and `make layout-png` (the committed plots, from one
 `signoff run`) and `make touchstone` (the three-port S-parameters at tt
