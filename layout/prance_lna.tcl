@@ -810,6 +810,7 @@ set floorplan(follower_pair) {
     sink_x      21.0     sink_y      7.85
     cap_x       23.17    cap_y       11.0
     nbsf_y      13.4     vbsf_y      16.7
+    hold_x      17.0     hold_y      27.0
 }
 
 proc draw_sf_buffer {} {
@@ -960,6 +961,38 @@ proc draw_sf_buffer {} {
     rect via2   [expr {$cap_x - 5.7}] 0.6 [expr {$cap_x + 5.7}] 2.4
 
     # ----------------------------------------------------------------
+    #  Output hold XMP3
+    # ----------------------------------------------------------------
+    # Its n-well stays 4.5 um clear of the follower's deep n-well.
+    device XMP3 pfet_01v8 $hold_x $hold_y {w 1 l 0.15 nf 1 guard 0} -corner
+    set drain_x  [expr {$hold_x + 0.325}]
+    set source_x [expr {$hold_x + 0.765}]
+    set diff_y   [expr {$hold_y + 1.0}]
+    set gate_y   [expr {$hold_y + 0.18}]
+    set ena_x    [expr {$hold_x + 1.7}]
+    centred_rect metal1 [expr {$hold_x + 0.545}] [expr {$hold_y + 1.82}] {0.4 0.23}
+    rect nwell [expr {$hold_x - 1.0}] [expr {$hold_y - 1.0}] [expr {$hold_x + 2.1}] [expr {$hold_y + 4.4}]
+
+    # source and well tap up to the vdd rail, drain to the output trunk
+    via metal1 metal2 $source_x $diff_y {0.26 0.4} 0.26
+    vwire metal2 $source_x 0.26 $diff_y $top_y
+    set tap_y [expr {$hold_y + 3.5}]
+    rect nsubdiff     [expr {$hold_x - 0.6}] [expr {$tap_y - 0.25}] [expr {$hold_x + 1.7}] [expr {$tap_y + 0.25}]
+    rect locali       [expr {$hold_x - 0.6}] [expr {$tap_y - 0.25}] [expr {$hold_x + 1.7}] [expr {$tap_y + 0.25}]
+    rect nsubdiffcont [expr {$hold_x - 0.45}] [expr {$tap_y - 0.085}] [expr {$hold_x + 1.55}] [expr {$tap_y + 0.085}]
+    rect viali        [expr {$hold_x - 0.45}] [expr {$tap_y - 0.085}] [expr {$hold_x - 0.05}] [expr {$tap_y + 0.085}]
+    rect metal1 [expr {$hold_x - 0.5}] [expr {$tap_y - 0.2}] [expr {$hold_x}] $top_y
+    via metal1 metal2 $drain_x $diff_y {0.26 0.4} 0.26
+    hwire metal2 $diff_y 0.4 [expr {$trunk_x - 0.3}] [expr {$drain_x + 0.13}]
+    via metal2 metal3 $trunk_x $diff_y
+
+    # gate east to the ena line on metal4
+    hwire metal1 $gate_y 0.23 [expr {$hold_x + 0.4}] [expr {$ena_x + 0.35}]
+    via metal1 metal4 $ena_x $gate_y 0.7
+    hwire metal4 $gate_y 0.6 $ena_x $half_width
+    pin ena metal4 [expr {$half_width - 1.0}] [expr {$gate_y - 0.3}] $half_width [expr {$gate_y + 0.3}]
+
+    # ----------------------------------------------------------------
     #  Ports
     # ----------------------------------------------------------------
     pin vdd metal2 1 $top_y 3 $height
@@ -1010,6 +1043,9 @@ proc draw_follower_pair {} {
     }
     hwire metal2 $vbsf_y 0.7 [expr {$half_width - 1}] $width
     hwire metal2 $nbsf_y 0.6 [expr {$xc - 0.25}] $width
+    set ena_y [expr {$hold_y + 0.18}]
+    hwire metal4 $ena_y 0.6 [expr {$half_width - 0.5}] [expr {$width - $half_width + 0.5}]
+    vwire metal4 $xc 0.6 [expr {$ena_y - 0.3}] $height
 
     # ----------------------------------------------------------------
     #  Ports
@@ -1020,6 +1056,7 @@ proc draw_follower_pair {} {
     pin outn metal3 [expr {$width - $trunk_x - 0.5}] [expr {$height - 1}] [expr {$width - $trunk_x + 0.5}] $height
     pin vbsf metal2 [expr {$width - 1}] [expr {$vbsf_y - 0.5}] $width [expr {$vbsf_y + 0.5}]
     pin nbsf metal2 [expr {$width - 1}] [expr {$nbsf_y - 0.5}] $width [expr {$nbsf_y + 0.5}]
+    pin ena  metal4 [expr {$xc - 0.3}] [expr {$height - 1}] [expr {$xc + 0.3}] $height
     pin vdd  metal2 $half_width $top_y [expr {$width - $half_width}] $height
     pin vss  metal2 $half_width 0 [expr {$width - $half_width}] $rail
     select clear
@@ -1042,6 +1079,7 @@ set floorplan(bias_core) {
     drop_x    148.0    drop_step 1.5
     rc_x      156.5    rc_length 4.0      mirror_y  37.8
     mn6_x     158.0    ref_x     161.3    mn3_y     48.9     iref_y    48.4
+    n3_x      166.8    n3_y      58.0
 }
 
 # Filter order, which sets each filter's pad and track, and the length
@@ -1200,7 +1238,6 @@ proc draw_bias_core {} {
             if {[dict exists $bias_legs $net]} {dict lappend leg_taps $net $strip}
         }
     }
-    set np_x [expr {$gate_last - 0.5}]
 
     # leg tracks and their west pads
     foreach net [dict keys $bias_legs] {
@@ -1374,15 +1411,14 @@ proc draw_bias_core {} {
     via metal1 metal2 [expr {$width - 1.3}] $iref_y $pad
     pin iref metal2 [expr {$width - 1.6}] [expr {$iref_y - 0.5}] $width [expr {$iref_y + 0.5}]
 
-    # np from the mirror gate strap to the XMN3 drain
-    # The jog leaves the strap below the row to clear the east dummy gate pad.
-    set np_y [expr {$row_y - 4.05}]
-    rect metal1 [expr {$np_x - 0.5}] [expr {$np_y - 0.25}] $np_x [expr {$row_y - 2.705}]
-    rect metal1 [expr {$np_x - 0.5}] [expr {$np_y - 0.25}] [expr {$ref_center + 0.2}] [expr {$np_y + 0.25}]
-    via metal1 metal2 $ref_center $np_y $pad
+    # n3 from the XMN3 drain to its riser, which climbs on metal4 to the
+    # enable switch XMN20 in the power control block
     via metal1 metal2 $ref_center [expr {$mn3_center_y + 2.0}] $pad
     rect metal2 [expr {$ref_center - 0.2}] [expr {$mn3_center_y + 1.75}] \
-        [expr {$ref_center + 0.2}] [expr {$np_y + 0.25}]
+        [expr {$ref_center + 0.2}] [expr {$n3_y + 0.3}]
+    hwire metal2 $n3_y 0.6 [expr {$ref_center - 0.2}] [expr {$n3_x + 0.35}]
+    via metal2 metal4 $n3_x $n3_y 0.7
+    vwire metal4 $n3_x 0.6 $n3_y $height
 
     # ----------------------------------------------------------------
     #  Supply ports
@@ -1405,17 +1441,18 @@ proc draw_bias_core {} {
 # xbias_MN11). The gain_low pull-down stack stands in a band above the
 # row, fed on metal4 and from the east edge.
 set floorplan(gain_switch) {
-    width     169.0    height    34.0
-    track_y   1.0      track_step 1.0     row_y     21.5
+    width     169.0    height    35.0
+    track_y   1.0      track_step 1.0     row_y     22.5
     first_x   10.0     gap       2.4      well_gap  3.0
-    band_y    31.3     band_gap  1.6      band_vdd_x 30.0    band_vss_x 27.0
+    band_y    32.3     band_gap  1.6      band_vdd_x 30.0    band_vss_x 27.0
 }
 
 # Tracks from the south edge. The first group enters from the west edge.
 set switch_tracks {
-    vss vdd np gain_low gl glb nsw ndp ndsw nddp n10 nha
+    vss vdd np gain_low gl glb nsw ndp ndsw nddp n10 nha enb
     vbsw vbdump nbcs nbcsa nmb nml nbcas
 }
+set bank_tracks(gain_switch) $switch_tracks
 set switch_pins {vbsw vbdump nbcs nbcsa nmb nml nbcas}
 
 # name, kind, w, l, nf, even strips, odd strips, gate (for a resistor:
@@ -1444,23 +1481,35 @@ set switch_nmos {
     XMN8  nfet 1    0.15 1  vss     nbcs    gl
     xbias_MN10 nfet 4 0.15 4 n10   nbcsa   nbcas
     xbias_MN11 nfet 4 0.15 1 vss   n10     nbcsa
+    XMN40 nfet 1    0.15 1  vss     vbsw    enb
+    XMN41 nfet 1    0.15 1  vss     vbdump  enb
+    XMN42 nfet 1    0.15 1  vss     nsw     enb
+    XMN43 nfet 1    0.15 1  vss     ndp     enb
+    XMN44 nfet 1    0.15 1  vss     nha     enb
 }
 
 # The gain_low pull-down, seven devices in series from the east edge
 set pull_down_count  7
 set pull_down_length 17
 
-proc switch_track_y {net} {
-    global switch_tracks
-    use_floorplan gain_switch
-    set k [lsearch $switch_tracks $net]
-    if {$k < 0} {error "no switch track for $net"}
+# y of the track of NET in the track bank of BLOCK, whose tracks are
+# listed in bank_tracks(BLOCK)
+proc bank_track_y {block net} {
+    global bank_tracks
+    use_floorplan $block
+    set k [lsearch $bank_tracks($block) $net]
+    if {$k < 0} {error "no $block track for $net"}
     return [expr {$track_y + $track_step * $k}]
 }
 
-# Metal2 drop from (x, y) to the track of NET
+proc switch_track_y {net} {
+    return [bank_track_y gain_switch $net]
+}
+
+# Metal2 drop from (x, y) to the track of NET in the bank being drawn
 proc track_drop {net x y {width 0.26}} {
-    set track [switch_track_y $net]
+    global current_bank
+    set track [bank_track_y $current_bank $net]
     vwire metal2 $x $width [expr {$track - 0.25}] $y
     via metal2 metal3 $x $track 0.5 0.32
 }
@@ -1623,8 +1672,9 @@ proc draw_pull_down {} {
 }
 
 proc draw_gain_switch {} {
-    global switch_tracks switch_pins switch_pmos switch_nmos bias_np_x
+    global switch_tracks switch_pins switch_pmos switch_nmos bias_np_x current_bank
     use_floorplan gain_switch
+    set current_bank gain_switch
     load gain_switch
     box 0 0 0 0
 
@@ -1705,6 +1755,262 @@ proc draw_gain_switch {} {
 }
 
 # ======================================================================
+#  Power control
+# ======================================================================
+
+# The power control block with the power-down devices of the bias
+# network: the timer capacitor at the west end, then a bank of metal3
+# tracks under one row of small devices as in the gain switch, the timer
+# resistor above the row and the enable pull-down stack in two bands at
+# the top. The bias lines enter the bank from the channel on metal2
+# under the capacitor, and the supplies, np, n3, enable and enb reach it
+# on metal4 from the gain switch below.
+set floorplan(power_control) {
+    width     169.0    height    43.0
+    track_y   1.0      track_step 1.0     track_west 44.0
+    row_y     22.5     first_x   50.5     gap       2.4      well_gap  3.0
+    cap_x     0.0      cap_y     0.0
+    res_x     45.0     res_y     29.0
+    band_y    32.5     band_step 4.0      band_east 148.0    band_gap  1.6
+    vdd_x     87.0     vss_x     147.6
+}
+
+set bank_tracks(power_control) {
+    vss vdd np n3 enable ena enb tdel chg chgb
+    nbcg vbcg nbcas vbcas nbsf vbsf nbcs nbcsa nmb nml
+}
+
+# Nets that enter the bank from its west end
+set power_west_nets {ena nbcg vbcg nbcas vbcas nbsf vbsf nbcs nbcsa nmb nml}
+
+set power_pmos {
+    XMP10 pfet 1    0.15 1  vdd     enb     enable
+    XMP11 pfet 1    0.15 1  vdd     ena     enb
+    XMP13 pfet 1    0.15 1  vdd     chg     tdel
+    XMP14 pfet 1    0.15 1  vdd     chgb    chg
+    xbias_MP20 pfet 2 0.15 1 vdd    np      ena
+    xbias_MP30 pfet 2 0.15 1 vbcg   nbcg    chgb
+    xbias_MP31 pfet 2 0.15 1 vbcas  nbcas   chgb
+    xbias_MP32 pfet 2 0.15 1 vbsf   nbsf    chgb
+}
+set power_nmos {
+    XMN10 nfet 0.5  0.15 1  vss     enb     enable
+    XMN11 nfet 0.5  0.15 1  vss     ena     enb
+    XMN12 nfet 1    0.15 1  vss     tdel    enb
+    XMN13 nfet 0.5  0.15 1  vss     chg     tdel
+    XMN14 nfet 0.5  0.15 1  vss     chgb    chg
+    xbias_MN20 nfet 4 0.15 2 n3     np      ena
+    xbias_MN21 nfet 1 0.15 1 vss    nbcg    enb
+    xbias_MN22 nfet 1 0.15 1 vss    nbcas   enb
+    xbias_MN23 nfet 1 0.15 1 vss    nbsf    enb
+    xbias_MN24 nfet 1 0.15 1 vss    nbcs    enb
+    xbias_MN25 nfet 1 0.15 1 vss    nbcsa   enb
+    xbias_MN26 nfet 1 0.15 1 vss    nmb     enb
+    xbias_MN27 nfet 1 0.15 1 vss    nml     enb
+    xbias_MN30 nfet 2 0.15 1 vbcg   nbcg    chg
+    xbias_MN31 nfet 2 0.15 1 vbcas  nbcas   chg
+    xbias_MN32 nfet 2 0.15 1 vbsf   nbsf    chg
+}
+
+proc power_track_y {net} {
+    return [bank_track_y power_control $net]
+}
+
+# The enable pull-down: seven devices in series, four in the lower band
+# running west from band_east and three in the upper band running back
+# east. Gates sit on a metal2 vdd bus under each band, fed on metal4.
+proc draw_enable_pull_down {} {
+    use_floorplan power_control
+    set length 17
+    set box_w  [expr {$length + 0.58}]
+    set pitch  [expr {$length + 0.29}]
+    set places {}
+    for {set k 0} {$k < 4} {incr k} {
+        lappend places [expr {$band_east - $k * ($box_w + $band_gap)}] $band_y
+    }
+    set upper_y [expr {$band_y + $band_step}]
+    for {set k 3} {$k >= 1} {incr k -1} {
+        lappend places [expr {$band_east - $k * ($box_w + $band_gap)}] $upper_y
+    }
+
+    # devices, gates down to their band's bus
+    set ends {}
+    set index 0
+    foreach {x0 y0} $places {
+        device XMNPE$index nfet_01v8 $x0 $y0 \
+            [list w 0.42 l $length nf 1 guard 0] -corner
+        set gate_y [expr {$y0 + 0.165}]
+        set bus_y  [expr {$y0 - 0.5}]
+        set west_strip [expr {$x0 + 0.145}]
+        hwire metal1 $gate_y 0.23 [expr {$x0 - 0.75}] [expr {$west_strip + $pitch / 2.0}]
+        vwire metal1 [expr {$x0 - 0.6}] 0.3 [expr {$bus_y - 0.15}] [expr {$gate_y + 0.115}]
+        via metal1 metal2 [expr {$x0 - 0.6}] [expr {$bus_y + 0.1}] {0.3 0.32} 0.26
+        set mid_y [expr {$y0 + 0.65}]
+        foreach strip [list $west_strip [expr {$west_strip + $pitch}]] {
+            via metal1 metal2 $strip $mid_y {0.26 0.4} 0.26
+        }
+        lappend ends [list $west_strip [expr {$west_strip + $pitch}] $mid_y]
+        incr index
+    }
+
+    # chain: enable on the east strip of the first device, each west
+    # strip of the lower band to the east strip of the next, the turn
+    # between the bands, then east strips to west strips in the upper band
+    lassign [lindex $ends 0] west east mid_y
+    set enable_x [expr {$east + 0.8}]
+    hwire metal2 $mid_y 0.4 [expr {$east - 0.13}] [expr {$enable_x + 0.2}]
+    track_drop enable $enable_x $mid_y 0.4
+    for {set k 0} {$k < 3} {incr k} {
+        set here [lindex $ends $k]
+        set next [lindex $ends [expr {$k + 1}]]
+        hwire metal2 [lindex $here 2] 0.4 [expr {[lindex $next 1] - 0.13}] [expr {[lindex $here 0] + 0.13}]
+    }
+    lassign [lindex $ends 3] turn_x - low_y
+    lassign [lindex $ends 4] - - high_y
+    # The turn crosses the upper vdd bus, so it climbs on metal3.
+    via metal2 metal3 $turn_x $low_y 0.5 0.32
+    vwire metal3 $turn_x 0.5 $low_y $high_y
+    via metal2 metal3 $turn_x $high_y 0.5 0.32
+    for {set k 4} {$k < 6} {incr k} {
+        set here [lindex $ends $k]
+        set next [lindex $ends [expr {$k + 1}]]
+        hwire metal2 [lindex $here 2] 0.4 [expr {[lindex $here 1] - 0.13}] [expr {[lindex $next 0] + 0.13}]
+    }
+
+    # vss at the east end of the upper band, on metal4 to the vss track
+    lassign [lindex $ends 6] - last_east top_mid
+    hwire metal2 $top_mid 0.4 [expr {$last_east - 0.13}] [expr {$vss_x + 0.35}]
+    via metal2 metal4 $vss_x $top_mid 0.7
+    vwire metal4 $vss_x 0.6 [power_track_y vss] $top_mid
+    via metal3 metal4 $vss_x [power_track_y vss] 0.5 0.32
+
+    # vdd buses, from the vdd track on metal4
+    set bus_west [expr {$vdd_x - 0.35}]
+    foreach y0 [list $band_y $upper_y] {
+        set bus_y [expr {$y0 - 0.5}]
+        hwire metal2 $bus_y 0.4 $bus_west [expr {$band_east - 0.45}]
+        via metal2 metal4 $vdd_x $bus_y 0.7
+    }
+    vwire metal4 $vdd_x 0.6 [power_track_y vdd] [expr {$upper_y - 0.5}]
+    via metal3 metal4 $vdd_x [power_track_y vdd] 0.5 0.32
+
+    # substrate taps above each band, tied to the vss riser
+    set tap_west [expr {$vdd_x + 1.0}]
+    set tap_east [expr {$band_east + $box_w}]
+    foreach y0 [list $band_y $upper_y] {
+        set tap_y [expr {$y0 + 1.9}]
+        rect psubdiff     $tap_west [expr {$tap_y - 0.25}] $tap_east [expr {$tap_y + 0.25}]
+        rect locali       $tap_west [expr {$tap_y - 0.25}] $tap_east [expr {$tap_y + 0.25}]
+        rect psubdiffcont [expr {$tap_west + 0.15}] [expr {$tap_y - 0.085}] \
+            [expr {$tap_east - 0.15}] [expr {$tap_y + 0.085}]
+    }
+    set tap_y [expr {$band_y + 1.9}]
+    rect viali [expr {$vss_x - 0.085}] [expr {$tap_y - 0.085}] [expr {$vss_x + 0.085}] [expr {$tap_y + 0.085}]
+    via metal1 metal4 $vss_x $tap_y 0.7 {} 0.6
+    set tap_y [expr {$upper_y + 1.9}]
+    set tie_x [expr {$vss_x - 0.6}]
+    rect viali [expr {$tie_x - 0.085}] [expr {$tap_y - 0.085}] [expr {$tie_x + 0.085}] [expr {$tap_y + 0.085}]
+    vwire metal1 $tie_x 0.3 [expr {$top_mid - 0.2}] [expr {$tap_y + 0.2}]
+    via metal1 metal2 $tie_x $top_mid {0.3 0.4} 0.26
+}
+
+proc draw_power_control {} {
+    global power_pmos power_nmos power_west_nets current_bank bank_tracks
+    use_floorplan power_control
+    load power_control
+    box 0 0 0 0
+    set current_bank power_control
+
+    # ----------------------------------------------------------------
+    #  Row
+    # ----------------------------------------------------------------
+    set x $first_x
+    set pmos_west [expr {$x - 2.2}]
+    foreach {name kind w l nf even odd gate} $power_pmos {
+        set x [expr {[switch_mos $name $kind $w $l $nf $even $odd $gate $x $row_y] + $gap}]
+    }
+    set pmos_east [expr {$x - $gap + 1.2}]
+    set x [expr {$x + $well_gap}]
+    set nmos_west [expr {$x - 2.2}]
+    foreach {name kind w l nf even odd gate} $power_nmos {
+        set x [expr {[switch_mos $name $kind $w $l $nf $even $odd $gate $x $row_y] + $gap}]
+    }
+    set nmos_east [expr {$x - $gap + 1.2}]
+
+    # wells and taps
+    set tap_y [expr {$row_y - 1.3}]
+    rect nwell $pmos_west [expr {$tap_y - 0.6}] $pmos_east [expr {$row_y + 4.5}]
+    foreach {diff cont west east net} [list nsubdiff nsubdiffcont $pmos_west $pmos_east vdd \
+            psubdiff psubdiffcont $nmos_west $nmos_east vss] {
+        set x1 [expr {$west + 0.4}]
+        set x2 [expr {$east - 0.4}]
+        rect $diff   $x1 [expr {$tap_y - 0.25}] $x2 [expr {$tap_y + 0.25}]
+        rect locali  $x1 [expr {$tap_y - 0.25}] $x2 [expr {$tap_y + 0.25}]
+        rect $cont   [expr {$x1 + 0.15}] [expr {$tap_y - 0.085}] [expr {$x2 - 0.15}] [expr {$tap_y + 0.085}]
+        set tie_x [expr {$west + 0.6}]
+        rect viali [expr {$tie_x - 0.085}] [expr {$tap_y - 0.085}] [expr {$tie_x + 0.085}] [expr {$tap_y + 0.085}]
+        rect metal1 [expr {$tie_x - 0.2}] [expr {$tap_y - 0.2}] [expr {$tie_x + 0.2}] [expr {$tap_y + 0.2}]
+        via metal1 metal2 $tie_x $tap_y 0.4 0.26
+        track_drop $net $tie_x $tap_y 0.4
+    }
+
+    # ----------------------------------------------------------------
+    #  Timer resistor and capacitor
+    # ----------------------------------------------------------------
+    set res_length 110
+    device XRT res_high_po_0p35 $res_x [expr {$res_y - 0.175}] \
+        [list w 0.35 l $res_length guard 0] -rotate 90 -corner
+    set res_east [expr {$res_x + $res_length + 4.16}]
+    foreach {net x1 x2} [list ena [expr {$res_x + 0.1}] [expr {$res_x + 2.1}] \
+            tdel [expr {$res_east - 2.1}] [expr {$res_east - 0.1}]] {
+        set x [expr {($x1 + $x2) / 2.0}]
+        hwire metal1 $res_y 0.6 $x1 $x2
+        via metal1 metal2 $x $res_y {0.4 0.5}
+        track_drop $net $x $res_y 0.4
+    }
+
+    # The generator stops at 30 um unless its limits are raised.
+    device XCT cap_mim_m3_1 $cap_x $cap_y {w 40 l 40 wmax 40 lmax 40} -corner
+    set cap_east [expr {$cap_x + 41.86}]
+    set cap_top  [expr {$cap_y + 40.4}]
+
+    # bottom plate onto the vss track, top plate over the north end of the
+    # kit's bottom-plate strap and down to the tdel track
+    hwire metal3 [power_track_y vss] 0.5 [expr {$cap_east - 0.3}] $track_west
+    set tab_x [expr {$cap_east - 4.0}]
+    set tab_y [expr {$cap_top + 0.9}]
+    set drop_x [expr {$track_west - 0.4}]
+    vwire metal4 $tab_x 1.0 [expr {$cap_top - 0.5}] [expr {$tab_y + 0.3}]
+    hwire metal4 $tab_y 0.6 [expr {$tab_x - 0.5}] [expr {$drop_x + 0.3}]
+    vwire metal4 $drop_x 0.6 [power_track_y tdel] [expr {$tab_y + 0.3}]
+    via metal3 metal4 $drop_x [power_track_y tdel] 0.5 0.32
+    hwire metal3 [power_track_y tdel] 0.5 [expr {$drop_x - 0.25}] $track_west
+
+    # ----------------------------------------------------------------
+    #  Tracks
+    # ----------------------------------------------------------------
+    foreach net $bank_tracks(power_control) {
+        set y [power_track_y $net]
+        set east [expr {$width - 1.0}]
+        if {$net eq "enable"} {set east $width}
+        hwire metal3 $y 0.5 $track_west $east
+    }
+
+    draw_enable_pull_down
+
+    # ----------------------------------------------------------------
+    #  Ports
+    # ----------------------------------------------------------------
+    foreach net $power_west_nets {
+        set y [power_track_y $net]
+        via metal2 metal3 [expr {$track_west + 0.5}] $y 0.5 0.32
+        pin $net metal2 [expr {$track_west - 0.5}] [expr {$y - 0.25}] \
+            [expr {$track_west + 0.75}] [expr {$y + 0.25}]
+    }
+    select clear
+}
+
+# ======================================================================
 #  Top cell
 # ======================================================================
 
@@ -1719,7 +2025,7 @@ set floorplan(prance_lna) {
     gain_x      180.0    gain_y      0.0
     follower_y  108.3
     bias_x      391.5    bias_y      27.2
-    switch_y    105.2
+    switch_y    105.2    power_gap   1.0
     columns     5
     vdd_spine   {169.0 173.0}
     vss_spine   {174.5 178.5}
@@ -1748,6 +2054,7 @@ proc draw_prance_lna {} {
     draw_decap_section
     draw_bias_core
     draw_gain_switch
+    draw_power_control
 
     use_floorplan prance_lna
     load prance_lna
@@ -1777,6 +2084,8 @@ proc draw_prance_lna {} {
     place_block follower_pair xfollower $follower_x $follower_y
     place_block bias_core     xbias     $bias_x     $bias_y
     place_block gain_switch   xgain     $bias_x     $switch_y
+    set power_y [expr {$switch_y + [floorplan_value gain_switch height] + $power_gap}]
+    place_block power_control xpower    $bias_x     $power_y
 
     # ---- vss ---------------------------------------------------------
     set bank_right [expr {$columns * $decap_w}]
@@ -1883,9 +2192,25 @@ proc draw_prance_lna {} {
             $east [expr {$switch_y + [switch_track_y $name]}]
     }
     set track $track_x
+    set track_of [dict create]
     foreach {name west_x west_y east_x east_y} $lines {
         channel_net $name $west_x $west_y $track $east_x $east_y
+        dict set track_of $name [list $track [expr {max($west_y, $east_y)}]]
         set track [expr {$track + $track_step}]
+    }
+
+    # ---- Bias lines up to the power control --------------------------
+    # Each line climbs on its own track and runs east on metal2 under the
+    # timer capacitor to the west end of the power control's bank.
+    global power_west_nets
+    set bank_west [expr {$bias_x + [floorplan_value power_control track_west]}]
+    foreach name $power_west_nets {
+        if {$name eq "ena"} continue
+        lassign [dict get $track_of $name] x top
+        set y [expr {$power_y + [power_track_y $name]}]
+        vwire metal3 $x 0.6 [expr {$top - 0.25}] [expr {$y + 0.25}]
+        via metal2 metal3 $x $y 0.7 0.5
+        hwire metal2 $y 0.6 [expr {$x - 0.35}] $bank_west
     }
 
     # ---- Gain switch feeds from the bias cell below ------------------
@@ -1894,12 +2219,43 @@ proc draw_prance_lna {} {
     vwire metal2 [expr {$bias_x + 3.0}] 0.5 [expr {$bias_top - 1.5}] [expr {$switch_y + 0.5}]
     vwire metal4 [expr {$bias_x + $bias_np_x}] 0.6 [expr {$bias_top - 0.5}] [expr {$switch_y + 0.5}]
 
+    # ---- Power control feeds -----------------------------------------
+    # vss, vdd and np climb from the gain switch's tracks, n3 from the
+    # bias cell, and enb drops to the gain switch's enb track.
+    foreach {net dx} {vss 45.5 vdd 46.7 np 47.9 enb 165.4} {
+        set x [expr {$bias_x + $dx}]
+        set low  [expr {$switch_y + [switch_track_y $net]}]
+        set high [expr {$power_y + [power_track_y $net]}]
+        via metal3 metal4 $x $low 0.5 0.32
+        vwire metal4 $x 0.6 $low $high
+        via metal3 metal4 $x $high 0.5 0.32
+    }
+    set n3_x [expr {$bias_x + [floorplan_value bias_core n3_x]}]
+    set n3_high [expr {$power_y + [power_track_y n3]}]
+    vwire metal4 $n3_x 0.6 [expr {$bias_top - 0.5}] $n3_high
+    via metal3 metal4 $n3_x $n3_high 0.5 0.32
+
+    # ena from the bank's west end to the followers
+    set ena_y [expr {$power_y + [power_track_y ena]}]
+    set ena_x [expr {$bias_x - 2.8}]
+    set follower_xc [expr {$follower_x + $follower_w / 2.0}]
+    hwire metal2 $ena_y 0.6 [expr {$ena_x - 0.35}] $bank_west
+    via metal2 metal4 $ena_x $ena_y 0.7
+    hwire metal4 $ena_y 0.6 [expr {$follower_xc - 0.3}] [expr {$ena_x + 0.3}]
+    vwire metal4 $follower_xc 0.6 [expr {$follower_top - 1.0}] [expr {$ena_y + 0.3}]
+
     # ---- gain_low down the east edge beside iref ---------------------
     set core_east [expr {$bias_x + $bias_w}]
     set iref_y    [expr {$bias_y + [floorplan_value bias_core iref_y]}]
     set gain_low_y [expr {$iref_y + 2.6}]
     vwire metal3 [expr {$core_east - 0.3}] 0.6 [expr {$gain_low_y - 0.5}] \
         [expr {$switch_y + [switch_track_y gain_low] + 0.25}]
+
+    # ---- enable up the east edge on metal4, beside gain_low ----------
+    set enable_y [expr {$gain_low_y + 2.6}]
+    set enable_high [expr {$power_y + [power_track_y enable]}]
+    vwire metal4 [expr {$core_east - 0.3}] 0.6 [expr {$enable_y - 0.5}] [expr {$enable_high + 0.25}]
+    via metal3 metal4 [expr {$core_east - 0.3}] $enable_high 0.5 0.32
 
     # ---- Ports -------------------------------------------------------
     set rfin_x    [expr {$gain_x + [floorplan_value gain_core cg_x]}]
@@ -1916,6 +2272,8 @@ proc draw_prance_lna {} {
         $core_east [expr {$iref_y + 0.5}]
     pin gain_low metal3 [expr {$core_east - 0.6}] [expr {$gain_low_y - 0.5}] \
         $core_east [expr {$gain_low_y + 0.5}]
+    pin enable metal4 [expr {$core_east - 0.6}] [expr {$enable_y - 0.5}] \
+        $core_east [expr {$enable_y + 0.5}]
     pin vdd  metal2 $spine_left $rail_low $gain_x $gain_h
     pin vss  metal2 $bank_right 0 $gain_x 3.0
 
