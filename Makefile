@@ -12,7 +12,7 @@ XSCHEM_TCL  = set undo_type memory; set bespice_listen_port {}; set top_is_subck
 
 export PDK_ROOT
 
-.PHONY: netlist layout layout-png antenna bench test crossings \
+.PHONY: netlist layout layout-png antenna lef bench test crossings \
         crossings-modechange off-die datasheet touchstone model-check clean
 
 BENCHES   = sparams ac noise psrr function headroom step compression
@@ -31,7 +31,7 @@ bench: netlist layout
 	done
 
 # ---- Tests and sign-off ----------------------------------------------
-test: netlist layout antenna
+test: netlist layout antenna lef
 	python3 -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -153,6 +153,18 @@ build/gds/prance_lna.gds: layout/prance_lna.tcl
 # its .ext files into the working folder, so it runs in build/antenna.
 antenna: build/gds/prance_lna.gds
 	python3 layout/antenna.py $< prance_lna build/antenna
+
+# Abstract of the core for the level above. Magic runs in build/lef so
+# that its side files stay there, and -hide puts all but the pins in
+# obstructions.
+lef: build/lef/prance_lna.lef
+
+build/lef/prance_lna.lef: build/gds/prance_lna.gds
+	mkdir -p build/lef
+	rm -f $@
+	cd build/lef && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/lef.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s $@
 
 # The committed picture doc/img/prance_lna_layout.png comes from here.
 PYTHON_EXE ?= python3
