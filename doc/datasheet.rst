@@ -77,6 +77,10 @@ over the five sign-off corners, on the extracted core.
      - input
      - Gain state, static 1.8 V CMOS, high for LG, held low (HG) inside
        when undriven
+   * - enable
+     - input
+     - Power state, static 1.8 V CMOS, high to amplify, low for
+       power-down, held low inside when undriven
    * - vdd
      - supply
      - 1.8 V nominal

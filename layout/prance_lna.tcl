@@ -1518,6 +1518,10 @@ proc track_drop {net x y {width 0.26}} {
 # its drops; returns the x of its east edge. Strip, pad and box offsets
 # are those of the kit generator without a guard ring.
 proc switch_mos {name kind w l nf even odd gate x0 y0} {
+    # a _lvt suffix draws the low-threshold device on the same geometry
+    set type [string map {_lvt _01v8_lvt} $kind]
+    if {$type eq $kind} {set type ${kind}_01v8}
+    set kind [string map {_lvt {}} $kind]
     if {$kind eq "nfet"} {
         set strip0 0.145
         set diff_y 0.44
@@ -1534,7 +1538,7 @@ proc switch_mos {name kind w l nf even odd gate x0 y0} {
     set pitch [expr {$l + 0.29}]
     if {$nf > 1 && $pitch < 0.48} {set pitch 0.48}
     set x1 [expr {$x0 + $nf * $pitch + $box_w_extra}]
-    device $name ${kind}_01v8 $x0 $y0 [list w $w l $l nf $nf guard 0] -corner
+    device $name $type $x0 $y0 [list w $w l $l nf $nf guard 0] -corner
 
     # gate bars, joined on the west side when the pads alternate
     set alternate [expr {$nf > 1 && $l < 0.5}]
@@ -1789,9 +1793,9 @@ set power_pmos {
     XMP13 pfet 1    0.15 1  vdd     chg     tdel
     XMP14 pfet 1    0.15 1  vdd     chgb    chg
     xbias_MP20 pfet 2 0.15 1 vdd    np      ena
-    xbias_MP30 pfet 2 0.15 1 vbcg   nbcg    chgb
-    xbias_MP31 pfet 2 0.15 1 vbcas  nbcas   chgb
-    xbias_MP32 pfet 2 0.15 1 vbsf   nbsf    chgb
+    xbias_MP30 pfet_lvt 4 0.35 1 vbcg  nbcg  chgb
+    xbias_MP31 pfet_lvt 4 0.35 1 vbcas nbcas chgb
+    xbias_MP32 pfet_lvt 4 0.35 1 vbsf  nbsf  chgb
 }
 set power_nmos {
     XMN10 nfet 0.5  0.15 1  vss     enb     enable
@@ -1807,9 +1811,9 @@ set power_nmos {
     xbias_MN25 nfet 1 0.15 1 vss    nbcsa   enb
     xbias_MN26 nfet 1 0.15 1 vss    nmb     enb
     xbias_MN27 nfet 1 0.15 1 vss    nml     enb
-    xbias_MN30 nfet 2 0.15 1 vbcg   nbcg    chg
-    xbias_MN31 nfet 2 0.15 1 vbcas  nbcas   chg
-    xbias_MN32 nfet 2 0.15 1 vbsf   nbsf    chg
+    xbias_MN30 nfet_lvt 2 0.15 1 vbcg  nbcg  chg
+    xbias_MN31 nfet_lvt 2 0.15 1 vbcas nbcas chg
+    xbias_MN32 nfet_lvt 2 0.15 1 vbsf  nbsf  chg
 }
 
 proc power_track_y {net} {

@@ -122,13 +122,18 @@ transients at tt and ss_hot before the second pass (doc/model_check.rst).
 ## 3. Layout
 
 The core is drawn by layout/prance_lna.tcl with the kit's device
-generators, in 560.5 um by 143.1 um. The decoupling bank fills the west
+generators, in 560.5 um by 182.8 um. The decoupling bank fills the west
 side. The gain stages sit on the south edge with rfin and aux, the
 follower pair above them with outp and outn on the north edge, and the
 bias network on the east with iref. The gain switch stands on the bias
 network and carries the switches of the cascode and CS gate lines, with
 the gain_low pull-down stack above its row, and gain_low enters on the
-east edge beside iref. The five RCG and eleven RCS units form one
+east edge beside iref. The power control cell stands above the gain
+switch in the same style, a bank of metal3 tracks under one row of small
+devices, with the wake-up timer's MIM at its west end. It also carries
+the bias network's power-down devices and the bypass pairs, which reach
+their lines through the existing channel tracks. enable enters on the
+east edge 2.6 um above gain_low, on metal4. The five RCG and eleven RCS units form one
 interleaved row with a dummy at each end, each
 replica stands beside the device that it copies, and the two followers
 are mirror images with equal output wiring.
@@ -191,7 +196,7 @@ Three commands do the set-up and the work:
 |---|---|
 | `make bench` | Netlists the schematics, draws the core and runs every bench at typical on its extraction (`signoff sim ... --corner tt`) |
 | `make antenna` | Runs Magic's antenna check on the drawn core in build/antenna/ and fails on any violation or on a log that it cannot read |
-| `make test` | Netlists and draws, runs `make antenna` and the pytest suite, prints `signoff/pending` and runs `signoff run` on signoff/prance_core.toml and signoff/prance.toml |
+| `make test` | Netlists and draws, runs `make antenna`, writes the LEF abstract (`make lef`, build/lef/prance_lna.lef, which prance_core's lef check reads), runs the pytest suite, prints `signoff/pending` and runs `signoff run` on signoff/prance_core.toml and signoff/prance.toml |
 
 Other targets are run by hand and recorded in doc/: `make crossings`
 (the corner crossings, with power-down and wake-up), `make wakeup` (the
