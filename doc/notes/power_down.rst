@@ -23,23 +23,23 @@ a few nA with it).
 
 The following table lists the devices that power-down adds.
 
-============ ==================== ============= =====================================
-Device       Size                 Cell          Role
-============ ==================== ============= =====================================
-XMN1 to 7    0.42 x 17 um each    power_control enable pull-down, 0.48 uA at tt
-XMP10/XMN10  1 um / 0.5 um        power_control enb
-XMP11/XMN11  1 um / 0.5 um        power_control ena
-XRT, XCT     0.35 x 110 um, MIM   power_control wake-up timer, 40 x 40 um MIM
-XMN12        1 um                 power_control empties XCT in power-down
-XMP13 to 14  inverters            power_control chg and chgb from the timer
-XMN20        2 x 4 um, L 0.15 um  bias          opens XMN3's branch
-XMP20        2 um                 bias          np to vdd
-XMN21 to 27  1 um each            bias          unfiltered lines to vss
-XMN30 to 32  2 um, LVT            bias          bypass of RF1, RF2, RF4, NMOS half
-XMP30 to 32  4 um, L 0.35 um, LVT bias          bypass, PMOS half
-XMN40 to 44  1 um each            gain_switch   vbsw, vbdump and the open nodes to vss
-XMP3         1 um                 sf_buffer     output hold, one in each follower
-============ ==================== ============= =====================================
+=========== ==================== ============= ======================================
+Device      Size                 Cell          Role
+=========== ==================== ============= ======================================
+XMN1 to 7   0.42 x 17 um each    power_control enable pull-down, 0.48 uA at tt
+XMP10/XMN10 1 um / 0.5 um        power_control enb
+XMP11/XMN11 1 um / 0.5 um        power_control ena
+XRT, XCT    0.35 x 110 um, MIM   power_control wake-up timer, 40 x 40 um MIM
+XMN12       1 um                 power_control empties XCT in power-down
+XMP13 to 14 inverters            power_control chg and chgb from the timer
+XMN20       2 x 4 um, L 0.15 um  bias          opens XMN3's branch
+XMP20       2 um                 bias          np to vdd
+XMN21 to 27 1 um each            bias          unfiltered lines to vss
+XMN30 to 32 2 um, LVT            bias          bypass of RF1, RF2, RF4, NMOS half
+XMP30 to 32 4 um, L 0.35 um, LVT bias          bypass, PMOS half
+XMN40 to 44 1 um each            gain_switch   vbsw, vbdump and the open nodes to vss
+XMP3        1 um                 sf_buffer     output hold, one in each follower
+=========== ==================== ============= ======================================
 
 2. Wake-Up
 ==========
@@ -58,7 +58,11 @@ node tdel, charged from ena through XRT into XCT, crosses the threshold
 of the inverter XMP13/XMN13. XRT is the filters' own resistor, so the
 timer grows with the filters over the resistor corners. XMN12 empties
 XCT as soon as enable falls, so even a short power-down gives a full
-bypass at the next wake-up. A fast diode line for the always-on units
+bypass at the next wake-up. XCT is 40 um square. The kit's layout
+generator stops at 30 um unless its limits are raised, but the rule deck
+sets no upper size for a MIM, DRC and LVS pass, and the kit's model is
+the plate area times a constant, so the larger plate is modelled as
+drawn. A fast diode line for the always-on units
 was the other choice and was not tried, because the bypass met every
 budget with devices that carry no current in either state.
 
@@ -68,17 +72,17 @@ budget with devices that carry no current in either state.
 Each run below is a tone-free wake-up transient with signoff sim on
 the schematic, enable rising at 20 ns from the power-down operating
 point, in HG unless stated. The times are from the edge, and the lines'
-times are to within 10 mV and 1 mV of their final levels.
+times are to within 10 mV of their final levels.
 
-================================= ======== ======= ======= ======= =============
-Bypass                            Corner   chg low vbcg    vbcas   Mixer gates
-================================= ======== ======= ======= ======= =============
-30 x 30 um timer MIM, 2 um pair   tt       146 ns  846 ns  876 ns  1141 ns
-42 x 42 um timer MIM, 2 um pair   tt       276 ns  146 ns  201 ns  1146 ns
-40 x 40 um timer MIM, 2 um pair   ss_cold  290 ns  1400 ns 275 ns  2079 ns
-40 x 40 um timer MIM, LVT pair    ss_cold  290 ns  151 ns  191 ns  1189 ns
-40 x 40 um timer MIM, LVT pair    tt       254 ns  101 ns  156 ns  1163 ns
-================================= ======== ======= ======= ======= =============
+=============================== ======= ======= ======= ====== ===========
+Bypass                          Corner  chg low vbcg    vbcas  Mixer gates
+=============================== ======= ======= ======= ====== ===========
+30 x 30 um timer MIM, 2 um pair tt      146 ns  846 ns  876 ns 1141 ns
+42 x 42 um timer MIM, 2 um pair tt      276 ns  146 ns  201 ns 1146 ns
+40 x 40 um timer MIM, 2 um pair ss_cold 290 ns  1400 ns 275 ns 2079 ns
+40 x 40 um timer MIM, LVT pair  ss_cold 290 ns  151 ns  191 ns 1189 ns
+40 x 40 um timer MIM, LVT pair  tt      254 ns  101 ns  156 ns 1163 ns
+=============================== ======= ======= ======= ====== ===========
 
 With the shortest timer the pair opened while vbcg and vbcas were still
 50 mV to 80 mV from their levels, and the filters then took the rest.
@@ -102,3 +106,28 @@ its rounding error read as current on outputs that move slowly. The
 bench now places a plain junction fitted to the kit junction's
 capacitance from 0 V to 1.3 V of reverse bias, which follows the kit's
 junction corner. The power-down current at tt is then a few nA.
+
+5. Noise Cost
+=============
+
+The power-down devices are off with enable high and carry no signal, so
+they add only their junction capacitance to the bias lines and to the
+outputs. The noise bench ran at every corner on the extracted core of
+the revision "Low-threshold bypass pairs in the layout; README layout
+and ports for power-down" and of the revision before power-down ("CS
+gate line note: group B leg current"), with signoff sim. The table
+gives the noise figure of both and the cost.
+
+======= ======== ========= ======== ========= ========= ========
+Corner  HG after HG before HG cost  LG after  LG before LG cost
+======= ======== ========= ======== ========= ========= ========
+tt      3.350 dB 3.349 dB  0.001 dB 12.265 dB 12.262 dB 0.002 dB
+ss_cold 2.566 dB 2.565 dB  0.001 dB 10.738 dB 10.735 dB 0.002 dB
+ss_hot  3.966 dB 3.963 dB  0.003 dB 13.317 dB 13.312 dB 0.005 dB
+ff_cold 2.714 dB 2.714 dB  0.000 dB 11.160 dB 11.159 dB 0.001 dB
+ff_hot  4.179 dB 4.177 dB  0.002 dB 13.649 dB 13.646 dB 0.003 dB
+======= ======== ========= ======== ========= ========= ========
+
+The HG cost is at most 0.003 dB, against a budget of 0.05 dB. The own
+row pd_nf_cost holds the HG figure at tt to 3.40 dB, the 3.35 dB of the
+release run before power-down plus that budget.
