@@ -210,3 +210,87 @@ differential amplitude within 0.5 dB and of the mixer gates within
 
 Every case meets the 150 ns that the second pass aims at, as the
 signed-off corners do (99 ns at worst, ss_cold into HG).
+
+4. Power-Down and Wake-Up at the Crossings
+==========================================
+
+make crossings-power ran the power-down bench and both wake-up benches in
+both states at each crossing, on the extracted core of the revision
+"Wake-up record of every corner and state on the extracted core; noise
+cost of the power-down devices". Every case meets its row. The table
+gives each figure in HG and then in LG.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - State
+     - ff_hot_low_vdd
+     - ss_cold_low_rc
+     - ss_hot_low_rc
+     - ff_cold_high_rc
+   * - Power-down current, nA
+     - HG
+     - 99.2
+     - 0.6
+     - 6.0
+     - 1.0
+   * - Power-down current, nA
+     - LG
+     - 99.3
+     - 0.6
+     - 5.4
+     - 1.0
+   * - Turn-off, ns
+     - HG
+     - 518
+     - 565
+     - 562
+     - 548
+   * - Turn-off, ns
+     - LG
+     - 441
+     - 501
+     - 492
+     - 460
+   * - Bias line farthest from vss, uV
+     - HG
+     - 0.47
+     - 0.04
+     - 0.30
+     - 0.04
+   * - Bias line farthest from vss, uV
+     - LG
+     - 0.38
+     - 0.04
+     - 0.14
+     - 0.04
+   * - Wake-up amplitude within 0.5 dB, ns
+     - HG
+     - 102
+     - 111
+     - 122
+     - 104
+   * - Wake-up amplitude within 0.5 dB, ns
+     - LG
+     - 139
+     - 151
+     - 153
+     - 177
+   * - Wake-up mixer gates within 10 mV, ns
+     - HG
+     - 1132
+     - 1166
+     - 1164
+     - 1175
+   * - Wake-up mixer gates within 10 mV, ns
+     - LG
+     - 1071
+     - 1127
+     - 1112
+     - 1106
+
+The largest power-down current, 99 nA at ff_hot_low_vdd, is the
+leakage at 85 C and stays far inside the 10 uA of every corner. The
+wake-up amplitude takes 177 ns at worst (LG at ff_cold_high_rc), within
+the 0.5 us goal as at the signed-off corners.

@@ -702,6 +702,96 @@ where it meets its reference.
 
 .. image:: img/mode_change.png
 
+5.3 Power States
+----------------
+
+enable selects the power state. With enable high the amplifier works as
+in sections 4 to 5.2, in either gain state. With enable low every mirror
+and bias line is off, the bias lines sit at vss, the outputs are held at
+vdd by a small PMOS each, and the core draws only leakage from vdd. The
+reference diode keeps sinking iref in power-down, so the SoC's
+reference sees the same load in both states, and its current is not
+part of the vdd-pin current. A pull-down holds enable low when the pin
+is undriven.
+
+The power-down bench lowers enable at 20 ns from the on state and runs
+for 5 us with no tone. The power-down current is the vdd-pin current
+averaged over the last 0.5 us of that transient. The wake-up benches
+start from the power-down state's own operating point and raise enable
+at 20 ns: a tone-free run of 3.5 us gives the mixer gates' DC, and a
+-30 dBm tone at 2.4 GHz gives the differential amplitude against a
+steady run of the same state. A timer holds the long bias filters
+bypassed for about 250 ns after enable rises. The table gives the
+figures over the corners and both gain states, from {RUN}.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Limit
+   * - Power-down current into the vdd pin
+     - {pd_min}
+     - {pd_typ}
+     - {pd_max}
+     - uA
+     - extracted (pd_current, pd_current_corners)
+     - at most 1 at tt, 10 at every corner
+   * - Turn-off, vdd-pin current below 10 uA from the falling edge
+     - {off_min}
+     - {off_typ}
+     - {off_max}
+     - ns
+     - extracted (turn_off)
+     - at most 1000
+   * - Bias line farthest from vss in power-down
+     - {line_min}
+     - {line_typ}
+     - {line_max}
+     - mV
+     - extracted (pd_bias_lines)
+     - at most 50
+   * - Wake-up, amplitude within 0.5 dB, HG
+     - {amp_hg_min}
+     - {amp_hg_typ}
+     - {amp_hg_max}
+     - ns
+     - extracted (wake_amplitude)
+     - at most 1000, goal 500
+   * - Wake-up, amplitude within 0.5 dB, LG
+     - {amp_lg_min}
+     - {amp_lg_typ}
+     - {amp_lg_max}
+     - ns
+     - extracted (lg_wake_amplitude)
+     - at most 1000, goal 500
+   * - Wake-up, both mixer gates within 10 mV of their rest level
+     - {dc_min}
+     - {dc_typ}
+     - {dc_max}
+     - ns
+     - extracted (wake_dc)
+     - at most 2500
+   * - enable current, pin driven high
+     - {en_min}
+     - {en_typ}
+     - {en_max}
+     - uA
+     - extracted (enable_pin_current)
+     - at most 1
+
+The amplitude rows run at tt and at the slowest corner of each state
+(ss_hot in HG, ss_cold in LG), which the wake-up record of every corner
+and state shows (doc/wakeup.rst). The mixer gates settle last, because
+each output moves from vdd to its rest level and the step reaches the
+gate through the mixer's coupling, with its time constant of about
+243 ns. The gain state may change in power-down, and the wake-up then
+enters the state that gain_low names.
+
 6. Model
 ========
 
