@@ -426,7 +426,7 @@ A blank LG cell is a figure that the run does not hold in LG.
      - magnitude at most 0.5, HG at tt, missed
    * - Core area
      -
-     - 80 208
+     - 102 459
      -
      -
      -
@@ -722,7 +722,7 @@ at 20 ns: a tone-free run of 3.5 us gives the mixer gates' DC, and a
 -30 dBm tone at 2.4 GHz gives the differential amplitude against a
 steady run of the same state. A timer holds the long bias filters
 bypassed for about 250 ns after enable rises. The table gives the
-figures over the corners and both gain states, from {RUN}.
+figures over the corners and both gain states, from the release run (signoff run signoff/prance.toml --release) of the revision "CS input fault patch follows the top cell's follower lines".
 
 .. list-table::
    :header-rows: 1
@@ -735,58 +735,59 @@ figures over the corners and both gain states, from {RUN}.
      - Source
      - Limit
    * - Power-down current into the vdd pin
-     - {pd_min}
-     - {pd_typ}
-     - {pd_max}
+     - 0.0006
+     - 0.0025
+     - 0.138
      - uA
      - extracted (pd_current, pd_current_corners)
      - at most 1 at tt, 10 at every corner
    * - Turn-off, vdd-pin current below 10 uA from the falling edge
-     - {off_min}
-     - {off_typ}
-     - {off_max}
+     - 441
+     - 557
+     - 596
      - ns
      - extracted (turn_off)
      - at most 1000
    * - Bias line farthest from vss in power-down
-     - {line_min}
-     - {line_typ}
-     - {line_max}
+     - 0.00003
+     - 0.00022
+     - 0.00047
      - mV
      - extracted (pd_bias_lines)
      - at most 50
    * - Wake-up, amplitude within 0.5 dB, HG
-     - {amp_hg_min}
-     - {amp_hg_typ}
-     - {amp_hg_max}
+     -
+     - 111
+     - 132
      - ns
      - extracted (wake_amplitude)
      - at most 1000, goal 500
    * - Wake-up, amplitude within 0.5 dB, LG
-     - {amp_lg_min}
-     - {amp_lg_typ}
-     - {amp_lg_max}
+     -
+     - 160
+     - 192
      - ns
      - extracted (lg_wake_amplitude)
      - at most 1000, goal 500
    * - Wake-up, both mixer gates within 10 mV of their rest level
-     - {dc_min}
-     - {dc_typ}
-     - {dc_max}
+     - 1071
+     - 1171
+     - 1199
      - ns
      - extracted (wake_dc)
      - at most 2500
    * - enable current, pin driven high
-     - {en_min}
-     - {en_typ}
-     - {en_max}
+     - 0.30
+     - 0.48
+     - 0.85
      - uA
      - extracted (enable_pin_current)
      - at most 1
 
 The amplitude rows run at tt and at the slowest corner of each state
 (ss_hot in HG, ss_cold in LG), which the wake-up record of every corner
-and state shows (doc/wakeup.rst). The mixer gates settle last, because
+and state shows (doc/wakeup.rst), so they give no minimum here. That
+record gives 96 ns at the fastest corner in HG and 127 ns in LG. The mixer gates settle last, because
 each output moves from vdd to its rest level and the step reaches the
 gate through the mixer's coupling, with its time constant of about
 243 ns. The gain state may change in power-down, and the wake-up then
@@ -1057,7 +1058,7 @@ does not extract them as devices.
 =========
 
 The core is drawn by layout/prance_lna.tcl with the kit's device
-generators and measures 560.5 um by 143.1 um. The decoupling bank fills
+generators and measures 560.5 um by 182.8 um. The decoupling bank fills
 the west side. The gain stages sit on the south edge with rfin and aux,
 the follower pair above them with outp and outn on the north edge, and
 the bias network on the east side with iref. RCG and RCS are one
@@ -1072,7 +1073,10 @@ halves placed symmetrically about the row's centre, with a dummy at each
 end, and the CS device row holds its two groups as B A B A B. The dump
 rail runs beside the cascode rows with its 30 ohm feed and 6.8 pF of
 decoupling, and the gain switch stands above the bias network with
-gain_low on the east edge beside iref. DRC is clean and LVS matches
-(signoff/prance_core.toml).
+gain_low on the east edge beside iref. The power control cell stands
+above the gain switch with the wake-up timer, the bias network's
+power-down devices and the bypass pairs, and enable enters on the east
+edge above gain_low, on metal4. DRC is clean, LVS matches and the LEF
+abstract passes the sign-off's lef check (signoff/prance_core.toml).
 
 .. image:: img/prance_lna_layout.png

@@ -52,6 +52,13 @@ replica lines with no mid-rail switch, and set the output branches again
 (design notes "Match and Canceling Brought Together", "CS Gate Lines on
 Their Own Replicas" and "Mismatch Part of the Supply Gain").
 
+The core also has a power-down state with a bounded wake-up (design note
+"Power-Down and Wake-Up"). In power-down it draws 2.5 nA from vdd at tt
+and 0.14 uA at worst (ff_hot), and it wakes up in either gain state with
+the amplitude within 0.5 dB in 0.19 us at worst and the mixer gates
+within 10 mV in 1.2 us. The drawn core has a LEF abstract, which the
+sign-off checks.
+
 `signoff/pending` lists what is not built or not met: the stretch noise
 figure (4.18 dB at ff_hot), the HG compression point's stretch row, the
 canceling ratio's stretch rows away from tt, the planted fault
@@ -59,7 +66,9 @@ cs_input_on_rfin, which its cg_share row no longer catches (design note
 "CS Input Fault Near Its Row"), and the antenna rules that the sign-off
 does not run (Magic's own check stands in and finds no violation). The
 release run `signoff run signoff/prance.toml --release` therefore ends in
-SIGNOFF FAIL on that fault alone, and every spec row passes in it. The
+SIGNOFF FAIL on that fault alone, and every spec row passes in it, on
+the revision "CS input fault patch follows the top cell's follower
+lines" as on the revision before power-down. The
 datasheet, with both states, is doc/datasheet.rst.
 
 The amplifier has no feedback loop and the bias network is fed forward
@@ -103,6 +112,23 @@ the other corners.
 | Noise figure, stretch | 3.35 dB | 4.18 dB (ff_hot), missed | | | at most 4.0 dB |
 | IIP3, model, stretch | -0.41 dBm | -2.49 dBm (ss_hot) | | | at least -10 dBm |
 | Core area | 80 208 um2 | | | | reported only |
+
+The power-down and wake-up rows follow, from `signoff run
+signoff/prance.toml --release` on the revision "CS input fault patch
+follows the top cell's follower lines", in the same form. The wake-up
+amplitude runs at tt and at the slowest corner of each state, which the
+record of every corner and state names (doc/wakeup.rst). Every earlier
+row passes in that run too, and the core area is now 102 459 um2.
+
+| Row | HG, tt | HG, worst | LG, tt | LG, worst | Limit |
+|---|---|---|---|---|---|
+| Power-down current into the vdd pin, end of a 5 us transient | 2.5 nA | 0.14 uA (ff_hot) | 2.1 nA | 0.14 uA (ff_hot) | at most 1 uA at tt, 10 uA at every corner |
+| Turn-off, vdd-pin current below 10 uA | 557 ns | 596 ns (ss_hot) | 477 ns | 517 ns (ss_cold) | at most 1000 ns |
+| Bias line farthest from vss in power-down | 0.2 uV | 0.5 uV (ff_hot) | 0.1 uV | 0.4 uV (ff_hot) | at most 50 mV |
+| Wake-up, amplitude within 0.5 dB | 111 ns | 132 ns (ss_hot) | 160 ns | 192 ns (ss_cold) | at most 1000 ns, goal 500 ns |
+| Wake-up, mixer gates within 10 mV | 1171 ns | 1199 ns (ss_cold) | 1108 ns | 1149 ns (ss_cold) | at most 2500 ns |
+| enable current, pin driven high | 0.48 uA | 0.85 uA (ff_cold) | | | at most 1 uA |
+| Noise figure with the power-down devices | 3.350 dB | tt only | | | at most 3.40 dB, 0.05 dB over the revision before |
 
 The HG column of the mode-change rows gives the change into HG and the LG
 column the change into LG. The outputs are close to antiphase: the
