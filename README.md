@@ -243,15 +243,15 @@ The repository is laid out as below.
 
 | Path | Contents |
 |---|---|
-| xschem/ | Leaf schematics and symbols (cg_stage, cs_stage, sf_buffer, bias, gain_switch), xschemrc |
+| xschem/ | Leaf schematics and symbols (cg_stage, cs_stage, sf_buffer, bias, gain_switch, power_control), xschemrc |
 | netlist/prance_lna.spice | Top cell with the supply decoupling |
-| layout/ | prance_lna.tcl, the Magic script of the core, plot_layout.py, and antenna.tcl with antenna.py for the antenna check |
+| layout/ | prance_lna.tcl, the Magic script of the core, plot_layout.py, antenna.tcl with antenna.py for the antenna check, and lef.tcl for the LEF abstract |
 | benches/ | ngspice decks, benches/harness.spice, and benches/models/ for the bench-only models |
-| prance/ | Measurements in Python (noise figure, S-parameters, balance, tone fits, saturation margin), the model, the datasheet plots and the Touchstone export |
+| prance/ | Measurements in Python (noise figure, S-parameters, balance, tone fits, saturation margin, power-down and wake-up), the model, the wake-up record, the datasheet plots and the Touchstone export |
 | signoff/ | prance.limits.toml (the locked limits), prance.toml, prance_core.toml, pending |
 | runs/ | crossings.toml and model_check.toml, run outside CI by `make crossings` and `make model-check` |
 | tests/ | pytest, tests/cases/, tests/faults/ (planted faults) |
-| doc/ | datasheet.rst, design_review.rst, crossings.rst, off_die_transformer.rst, model_check.rst, the design notes in doc/notes/ and the plots in doc/img/ |
+| doc/ | datasheet.rst, design_review.rst, crossings.rst, wakeup.rst, off_die_transformer.rst, model_check.rst, the design notes in doc/notes/ and the plots in doc/img/ |
 
 The sign-off DRC runs no antenna rules, so `make antenna` stands in with
 Magic's own check and the kit's ratios (a sidewall ratio of 400 for
