@@ -32,7 +32,7 @@ cascode's current are steered to a dump rail of their own instead of
 the loads. Two of the five CS device units then carry all of the CS
 current at a higher overdrive. The gain falls by a ratio of units
 (12 dB), the input stays matched, the outputs stay balanced and the
-input compression point rises by about 5 dB.
+input compression point rises by about 6 dB.
 
 .. code-block:: text
 
@@ -47,7 +47,8 @@ input compression point rises by about 5 dB.
 ========
 
 The top cell prance_lna has the ports below. The DC levels are the range
-over the five sign-off corners, on the extracted core.
+over the five sign-off corners, on the extracted core, in the run of
+section 4.
 
 .. list-table::
    :header-rows: 1
@@ -64,12 +65,12 @@ over the five sign-off corners, on the extracted core.
      - Autotransformer secondary, into the CS coupling capacitor
    * - outp
      - output
-     - Non-inverting output (CG path), rests at 0.32 V to 0.78 V in HG
-       and 0.77 V to 1.12 V in LG
+     - Non-inverting output (CG path), rests at 0.34 V to 0.80 V in HG
+       and 0.79 V to 1.14 V in LG
    * - outn
      - output
-     - Inverting output (CS path), rests at 0.59 V to 0.97 V in HG and
-       0.78 V to 1.12 V in LG
+     - Inverting output (CS path), rests at 0.52 V to 0.92 V in HG and
+       0.76 V to 1.11 V in LG
    * - iref
      - input
      - Reference current of 100 uA, sunk by the bias network
@@ -117,6 +118,9 @@ The IP is specified over the conditions below. Every figure of sections
        and 1 kohm in series with 2 pF
    * - Supply feed
      - 1.5 nH and 0.2 ohm of bond wire, 0.5 pF at the pad
+   * - Ground
+     - vss is the return of the antenna source and of the supply, with
+       no inductance between them
 
 The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
 (1.71 V, 85 C), ff_cold (1.89 V, -40 C) and ff_hot (1.89 V, 85 C).
@@ -124,18 +128,18 @@ The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
 4. Electrical Characteristics
 =============================
 
-Every figure and curve of sections 4 to 7 is from one run,
-``signoff run signoff/prance.toml`` on the revision that carries the
-model of both states, before the CS bias switches were widened (run
-folder build/signoff/prance). The mode-change table of section 5 alone
-is from the release run of the last revision. That run's other
-figures were not compared one by one with this table; its noise
-figure at ff_hot reads 4.284 dB against 4.281 dB here. "Extracted" figures are the transistors
-of the extracted layout, and "model" figures are the model of section 6,
-built from block simulations of the extracted layout at the same corner.
-The source column names the sign-off row of each figure, or its bench
-where no row judges it. Figures are at 2.4 GHz unless stated, and the
-noise figure always takes the source at 290 K.
+Every figure and curve of sections 2 and 4 to 8 is from one run,
+``signoff run signoff/prance.toml --release`` on the revision "README
+repository table names the power-down files" (run folder
+build/signoff/prance), whose circuit, layout and benches are those of
+"CS input fault patch follows the top cell's follower lines". The
+curves are drawn from it by ``make datasheet``. A record that a section
+cites by its title is a run of its own. "Extracted" figures are the
+transistors of the extracted layout, and "model" figures are the model
+of section 6, built from block simulations of the extracted layout at
+the same corner. The source column names the sign-off row of each
+figure, or its bench where no row judges it. Figures are at 2.4 GHz
+unless stated, and the noise figure always takes the source at 290 K.
 
 The table gives each figure in HG and in LG as its least value over the
 five corners (min), its value at tt (typ) and its greatest value (max).
@@ -165,69 +169,69 @@ A blank LG cell is a figure that the run does not hold in LG.
      -
      -
    * - S11, worst from 2.0 to 2.8 GHz
-     - -9.7
-     - -9.5
-     - -9.4
-     - -11.7
      - -11.6
-     - -11.3
+     - -11.2
+     - -10.7
+     - -11.7
+     - -11.4
+     - -10.7
      - dB
      - extracted (s11, lg_s11)
      - at most -8
    * - Voltage gain, rfin to outp - outn
-     - 17.2
-     - 18.8
-     - 20.2
-     - 5.3
-     - 6.9
-     - 8.3
+     - 18.0
+     - 19.7
+     - 21.0
+     - 6.1
+     - 7.6
+     - 9.0
      - dB
      - extracted (gain, LG as gain less gain_step)
      - HG at least 15
    * - Transient tone gain, -30 dBm
-     - 17.2
-     - 18.8
-     - 20.2
+     - 18.0
+     - 19.7
+     - 21.0
      -
-     - 6.6
+     - 7.6
      -
      - dB
      - extracted (function, LG at tt only)
      - HG at least 15
    * - Noise figure
-     - 2.56
-     - 3.39
-     - 4.28
-     - 10.87
-     - 12.46
-     - 13.91
+     - 2.57
+     - 3.35
+     - 4.18
+     - 10.74
+     - 12.26
+     - 13.65
      - dB
      - extracted (nf, lg_nf)
      - HG at most 5.0 (stretch 4.0), LG at most 15
    * - Noise figure, worst from 2.0 to 2.8 GHz
-     - 2.61
-     - 3.45
-     - 4.34
-     - 10.95
-     - 12.53
-     - 13.98
+     - 2.60
+     - 3.40
+     - 4.25
+     - 10.85
+     - 12.38
+     - 13.77
      - dB
      - extracted (noise bench)
      -
    * - CG transistor share of output noise
-     - 0.26
-     - 0.59
-     - 0.91
-     - 0.02
-     - 0.02
-     - 0.06
+     - 0.08
+     - 0.08
+     - 0.28
+     - 0.00
+     - 0.01
+     - 0.13
      - %
      - extracted (cg_share, noise bench)
      - HG at most 10, at tt
    * - Output imbalance, nominal
-     - 0.08
-     - 0.10
-     - 0.74
+     - 0.02
+     - 0.15
+     - 0.42
      -
      -
      -
@@ -235,19 +239,19 @@ A blank LG cell is a figure that the run does not hold in LG.
      - extracted (ac bench)
      -
    * - Output imbalance, worst of 10 mismatch samples
-     - 0.28
-     - 0.36
-     - 0.95
-     - 0.56
-     - 0.76
-     - 1.06
+     - 0.26
+     - 0.39
+     - 0.54
+     - 0.39
+     - 0.46
+     - 0.86
      - dB
      - extracted (imbalance, lg_imbalance)
      - at most 1.5
    * - Output imbalance, mean + 3 sigma of 30 samples
-     - 0.52
-     - 0.52
-     - 1.13
+     - 0.47
+     - 0.62
+     - 0.74
      -
      -
      -
@@ -255,9 +259,9 @@ A blank LG cell is a figure that the run does not hold in LG.
      - extracted (imbalance_3sigma)
      - at most 1.5
    * - Phase error from antiphase, nominal
-     - 4.0
-     - 4.4
-     - 5.8
+     - 0.08
+     - 0.08
+     - 1.14
      -
      -
      -
@@ -265,19 +269,19 @@ A blank LG cell is a figure that the run does not hold in LG.
      - extracted (ac bench)
      -
    * - Supply to outp - outn, worst from 1 MHz to 1 GHz
-     - -37.9
-     - -33.8
-     - -25.8
-     - -31.9
-     - -31.9
-     - -26.4
+     - -28.0
+     - -25.4
+     - -23.4
+     - -34.5
+     - -32.5
+     - -27.6
      - dB
      - extracted (supply_gain, lg_supply_gain)
      - at most -20
    * - The same, worst of 10 mismatch samples
-     - -36.2
-     - -32.6
-     - -24.7
+     - -27.5
+     - -24.8
+     - -22.2
      -
      -
      -
@@ -285,9 +289,9 @@ A blank LG cell is a figure that the run does not hold in LG.
      - extracted (supply_gain_mismatch)
      - at most -20
    * - The same, mean + 3 sigma of 30 samples
-     - -32.8
-     - -30.0
-     - -20.7
+     - -27.1
+     - -24.5
+     - -21.9
      -
      -
      -
@@ -295,49 +299,49 @@ A blank LG cell is a figure that the run does not hold in LG.
      - extracted (supply_gain_3sigma)
      - at most -20
    * - Power from vdd, no signal
-     - 18.7
-     - 20.6
-     - 22.4
+     - 18.8
+     - 20.8
+     - 22.6
      -
-     - 20.2
+     - 19.5
      -
      - mW
      - extracted (power, lg_power, function bench)
      - at most 22, at tt
    * - Rollett K, least from 0.1 to 10 GHz
-     - 242
-     - 252
-     - 270
-     - 890
-     - 932
-     - 1020
+     - 206
+     - 225
+     - 256
+     - 726
+     - 812
+     - 942
      -
      - extracted (stability, lg_stability)
      - at least 1
    * - Edwards-Sinsky mu, least from 0.1 to 10 GHz
-     - 1.71
-     - 1.94
-     - 2.19
-     - 1.76
-     - 1.96
-     - 2.21
+     - 1.68
+     - 1.88
+     - 2.13
+     - 1.72
+     - 1.91
+     - 2.14
      -
      - extracted (sparams bench)
      -
    * - Input 1 dB compression point, available power
-     - -13.10
-     - -10.57
-     - -8.88
-     - -6.71
+     - -13.26
+     - -10.79
+     - -9.08
      - -5.46
-     - -4.15
+     - -4.91
+     - -3.91
      - dBm
      - extracted (hg_compression, lg_compression)
      - LG at least -8, HG stretch at least -10
    * - CG bias current
-     - 2.01
-     - 2.07
-     - 2.12
+     - 1.98
+     - 2.04
+     - 2.09
      -
      -
      -
@@ -345,9 +349,9 @@ A blank LG cell is a figure that the run does not hold in LG.
      - extracted (cg_current)
      - 1.7 to 2.3
    * - Loaded step-up to aux
-     - 2.31
-     - 2.31
-     - 2.31
+     - 2.25
+     - 2.25
+     - 2.25
      -
      -
      -
@@ -355,75 +359,75 @@ A blank LG cell is a figure that the run does not hold in LG.
      - extracted (aux_step_up)
      - 2.0 to 2.5
    * - Least vds - vdsat, conducting biased transistors
-     - 87
-     - 142
-     - 148
-     - 87
-     - 142
-     - 148
+     - 94
+     - 177
+     - 177
+     - 94
+     - 178
+     - 186
      - mV
      - extracted (saturation, lg_saturation)
      - at least 50
    * - IIP3, per tone of available power
-     - -2.68
-     - -0.50
-     - 1.40
-     - 4.23
-     - 4.78
-     - 5.16
+     - -2.50
+     - -0.43
+     - 1.54
+     - 4.91
+     - 5.62
+     - 5.89
      - dBm
      - model (iip3)
      - at least -10 (stretch)
    * - IIP2, differential, at f2 - f1
-     - 10.9
-     - 14.5
-     - 17.7
-     - 9.8
-     - 11.9
-     - 16.1
+     - 23.7
+     - 34.5
+     - 34.5
+     - 6.7
+     - 8.7
+     - 11.6
      - dBm
      - model
      -
    * - IIP2, differential, at f1 + f2
-     - 12.0
-     - 14.1
-     - 15.5
-     - 14.9
-     - 16.4
+     - 13.2
      - 17.3
+     - 18.1
+     - 12.2
+     - 13.5
+     - 14.4
      - dBm
      - model
      -
    * - Input 1 dB compression point, third order
-     - -12.2
-     - -9.8
-     - -7.9
-     - -5.4
-     - -4.8
-     - -4.4
+     - -11.9
+     - -9.6
+     - -7.6
+     - -4.7
+     - -3.9
+     - -3.6
      - dBm
      - model
      -
    * - Model noise figure against the transistors
-     - 0.018
-     - 0.021
-     - 0.024
-     - 0.203
-     - 0.208
-     - 0.251
+     - 0.013
+     - 0.015
+     - 0.020
+     - 0.216
+     - 0.220
+     - 0.263
      - dB
      - model (model_nf, lg_model_nf)
      - at most 0.5
    * - CS path over the canceling gain
-     - -1.66
-     - -0.88
-     - +0.16
-     - -0.93
-     - +0.11
-     - +1.62
+     - -0.58
+     - +0.14
+     - +1.32
+     - -0.48
+     - +0.79
+     - +2.47
      - dB
      - model (cancel_error)
-     - magnitude at most 0.5, HG at tt, missed
+     - magnitude at most 0.5, HG at tt
    * - Core area
      -
      - 102 459
@@ -436,30 +440,31 @@ A blank LG cell is a figure that the run does not hold in LG.
      - reported only
 
 The stretch noise figure of 4.0 dB is met in HG at every corner except
-ff_hot, where it is 4.28 dB. Design note "Stretch Noise Figure at
-ff_hot" gives the analysis and the attempt to recover it, and design
-note "Noise Cost of the Gain Step" the 0.17 dB that the gain step's
-layout added. The phase error is nominal, without mismatch. Power is
-bounded at tt only, and the 22.4 mW at ff_hot is recorded only.
+ff_hot, where it is 4.18 dB. Design note "Stretch Noise Figure at
+ff_hot" gives the analysis and the attempt to recover it. The phase
+error is nominal, without mismatch. Power is bounded at tt only, and
+the 22.2 mW at ff_cold and 22.6 mW at ff_hot are recorded only.
 
 The LG gain has no row of its own. It is the gain row less the gain
 step at each corner, and the LG sparams runs, read from the antenna
-side, agree within 0.02 dB. The LG transient tone gain is from the one
+side, agree within 0.01 dB. The LG transient tone gain is from the one
 LG run of the function bench, at tt, which is there for the power row.
-It reads 0.27 dB below the LG gain of the ac analysis, where HG agrees
-within 0.01 dB, and the cause has not been analysed.
+It reads 0.01 dB below the LG gain of the ac analysis, and the HG tone
+gain reads at most 0.02 dB below the HG ac gain.
 
 The run holds no nominal ac run in LG, so the LG nominal imbalance,
 phase error, CG bias current and step-up are not given. The CG device
 and its current are the same in both states by design. The supply gain
 under mismatch is run in HG only.
 
-The canceling ratio misses its own row at tt: the CS gain is set for
-balance, which the input match puts about 0.9 dB from canceling. The
-whole amplifier's own transfers, in the same model run, give -0.95 dB
-at tt. Design note "Canceling Ratio Read From the Model" gives the
-cause. The CG channel still takes only 0.59 % of the output noise at
-tt.
+The canceling ratio meets its own row in HG at tt, where the CS path is
+0.14 dB stronger than canceling needs and the whole amplifier's own
+transfers, in the same model run, give -0.03 dB. Over the corners it
+reaches 1.32 dB in HG and 2.47 dB in LG, both at ff_cold, and LG reads
+0.79 dB at tt. The stretch rows cancel_stretch and lg_cancel_stretch
+print these as missed, and design note "Match and Canceling Brought
+Together" gives the cause. The CG channel takes 0.08 % of the output
+noise at tt.
 
 5. Gain Step
 ============
@@ -472,7 +477,7 @@ which the tone's available power steps from -24 dBm to -2 dBm in 2 dB
 steps. The gain is fitted at the end of each step, and the 1 dB point is
 interpolated between the two steps around it, with the first step's gain
 as the small-signal reference. The gain here is taken from the source
-EMF to outp - outn, so it lies about 6.8 dB below the gain from rfin.
+EMF to outp - outn, so it lies about 7.2 dB below the gain from rfin.
 The input compression points of both states are in section 4. The
 table gives the gain step and the other compression figures over the
 five corners, in the same form.
@@ -488,51 +493,51 @@ five corners, in the same form.
      - Source
      - Limit
    * - Gain step, HG less LG, rfin to outp - outn
-     - 11.81
-     - 11.98
-     - 11.98
+     - 11.88
+     - 12.07
+     - 12.07
      - dB
      - extracted (gain_step)
      - 10.5 to 13.5
    * - HG differential output at the 1 dB point
-     - 0.51
-     - 0.66
-     - 0.74
+     - 0.52
+     - 0.68
+     - 0.77
      - V peak
      - extracted (compression bench)
      -
    * - LG differential output at the 1 dB point
-     - 0.23
-     - 0.30
-     - 0.35
+     - 0.29
+     - 0.34
+     - 0.38
      - V peak
      - extracted (compression bench)
      -
    * - HG gain from the EMF at -24 dBm
-     - 10.55
-     - 11.98
-     - 12.97
+     - 11.11
+     - 12.47
+     - 13.36
      - dB
      - extracted (compression bench)
      -
    * - LG gain from the EMF at -24 dBm
-     - -1.06
-     - 0.06
-     - 1.11
+     - -0.90
+     - 0.41
+     - 1.38
      - dB
      - extracted (compression bench)
      -
    * - HG gain drop at -2 dBm, from the first step
-     - 5.0
-     - 6.6
-     - 8.6
+     - 5.3
+     - 7.0
+     - 9.1
      - dB
      - extracted (compression bench)
      -
    * - LG gain drop at -2 dBm, from the first step
      - 1.5
+     - 1.8
      - 2.0
-     - 2.2
      - dB
      - extracted (compression bench)
      -
@@ -571,30 +576,30 @@ the five corners, by the state that is entered.
      - Source
      - Limit
    * - Into HG, amplitude within 0.5 dB of the steady HG amplitude
-     - 83.4
-     - 107.6
-     - 195.3
+     - 60.8
+     - 78.5
+     - 98.7
      - ns
      - extracted (mode_amplitude)
      - at most 200
    * - Into LG, the same for LG
-     - 41.5
-     - 51.5
-     - 57.9
+     - 42.0
+     - 51.7
+     - 61.0
      - ns
      - extracted (mode_amplitude)
      - at most 200
    * - Into HG, both mixer gates within 10 mV of their rest level
-     - 811
-     - 871
-     - 908
+     - 806
+     - 862
+     - 907
      - ns
      - extracted (mode_dc)
      - at most 1500
    * - Into LG, the same
-     - 827
-     - 884
-     - 932
+     - 812
+     - 871
+     - 918
      - ns
      - extracted (mode_dc)
      - at most 1500
@@ -606,35 +611,31 @@ the five corners, by the state that is entered.
      - extracted (modechange bench)
      -
    * - Into HG, largest departure of the xmixn gate
-     - 89
-     - 99
-     - 108
+     - 112
+     - 127
+     - 139
      - mV
      - extracted (modechange bench)
      -
    * - Into LG, largest departure of the xmixp gate
      - 230
-     - 278
-     - 320
+     - 276
+     - 318
      - mV
      - extracted (modechange bench)
      -
    * - Into LG, largest departure of the xmixn gate
-     - 104
-     - 122
-     - 139
+     - 132
+     - 155
+     - 178
      - mV
      - extracted (modechange bench)
      -
 
-The figures of this table are from ``signoff run signoff/prance.toml
---release`` on the last revision, which carries the widened CS bias
-switches. The amplitude is judged against a steady run of the target
-state in the same deck, and each mixer gate against its rest level
-before the edge, since the mixer is AC-coupled. The change into HG at
-ss_cold is the slowest, at 195 ns against 200 ns. Design note "CS Gate
-Bias Switch Slow at ss_cold" gives the cause and the fix. The mode-change
-plot below is from the earlier run of this section's other figures.
+The amplitude is judged against a steady run of the target state in
+the same deck, and each mixer gate against its rest level before the
+edge, since the mixer is AC-coupled. The change into HG at ss_cold is
+the slowest, at 99 ns against 200 ns.
 
 The step that the mixer sees comes from the outputs' DC levels, which
 differ between the states. The table gives them at the operating point
@@ -651,40 +652,40 @@ of the compression bench in each state, with the step from HG to LG.
      - Step at outp
      - Step at outn
    * - tt
-     - 0.542 V
-     - 0.775 V
-     - 0.942 V
-     - 0.947 V
-     - +0.401 V
-     - +0.171 V
+     - 0.562 V
+     - 0.708 V
+     - 0.958 V
+     - 0.930 V
+     - +0.396 V
+     - +0.222 V
    * - ss_cold
-     - 0.338 V
-     - 0.595 V
-     - 0.773 V
-     - 0.779 V
-     - +0.435 V
-     - +0.184 V
+     - 0.356 V
+     - 0.519 V
+     - 0.787 V
+     - 0.758 V
+     - +0.430 V
+     - +0.239 V
    * - ss_hot
-     - 0.316 V
-     - 0.598 V
-     - 0.788 V
-     - 0.796 V
-     - +0.472 V
-     - +0.198 V
+     - 0.339 V
+     - 0.518 V
+     - 0.806 V
+     - 0.776 V
+     - +0.467 V
+     - +0.258 V
    * - ff_cold
-     - 0.783 V
-     - 0.963 V
-     - 1.107 V
-     - 1.108 V
-     - +0.324 V
-     - +0.144 V
+     - 0.799 V
+     - 0.910 V
+     - 1.119 V
+     - 1.095 V
+     - +0.320 V
+     - +0.185 V
    * - ff_hot
-     - 0.773 V
-     - 0.971 V
-     - 1.123 V
-     - 1.124 V
-     - +0.350 V
-     - +0.153 V
+     - 0.794 V
+     - 0.917 V
+     - 1.140 V
+     - 1.115 V
+     - +0.345 V
+     - +0.197 V
 
 In LG RCG carries a quarter of its DC current and RCS half of its own,
 so outp rises further than outn. Each step reaches the mixer gate
@@ -722,7 +723,7 @@ at 20 ns: a tone-free run of 3.5 us gives the mixer gates' DC, and a
 -30 dBm tone at 2.4 GHz gives the differential amplitude against a
 steady run of the same state. A timer holds the long bias filters
 bypassed for about 250 ns after enable rises. The table gives the
-figures over the corners and both gain states, from the release run (signoff run signoff/prance.toml --release) of the revision "CS input fault patch follows the top cell's follower lines".
+figures over the corners and both gain states.
 
 .. list-table::
    :header-rows: 1
@@ -814,9 +815,9 @@ LNA: Model Check" holds the model against two-tone transients.
 
 The steering fraction is the share of the cascode source node's
 current that reaches the load. The model reads 0.92 at tt in HG, where
-the cascode source node's capacitance takes the rest, and 0.233 in LG
+the cascode source node's capacitance takes the rest, and 0.231 in LG
 for the CG path, against the 1/4 of the unit ratio. The CS path reads
-0.467 in LG, since its step is shared with the CS device.
+0.464 in LG, since its step is shared with the CS device.
 
 The table gives each source's share of F - 1 at 2.4 GHz in both states
 at the typical corner and at ff_hot, the corner of the highest noise
@@ -831,60 +832,60 @@ figure, from the same run.
      - LG, tt
      - LG, ff_hot
    * - CS channel
-     - 28.5 %
-     - 24.2 %
-     - 4.2 %
-     - 3.6 %
+     - 33.1 %
+     - 29.2 %
+     - 5.0 %
+     - 4.4 %
    * - RCG
-     - 17.1 %
-     - 17.8 %
-     - 18.6 %
-     - 18.8 %
-   * - Followers
      - 15.5 %
-     - 19.4 %
-     - 16.9 %
-     - 20.7 %
+     - 16.2 %
+     - 18.1 %
+     - 18.4 %
+   * - Followers
+     - 14.3 %
+     - 17.9 %
+     - 16.7 %
+     - 20.3 %
    * - Follower current sinks
-     - 11.6 %
-     - 14.1 %
-     - 13.1 %
-     - 15.4 %
+     - 9.8 %
+     - 11.9 %
+     - 11.7 %
+     - 13.9 %
    * - RCS
+     - 6.9 %
      - 7.3 %
-     - 7.4 %
-     - 7.9 %
-     - 7.9 %
+     - 8.0 %
+     - 8.3 %
    * - Secondary winding loss
-     - 6.7 %
-     - 5.3 %
+     - 7.0 %
+     - 5.7 %
      - 0.5 %
      - 0.4 %
    * - Primary winding loss
-     - 4.8 %
-     - 3.9 %
-     - 0.4 %
-     - 0.3 %
-   * - Cascodes, with the LG partition noise
      - 5.5 %
-     - 4.6 %
-     - 38.0 %
-     - 32.2 %
+     - 4.7 %
+     - 0.5 %
+     - 0.4 %
+   * - Cascodes, with the LG partition noise
+     - 5.6 %
+     - 4.7 %
+     - 39.1 %
+     - 33.4 %
    * - CS gate bias resistors
+     - 2.1 %
      - 2.0 %
-     - 1.9 %
      - 0.2 %
      - 0.2 %
    * - CG channel, after canceling
-     - 0.6 %
-     - 1.1 %
+     - 0.0 %
+     - 0.1 %
      - 0.0 %
      - 0.0 %
    * - Mixer load and bias lines
+     - 0.2 %
      - 0.3 %
      - 0.3 %
      - 0.3 %
-     - 0.4 %
 
 In LG the output-side sources stay while the signal falls by 12 dB,
 and the split cascodes' partition noise becomes the largest term.
@@ -902,55 +903,55 @@ in both states, from the same run.
      - Imbalance, -10 %
      - Imbalance, +10 %
    * - HG, tt
-     - 3.52 dB
-     - 3.25 dB
-     - 0.82 dB
-     - 0.93 dB
+     - 3.45 dB
+     - 3.24 dB
+     - 0.75 dB
+     - 0.99 dB
    * - HG, ss_cold
-     - 2.64 dB
-     - 2.47 dB
-     - 0.79 dB
-     - 0.96 dB
+     - 2.63 dB
+     - 2.50 dB
+     - 0.91 dB
+     - 0.83 dB
    * - HG, ss_hot
-     - 4.18 dB
-     - 3.84 dB
-     - 0.21 dB
-     - 1.54 dB
+     - 4.10 dB
+     - 3.82 dB
+     - 0.51 dB
+     - 1.23 dB
    * - HG, ff_cold
-     - 2.80 dB
-     - 2.61 dB
-     - 0.95 dB
-     - 0.79 dB
+     - 2.78 dB
+     - 2.64 dB
+     - 0.68 dB
+     - 1.07 dB
    * - HG, ff_hot
-     - 4.45 dB
-     - 4.09 dB
-     - 1.25 dB
-     - 0.50 dB
+     - 4.33 dB
+     - 4.03 dB
+     - 0.97 dB
+     - 0.77 dB
    * - LG, tt
-     - 12.7 dB
-     - 11.9 dB
-     - 0.44 dB
-     - 1.30 dB
+     - 12.4 dB
+     - 11.7 dB
+     - 0.57 dB
+     - 1.18 dB
    * - LG, ss_cold
-     - 11.0 dB
-     - 10.3 dB
-     - 0.50 dB
-     - 1.24 dB
+     - 10.9 dB
+     - 10.2 dB
+     - 0.77 dB
+     - 0.97 dB
    * - LG, ss_hot
-     - 13.7 dB
-     - 12.9 dB
-     - 0.45 dB
-     - 1.29 dB
+     - 13.5 dB
+     - 12.7 dB
+     - 0.86 dB
+     - 0.88 dB
    * - LG, ff_cold
-     - 11.5 dB
-     - 10.7 dB
-     - 0.09 dB
-     - 1.66 dB
+     - 11.3 dB
+     - 10.5 dB
+     - 0.00 dB
+     - 1.75 dB
    * - LG, ff_hot
-     - 14.1 dB
-     - 13.3 dB
-     - 0.64 dB
-     - 1.10 dB
+     - 13.8 dB
+     - 13.0 dB
+     - 0.57 dB
+     - 1.18 dB
 
 A stronger CS path lowers the noise figure in the model, because it
 adds signal gain ahead of the followers and RCG. The balance sets the
@@ -966,7 +967,7 @@ so away from the band it includes that capacitor's resonance with LP.
 
 .. image:: img/s11_gain.png
 
-The noise figure is drawn with the model's (dashed) in both states, and
+The noise figure is drawn with the model's (dotted) in both states, and
 LG has a panel of its own because its noise figure lies about 9 dB
 higher.
 
@@ -1019,7 +1020,7 @@ needs LP lowered by the bond-wire inductance and the CS gain set again.
 
 A capacitance of 150 fF is assumed at rfin (the antenna pad and its ESD)
 and at aux (the transformer terminal and its wire). In HG the outputs
-rest 0.11 V to 0.18 V apart and in LG within 30 mV of each other, and
+rest 0.11 V to 0.18 V apart and in LG 24 mV to 30 mV apart, and
 both move at a change of state, so the mixer must be AC-coupled at both
 outputs. The reference current must be 100 uA from a supply above the
 iref level, sunk by the IP.
@@ -1039,20 +1040,27 @@ A change of state disturbs the mixer input for up to 1.5 us, the limit
 of the mode_dc row (section 5.2). The amplitude settles first, and the
 mixer gates then return to their bias as the output DC step decays
 through the coupling. The gain register should therefore be written
-only when the receiver can discard that interval. Note that at ss_cold
-a change into HG settles more slowly than the mode-change rows show
-(section 5.2).
+only when the receiver can discard that interval.
 
 8.4 What the Core Does Not Contain
 ----------------------------------
 
 The core contains no autotransformer, no ESD devices and no pads. It
 contains 113 pF of damped supply decoupling. In HG the worst supply gain
-falls at the bond-wire resonance, 0.35 GHz to 0.37 GHz over the
-corners. In LG it falls there at tt and at the ff corners, and at the
-low end of the range (1 MHz) at the ss corners. The followers' p-well
-junctions to the deep n-well are modelled in the benches, because Magic
-does not extract them as devices.
+falls at the bond-wire resonance, 0.38 GHz to 0.39 GHz over the
+corners. In LG it falls near there (0.40 GHz to 0.42 GHz) at tt and at
+the ff corners, and near the low end of the range (1.4 MHz) at the ss
+corners.
+
+The ripple current that the decoupling draws returns through vss. Any
+inductance between vss and the ground of the antenna source turns part
+of that current into a voltage across the single-ended input, which
+the amplifier then amplifies, so the supply gain rises above the
+figures of section 4. The package and board must therefore join vss to
+the antenna's ground with as little inductance as they can.
+
+The followers' p-well junctions to the deep n-well are modelled in the
+benches, because Magic does not extract them as devices.
 
 9. Layout
 =========

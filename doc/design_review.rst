@@ -423,8 +423,9 @@ are not covered in this revision.
    * - F19
      - The datasheet's plots and figures came from three different runs.
      - low
-     - Not in this revision. It belongs to the release's datasheet.
-     - not yet covered
+     - The datasheet and the README's results come from one release
+       run of the landed revision, and the datasheet names its ground.
+     - make datasheet on that run
 
 6. Review of the Second Pass and the Power-Down Plan
 ====================================================

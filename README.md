@@ -20,7 +20,7 @@ CG units, and half of the CS cascode's current, are steered to a dump rail
 of their own instead of the loads. Two of the five CS device units then
 carry all of the CS current at a higher overdrive. The gain falls by a
 ratio of units (12 dB), the input stays matched, the outputs stay balanced
-and the input compression point rises by about 5 dB. The high-gain state
+and the input compression point rises by about 6 dB. The high-gain state
 (HG) is the amplifier of the specification.
 
 A second static pin, enable, powers the core down when low. Every mirror
@@ -61,15 +61,13 @@ sign-off checks.
 
 `signoff/pending` lists what is not built or not met: the stretch noise
 figure (4.18 dB at ff_hot), the HG compression point's stretch row, the
-canceling ratio's stretch rows away from tt, the planted fault
-cs_input_on_rfin, which its cg_share row no longer catches (design note
-"CS Input Fault Near Its Row"), and the antenna rules that the sign-off
-does not run (Magic's own check stands in and finds no violation). The
-release run `signoff run signoff/prance.toml --release` therefore ends in
-SIGNOFF FAIL on that fault alone, and every spec row passes in it, on
-the revision "CS input fault patch follows the top cell's follower
-lines" as on the revision before power-down. The
-datasheet, with both states, is doc/datasheet.rst.
+canceling ratio's stretch rows, the planted fault cs_input_on_rfin,
+which its cg_share row no longer catches (design note "CS Input Fault
+Near Its Row"), and the antenna rules that the sign-off does not run
+(Magic's own check stands in and finds no violation). The release run
+`signoff run signoff/prance.toml --release` therefore ends in SIGNOFF
+FAIL on that fault alone, and every spec row passes in it (the run of
+section 2). The datasheet, with both states, is doc/datasheet.rst.
 
 The amplifier has no feedback loop and the bias network is fed forward
 from iref with no self-biased loop, so there is no loop stability or
@@ -79,12 +77,14 @@ shows each change of state settling.
 
 ## 2. Results
 
-The table gives each row on the extracted core at tt and at its worst
-corner, in HG and in LG, from `signoff run signoff/prance.toml --release`
-on the revision "Group A replica cascode of four fingers". Mismatch rows
-are the worst of their samples, or the mean plus 3 sigma where the row
-says so. The canceling ratio's row is binding at tt and a stretch row at
-the other corners.
+Every figure of this section is from one run, `signoff run
+signoff/prance.toml --release` on the revision "README repository table
+names the power-down files", whose circuit, layout and benches are those
+of "CS input fault patch follows the top cell's follower lines". The
+table gives each row on the extracted core at tt and at its worst
+corner, in HG and in LG. Mismatch rows are the worst of their samples,
+or the mean plus 3 sigma where the row says so. The canceling ratio's
+row is binding at tt and a stretch row at the other corners.
 
 | Row | HG, tt | HG, worst | LG, tt | LG, worst | Limit |
 |---|---|---|---|---|---|
@@ -93,32 +93,29 @@ the other corners.
 | Gain step, HG less LG | 12.07 dB | 11.88 dB (ff_cold) | | | 10.5 dB to 13.5 dB |
 | Noise figure at 2.4 GHz, source at 290 K | 3.35 dB | 4.18 dB (ff_hot) | 12.26 dB | 13.65 dB (ff_hot) | at most 5.0 dB (HG), 15 dB (LG) |
 | CG transistor share of output noise | 0.08 % | tt only | | | at most 10 % |
-| Output imbalance, 10 mismatch samples | 0.28 dB | 0.48 dB (ss_hot) | 0.55 dB | 1.10 dB (ff_cold) | at most 1.5 dB |
-| Output imbalance, mean + 3 sigma of 30 samples | 0.54 dB | 0.72 dB (ss_hot) | | | at most 1.5 dB |
-| Supply to differential output, 1 MHz to 1 GHz | -27.0 dB | -25.0 dB (ss_cold) | -31.8 dB | -27.5 dB (ss_cold) | at most -20 dB |
-| The same, 10 mismatch samples | -26.7 dB | -24.4 dB (ss_hot) | | | at most -20 dB |
-| The same, mean + 3 sigma of 30 samples | -26.5 dB | -23.7 dB (ss_hot) | | | at most -20 dB |
-| Power from 1.8 V, no signal | 20.8 mW | tt only | 19.6 mW | tt only | at most 22 mW |
+| Output imbalance, 10 mismatch samples | 0.39 dB | 0.54 dB (ss_hot) | 0.46 dB | 0.86 dB (ff_cold) | at most 1.5 dB |
+| Output imbalance, mean + 3 sigma of 30 samples | 0.62 dB | 0.74 dB (ss_hot) | | | at most 1.5 dB |
+| Supply to differential output, 1 MHz to 1 GHz | -25.4 dB | -23.4 dB (ss_cold) | -32.5 dB | -27.6 dB (ss_cold) | at most -20 dB |
+| The same, 10 mismatch samples | -24.8 dB | -22.2 dB (ss_hot) | | | at most -20 dB |
+| The same, mean + 3 sigma of 30 samples | -24.5 dB | -21.9 dB (ss_hot) | | | at most -20 dB |
+| Power from 1.8 V, no signal | 20.8 mW | tt only | 19.5 mW | tt only | at most 22 mW |
 | Rollett K, least from 0.1 to 10 GHz | 225 | 206 (ff_cold) | 812 | 726 (ff_cold) | at least 1 |
-| Transient tone gain, -30 dBm at 2.4 GHz | 19.7 dB | 18.0 dB (ff_hot) | | | at least 15 dB |
-| Input 1 dB compression, available power | -10.8 dBm | -13.3 dBm (ss_hot) | -4.5 dBm | -5.5 dBm (ss_hot) | LG at least -8 dBm, HG stretch -10 dBm |
+| Transient tone gain, -30 dBm at 2.4 GHz | 19.7 dB | 18.0 dB (ff_hot) | 7.6 dB | tt only | at least 15 dB (HG) |
+| Input 1 dB compression, available power | -10.8 dBm | -13.3 dBm (ss_hot) | -4.9 dBm | -5.5 dBm (ss_hot) | LG at least -8 dBm, HG stretch -10 dBm |
 | Mode change, amplitude within 0.5 dB | 79 ns into HG | 99 ns (ss_cold) | 52 ns into LG | 61 ns (ss_hot) | at most 200 ns |
-| Mode change, mixer gates within 10 mV | 868 ns into HG | 914 ns (ss_hot) | 878 ns into LG | 923 ns (ss_hot) | at most 1500 ns |
+| Mode change, mixer gates within 10 mV | 862 ns into HG | 907 ns (ss_hot) | 871 ns into LG | 918 ns (ss_hot) | at most 1500 ns |
 | gain_low current, pin driven high | 0.48 uA | 0.85 uA (ff_cold) | | | at most 1 uA |
-| Least vds - vdsat, conducting biased transistors | 177 mV | 92 mV (ss_hot) | 179 mV | 92 mV (ss_hot) | at least 50 mV |
-| CG bias current | 2.04 mA | 1.99 to 2.09 mA | | | 1.7 to 2.3 mA |
+| Least vds - vdsat, conducting biased transistors | 177 mV | 94 mV (ss_hot) | 178 mV | 94 mV (ss_hot) | at least 50 mV |
+| CG bias current | 2.04 mA | 1.98 to 2.09 mA | | | 1.7 to 2.3 mA |
 | Model against transistors, noise figure | 0.015 dB | 0.020 dB (ss_hot) | 0.220 dB | 0.263 dB (ff_cold) | at most 0.5 dB |
-| CS path against canceling, model, magnitude | 0.15 dB | 1.33 dB (ff_cold) | 0.79 dB | 2.48 dB (ff_cold) | at most 0.5 dB (tt), stretch elsewhere |
+| CS path against canceling, model, magnitude | 0.14 dB | 1.32 dB (ff_cold) | 0.79 dB | 2.47 dB (ff_cold) | at most 0.5 dB (tt), stretch elsewhere |
 | Noise figure, stretch | 3.35 dB | 4.18 dB (ff_hot), missed | | | at most 4.0 dB |
-| IIP3, model, stretch | -0.41 dBm | -2.49 dBm (ss_hot) | | | at least -10 dBm |
-| Core area | 80 208 um2 | | | | reported only |
+| IIP3, model, stretch | -0.43 dBm | -2.50 dBm (ss_hot) | | | at least -10 dBm |
+| Core area | 102 459 um2 | | | | reported only |
 
-The power-down and wake-up rows follow, from `signoff run
-signoff/prance.toml --release` on the revision "CS input fault patch
-follows the top cell's follower lines", in the same form. The wake-up
+The power-down and wake-up rows follow, in the same form. The wake-up
 amplitude runs at tt and at the slowest corner of each state, which the
-record of every corner and state names (doc/wakeup.rst). Every earlier
-row passes in that run too, and the core area is now 102 459 um2.
+record of every corner and state names (doc/wakeup.rst).
 
 | Row | HG, tt | HG, worst | LG, tt | LG, worst | Limit |
 |---|---|---|---|---|---|
@@ -132,7 +129,7 @@ row passes in that run too, and the core area is now 102 459 um2.
 
 The HG column of the mode-change rows gives the change into HG and the LG
 column the change into LG. The outputs are close to antiphase: the
-nominal phase error in HG is 0.05 to 1.1 degrees over the corners, and
+nominal phase error in HG is 0.08 to 1.1 degrees over the corners, and
 the two output nodes' time constants are within 2.8 ps of each other.
 Before the second pass, the sign-off runs recorded for the revision
 before it gave a noise figure of 3.39 dB at tt
@@ -180,15 +177,15 @@ MIM top plates.
 ## 4. Ports
 
 The top cell `prance_lna` (netlist/prance_lna.spice) has these ports. The
-DC levels are the range over the five corners in the same run on the
-extracted core.
+DC levels are the range over the five corners in the run of section 2,
+on the extracted core.
 
 | Port | Direction | Description |
 |---|---|---|
 | rfin | input | Antenna input, CG source and autotransformer tap, at ground in DC through LP |
 | aux | input | Autotransformer secondary, into the CS coupling capacitor |
 | outp | output | Non-inverting output (CG path), rests at 0.34 V to 0.80 V in HG and 0.79 V to 1.14 V in LG |
-| outn | output | Inverting output (CS path), rests at 0.52 V to 0.92 V in HG and 0.76 V to 1.12 V in LG |
+| outn | output | Inverting output (CS path), rests at 0.52 V to 0.92 V in HG and 0.76 V to 1.11 V in LG |
 | iref | input | Reference current of 100 µA, sunk by the bias network |
 | gain_low | input | Gain state, 1.8 V CMOS, high for LG, held low (HG) inside when undriven by a pull-down of at most 1 uA |
 | enable | input | Power state, 1.8 V CMOS, high to amplify, low for power-down, held low inside when undriven by a pull-down of at most 1 uA |
